@@ -1,0 +1,68 @@
+Monitor ADC conversion at n = 6
+.include ../cells/adc.spice
+.include controller.inc
+.param vin_mv = 0
+.param vin_cm = 0.4
+
+vdd vdd 0 {vdd}
+
+* input, reference and common mode, each through 1 kohm
+vinp_source vinp_s 0 {vin_cm + vin_mv/2000}
+vinn_source vinn_s 0 {vin_cm - vin_mv/2000}
+vrefp_source refp_s 0 0.5
+vrefn_source refn_s 0 0.3
+vvcm_source vcm_s 0 0.4
+rinp vinp_s vinp 1k
+rinn vinn_s vinn 1k
+rrefp refp_s refp 1k
+rrefn refn_s refn 1k
+rvcm vcm_s vcm 1k
+
+* 8 MHz clock, 1 ns edges through 50 ohm
+vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+rclk clk_s clk 50
+cclk clk 0 20f
+
+* host: reset, then enable with a start during wake-up, n = 6
+* rst_n falls once after time zero, so that Icarus sees the edge
+vrst rst_n 0 pwl(0 {vdd} 20n {vdd} 21n 0 0.2u 0 0.201u {vdd})
+venable enable 0 pwl(0 0 0.3u 0 0.301u {vdd})
+vstart start 0 pwl(0 0 0.4u 0 0.401u {vdd} 0.52u {vdd} 0.521u 0)
+vn3 n3 0 0
+vn2 n2 0 {vdd}
+vn1 n1 0 {vdd}
+vn0 n0 0 0
+vtest test 0 0
+
+xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset strobe comp adc
+
+.control
+save v(vinp_s) v(vinn_s) v(done) v(xadc.intp) v(xadc.intn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
+tran 5n 76u 0 10n
+
+* code at the end, only if the conversion finished
+let last = length(time) - 1
+let finished = vecmax(v(done)) gt 0.5
+let code = (v(code0)[last] gt 0.5) + 2*(v(code1)[last] gt 0.5) + 4*(v(code2)[last] gt 0.5)
+let code = code + 8*(v(code3)[last] gt 0.5) + 16*(v(code4)[last] gt 0.5) + 32*(v(code5)[last] gt 0.5)
+let code = code + 64*(v(code6)[last] gt 0.5) + 128*(v(code7)[last] gt 0.5) + 256*(v(code8)[last] gt 0.5)
+let code = code + 512*(v(code9)[last] gt 0.5) + 1024*(v(code10)[last] gt 0.5) + 2048*(v(code11)[last] gt 0.5)
+
+* ideal code of the bench input
+let vin_mv = 1000*(v(vinp_s)[0] - v(vinn_s)[0])
+let wanted = floor((vin_mv + 200)/(400/64))
+let code_error_lsb = abs(code - wanted)
+if finished = 0
+  let code_error_lsb = 64
+end
+
+* peak integrator state during the conversion
+let converting = time gt 11u
+let peak_diff_mv = 1000*vecmax(converting*abs(v(xadc.intp) - v(xadc.intn)))
+
+echo "code = $&code"
+echo "wanted_code = $&wanted"
+echo "code_error_lsb = $&code_error_lsb"
+echo "peak_diff_mv = $&peak_diff_mv"
+.endc
+.end

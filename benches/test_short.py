@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""Test-mode shorted-input code against the code predicted from the OTA's null input."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LSB_MV = 400 / 64
+VID_STEP = 0.0002
+
+DC_DECK = """* OTA null input with both outputs held at the common mode
+.include "{header}"
+.include "{netlist}"
+.include "{root}/cells/adc.spice"
+
+* the converter comes first, as in the conversion deck, so that both draw the same mismatch
+xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset strobe comp adc
+
+vdd vdd 0 {{vdd}}
+vcm_input cm 0 0.4
+vdiff vd 0 0
+ediffp vinp cm vd 0 0.5
+ediffn vinn cm vd 0 -0.5
+vrefp refp 0 0.5
+vrefn refn 0 0.3
+vvcm vcm 0 0.4
+vpd pd 0 0
+vsel_in sel_in 0 {{vdd}}
+vsel_refd sel_refd 0 0
+vsel_refx sel_refx 0 0
+vsel_zero sel_zero 0 0
+vint_reset int_reset 0 0
+vstrobe strobe 0 0
+
+* outputs held at the common-mode reference; i(vhold_p) is the current into intp
+ehold_p hold_p 0 xadc.vcmo 0 1
+ehold_n hold_n 0 xadc.vcmo 0 1
+vhold_p xadc.intp hold_p 0
+vhold_n xadc.intn hold_n 0
+
+.control
+dc vdiff -0.03 0.03 {step}
+let idiff = i(vhold_p) - i(vhold_n)
+wrdata null_sweep.txt idiff
+.endc
+.end
+"""
+
+
+def null_input_mv(vid, idiff):
+    """Differential input (mV) at which Iop - Ion crosses zero, by linear interpolation."""
+    if len(vid) != len(idiff) or len(vid) < 2:
+        raise ValueError("the sweep needs two or more points of input and current")
+    crossings = []
+    for index in range(len(vid) - 1):
+        first, second = idiff[index], idiff[index + 1]
+        if first == 0:
+            crossings.append(vid[index])
+        elif first * second < 0:
+            crossings.append(vid[index] - first * (vid[index + 1] - vid[index]) / (second - first))
+    if idiff[-1] == 0:
+        crossings.append(vid[-1])
+    if len(crossings) != 1:
+        raise ValueError(f"Iop - Ion crosses zero {len(crossings)} times in the sweep, not once")
+    return 1000 * crossings[0]
+
+
+def predicted_code(vnull_mv, lsb_mv=LSB_MV):
+    """Shorted-input code: the offset counts in both halves, and Vnull = -Vos."""
+    return math.floor((200 - 2 * vnull_mv) / lsb_mv)
+
+
+def read_sweep(path):
+    """Columns of wrdata: sweep value, then the vector."""
+    vid, idiff = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise ValueError(f"{path}:{number}: expected two columns, got {line!r}")
+        vid.append(float(fields[0]))
+        idiff.append(float(fields[1]))
+    return vid, idiff
+
+
+def read_code(log):
+    """The one code that the conversion deck printed."""
+    codes = re.findall(r"(?m)^code = (\d+)\s*$", log)
+    if len(codes) != 1:
+        raise ValueError(f"the conversion printed {len(codes)} codes, not one")
+    return int(codes[0])
+
+
+def conversion_deck(header, netlist):
+    """The conversion deck at n = 6 with the test input set, made from the conversion bench."""
+    text = (ROOT / "benches/conversion.sp").read_text()
+    controller = (ROOT / "benches/controller.inc").read_text().replace("$ROOT", str(ROOT))
+    edits = [
+        (".include ../cells/adc.spice\n", f'.include "{header}"\n.include "{netlist}"\n.include "{ROOT}/cells/adc.spice"\n'),
+        (".include controller.inc\n", controller),
+        ("vtest test 0 0\n", "vtest test 0 {vdd}\n"),
+    ]
+    lines = text.split("\n", 1)
+    body = lines[1]
+    for old, new in edits:
+        if body.count(old) != 1:
+            raise ValueError(f"the conversion bench has {body.count(old)} lines {old.strip()!r}, not one")
+        body = body.replace(old, new)
+    return "Monitor ADC test-mode shorted-input conversion at n = 6\n" + body
+
+
+def simulate(deck, name, folder):
+    path = folder / name
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=900)
+    log = done.stdout + done.stderr
+    (folder / (path.stem + ".log")).write_text(log)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log):
+        raise RuntimeError(f"{name} failed, see {path.stem}.log")
+    return log
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    simulate(DC_DECK.format(header=header, netlist=netlist, root=ROOT, step=VID_STEP), "null.sp", folder)
+    vnull_mv = null_input_mv(*read_sweep(folder / "null_sweep.txt"))
+
+    code = read_code(simulate(conversion_deck(header, netlist), "shorted.sp", folder))
+    predicted = predicted_code(vnull_mv)
+
+    print(f"ota_offset_mv = {vnull_mv:.4f}")
+    print(f"predicted_code = {predicted}")
+    print(f"code = {code}")
+    print(f"code_error_lsb = {abs(code - predicted)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, RuntimeError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"test_short: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,96 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import test_short  # noqa: E402
+
+
+# prediction: the offset counts twice, with the sign of the null input
+
+def test_prediction_centre():
+    assert test_short.predicted_code(0.0) == 32
+
+
+def test_prediction_follows_null_input_sign():
+    # a series source of -5 mV needs +5 mV to null, and the reverse
+    assert test_short.predicted_code(5.0) == 30
+    assert test_short.predicted_code(-5.0) == 33
+
+
+def test_prediction_counts_offset_twice():
+    # 3.2 mV of null input moves 6.4 mV, one step and a bit
+    assert test_short.predicted_code(3.2) == 30
+    assert test_short.predicted_code(1.5) == 31
+
+
+# null input from a sweep
+
+def test_null_input_known_crossing():
+    vid = [-0.002 + 0.0002 * step for step in range(21)]
+    idiff = [3e-6 * (value - 0.0007) for value in vid]
+    assert test_short.null_input_mv(vid, idiff) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_null_input_falling_slope():
+    vid = [-0.002 + 0.0002 * step for step in range(21)]
+    idiff = [-3e-6 * (value + 0.0011) for value in vid]
+    assert test_short.null_input_mv(vid, idiff) == pytest.approx(-1.1, abs=1e-9)
+
+
+def test_null_input_without_crossing_fails():
+    with pytest.raises(ValueError):
+        test_short.null_input_mv([0.0, 0.001, 0.002], [1e-9, 2e-9, 3e-9])
+
+
+def test_null_input_with_two_crossings_fails():
+    with pytest.raises(ValueError):
+        test_short.null_input_mv([0.0, 0.001, 0.002, 0.003], [-1e-9, 1e-9, -1e-9, -2e-9])
+
+
+def test_null_input_unequal_lengths_fail():
+    with pytest.raises(ValueError):
+        test_short.null_input_mv([0.0, 0.001], [1e-9])
+
+
+# reading the simulator's output
+
+def test_read_sweep(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" -1.000000e-03  -3.000000e-09\n 0.000000e+00  0.000000e+00\n")
+    assert test_short.read_sweep(path) == ([-1e-3, 0.0], [-3e-9, 0.0])
+
+
+def test_read_sweep_garbled_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" -1.000000e-03  -3.000000e-09\n 0.000000e+00\n")
+    with pytest.raises(ValueError):
+        test_short.read_sweep(path)
+
+
+def test_read_sweep_missing_fails(tmp_path):
+    with pytest.raises(OSError):
+        test_short.read_sweep(tmp_path / "absent.txt")
+
+
+def test_read_code():
+    assert test_short.read_code("wanted_code = 32\ncode = 31\ncode_error_lsb = 1\n") == 31
+
+
+def test_read_code_missing_fails():
+    with pytest.raises(ValueError):
+        test_short.read_code("code_error_lsb = 1\n")
+
+
+def test_read_code_twice_fails():
+    with pytest.raises(ValueError):
+        test_short.read_code("code = 31\ncode = 32\n")
+
+
+def test_conversion_deck_sets_test_mode():
+    deck = test_short.conversion_deck("header.spice", "cells.spice")
+    assert "vtest test 0 {vdd}" in deck
+    assert "vtest test 0 0\n" not in deck
+    assert '.include "cells.spice"' in deck
+    assert "$ROOT" not in deck
