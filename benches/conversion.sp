@@ -37,7 +37,7 @@ vtest test 0 0
 xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset strobe comp adc
 
 .control
-save v(vinp_s) v(vinn_s) v(done) v(xadc.intp) v(xadc.intn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
+save v(vinp_s) v(vinn_s) v(done) v(strobe) v(comp) v(xadc.intp) v(xadc.intn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 tran 5n 76u 0 10n
 
 * code at the end, only if the conversion finished
@@ -60,9 +60,31 @@ end
 let converting = time gt 11u
 let peak_diff_mv = 1000*vecmax(converting*abs(v(xadc.intp) - v(xadc.intn)))
 
+* decisions against the sign of the state at each strobe, where it is over 2 mV;
+* a conversion that did not finish counts every decision as wrong
+let state = v(xadc.intp) - v(xadc.intn)
+let wrong_decisions = 65
+let strobes = 0
+if finished = 1
+  let wrong_decisions = 0
+  let edge = 1
+  while edge le 65
+    meas tran t_strobe when v(strobe)=0.8 rise=$&edge td=10.5u
+    meas tran state_strobe find state at=t_strobe
+    meas tran comp_after find v(comp) at=t_strobe+100n
+    if abs(state_strobe) gt 2m
+      let strobes = strobes + 1
+      let wrong_decisions = wrong_decisions + ((state_strobe gt 0) ne (comp_after gt 0.8))
+    end
+    let edge = edge + 1
+  end
+end
+
 echo "code = $&code"
 echo "wanted_code = $&wanted"
 echo "code_error_lsb = $&code_error_lsb"
 echo "peak_diff_mv = $&peak_diff_mv"
+echo "wrong_decisions = $&wrong_decisions"
+echo "decisions_checked = $&strobes"
 .endc
 .end

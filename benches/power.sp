@@ -5,9 +5,9 @@ Monitor ADC power-down, wake-up and active current
 
 vdd vdd 0 {vdd}
 
-* input at +100 mV, reference and common mode, each through 1 kohm
-vinp_source vinp_s 0 {vin_cm + 0.05}
-vinn_source vinn_s 0 {vin_cm - 0.05}
+* input at +110 mV, which leaves a residue, reference and common mode, each through 1 kohm
+vinp_source vinp_s 0 {vin_cm + 0.055}
+vinn_source vinn_s 0 {vin_cm - 0.055}
 vrefp_source refp_s 0 0.5
 vrefn_source refn_s 0 0.3
 vvcm_source vcm_s 0 0.4
@@ -39,7 +39,7 @@ xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_rese
 
 .control
 save v(pd) v(ready) v(done) v(xadc.intp) v(xadc.intn) i(vdd)
-tran 5n 91u 0 10n
+tran 5n 92u 0 10n
 
 let idd = -i(vdd)
 let cm = (v(xadc.intp) + v(xadc.intn))/2
@@ -50,7 +50,7 @@ let idd_pd_ua = 1e6*idd_pd
 
 * wake-up: supply current within 2 % and output common mode within 5 mV of their idle values
 meas tran t_pd when v(pd)=0.8 fall=1
-meas tran t_ready when v(ready)=0.5 rise=1
+meas tran t_ready when v(ready)=0.5 rise=1 td=3u
 meas tran idd_idle avg idd from=23u to=24u
 meas tran cm_idle avg cm from=23u to=24u
 let awake = (time gt t_pd) * (time lt 24u)
@@ -71,10 +71,17 @@ if cm_settle_us > bias_settle_us
   let wakeup_us = cm_settle_us
 end
 
-* residue of the reset at ready
+* reset residue at ready, and one period after the conversion, which ends near full
+* scale; the second is the one that the next conversion would start from
 let state = v(xadc.intp) - v(xadc.intn)
 meas tran residue find state at=t_ready
 let residue_mv = 1000*abs(residue)
+let ready_us = 1e6*(t_ready - t_pd)
+meas tran t_done when v(done)=0.5 rise=1
+meas tran state_done find state at=t_done-10n
+meas tran residue_clear find state at=t_done+1u
+let state_done_mv = 1000*abs(state_done)
+let residue_clear_mv = 1000*abs(residue_clear)
 
 * active current over the conversion
 meas tran idd_active avg idd from=27u to=89u
@@ -87,7 +94,10 @@ echo "cm_settle_us = $&cm_settle_us"
 echo "idd_pd_ua = $&idd_pd_ua"
 echo "idd_idle_ua = $&idd_idle_ua"
 echo "idd_active_ua = $&idd_active_ua"
+echo "ready_us = $&ready_us"
 echo "residue_mv = $&residue_mv"
+echo "state_done_mv = $&state_done_mv"
+echo "residue_clear_mv = $&residue_clear_mv"
 echo "cm_idle_v = $&cm_idle"
 .endc
 .end

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LSB_MV = 400 / 64
-VID_STEP = 0.0002
+VID_STEP = 0.0005
 
 DC_DECK = """* OTA null input with both outputs held at the common mode
 .include "{header}"
@@ -42,7 +42,7 @@ vhold_p xadc.intp hold_p 0
 vhold_n xadc.intn hold_n 0
 
 .control
-dc vdiff -0.03 0.03 {step}
+dc vdiff -0.15 0.15 {step}
 let idiff = i(vhold_p) - i(vhold_n)
 wrdata null_sweep.txt idiff
 .endc

@@ -12,7 +12,7 @@ def run_bench(bench, folder, params=None, edits=()):
     """Run benches/BENCH.sp on the ideal cells at 1.8 V and return its printed figures."""
     if not CONTROLLER.exists():
         raise FileNotFoundError(f"{CONTROLLER} is missing: run make rtl first")
-    params = {"vdd": 1.8, "gm_sign": 1, "rout": "100g", **(params or {})}
+    params = {"vdd": 1.8, "gm_sign": 1, "rout": "100g", "comp_sign": 1, **(params or {})}
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     controller = (ROOT / "benches/controller.inc").read_text().replace("$ROOT", str(ROOT))
     text = text.replace(".include ../cells/adc.spice\n", f".include {ROOT}/cells/adc.spice\n", 1)

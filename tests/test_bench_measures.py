@@ -9,6 +9,13 @@ def test_conversion_code_of_an_ideal_converter(tmp_path):
     assert figures["wanted_code"] == 51
     assert figures["code"] == 51
     assert figures["code_error_lsb"] == 0
+    assert figures["wrong_decisions"] == 0
+    assert figures["decisions_checked"] > 40
+
+
+def test_conversion_counts_inverted_decisions(tmp_path):
+    figures = run_bench("conversion", tmp_path, {"vin_mv": 120, "comp_sign": -1})
+    assert figures["wrong_decisions"] > 40
 
 
 def test_conversion_negative_input(tmp_path):
@@ -28,6 +35,7 @@ def test_conversion_without_clock_reports_full_error(tmp_path):
     figures = run_bench("conversion", tmp_path, {"vin_mv": 60},
                         edits=[("vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)", "vclk clk_s 0 0")])
     assert figures["code_error_lsb"] == 64
+    assert figures["wrong_decisions"] == 65
 
 
 def test_power_figures_of_known_loads(tmp_path):
@@ -38,7 +46,13 @@ def test_power_figures_of_known_loads(tmp_path):
     assert figures["bias_settle_us"] == pytest.approx(3.91, abs=0.1)
     assert figures["wakeup_us"] == pytest.approx(3.91, abs=0.1)
     assert figures["idd_active_ua"] == pytest.approx(10.0, rel=0.01)
+    # ready rises 80 clocks after pd falls
+    assert figures["ready_us"] == pytest.approx(10.0, abs=0.01)
     assert figures["residue_mv"] < 0.1
+    # 64 periods of 110 mV leave 40 mV or -160 mV, times K = 0.75
+    assert (figures["state_done_mv"] == pytest.approx(30, rel=0.05)
+            or figures["state_done_mv"] == pytest.approx(120, rel=0.05))
+    assert figures["residue_clear_mv"] < 0.1
 
 
 def test_back_to_back_codes(tmp_path):

@@ -25,7 +25,7 @@ s9 intp intn int_reset vss switch
 
 * follows the sign while strobe is high, holds while it is low
 .subckt comparator vdd vss pd inp inn strobe comp ib
-bdecision decision vss v = v(inp) > v(inn) ? v(vdd) : 0
+bdecision decision vss v = comp_sign*(v(inp) - v(inn)) > 0 ? v(vdd) : 0
 s1 decision comp strobe vss switch
 c1 comp vss 100f
 .model switch sw vt=0.9 ron=1k roff=1e13

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan of the converter was reviewed twice before design work, by reading and by arithmetic, without simulating a circuit. Each fault below was shown with a failing case, and the plan was fixed. The last column says which test or run covers the case, and whether it exists now or comes with a later part.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 26 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - With Rout·C of 200 us the integrator leaks 0.5 % a period. Near full scale the state stays on one side for long runs, so the leak bends both ends of the transfer and gives about 1.5 LSB of INL at n=10, over 3 LSB together with 1 % of Gm nonlinearity.
+     - Rout·C at least 1 ms at ff_hot (600 Mohm per side), counting the reset switch, the CMFB sensing and any power-down pull-down.
+     - Now: core_dc prints rout_c_us and rout_c_min_us at any corner. Later: the model bench (inl_lsb from the core's own curve) and the model's known-answer tests.
+   * - 2
+     - high
+     - A conversion that starts from a non-zero state (after an idle gap, back to back, after an overrange input, or the second test-mode conversion) is 2 to 3 LSB off at n=6.
+     - int_reset and sel_zero whenever no conversion runs and the analog is on, and one whole period of them before every conversion.
+     - Now: the controller does this, and ``make back-to-back`` runs +220 mV then 0 mV with enable held high (result in doc/notes/back-to-back.md). Later: the logic bench checks eight clocks of reset before every first input window.
+   * - 3
+     - high
+     - A Gm profile tuned flat at 0 and 200 mV can still hide a 1 % hump at 141 mV, which gives 3.8 LSB INL at n=10. The linear range also shrinks at -40 C.
+     - Linearity figure max over abs(v) ≤ 200 mV of abs((v/200 mV)(G(v)/G(200 mV) - 1)), at most 0.2 % at every corner.
+     - Now: core_dc prints gm_lin_pct. Later: the model bench prints it beside inl_lsb at every corner.
+   * - 4
+     - medium
+     - A 1.8 V transmission gate is off at the 0.85 V output common mode at ss_cold 1.62 V, so the reset leaves the last residue on the integrator.
+     - Reset switch with a budget of its own (Ron under 100 kohm from 0.75 to 0.95 V at ss_cold, leakage under 10 pA at ff_hot), on low-Vt devices.
+     - Now: the power bench starts from 150 mV on the integrator and prints residue_mv at ready. mux_dc prints the reset switch Ron and leakage at any corner.
+   * - 5
+     - medium
+     - With the offset read as the nulling input but used with the sign of Vos, a part with Vnull = 3.2 mV is predicted at 33 against a real 30.
+     - ota_offset_mv is Vnull, and the prediction is floor((200 mV - 2 Vnull)/LSB).
+     - Now: pytest known answers for the prediction (Vnull of +5 mV gives 30, -5 mV gives 33). Later: the same with a known series source on a mismatch-free core, converted on transistors.
+   * - 6
+     - medium
+     - Gm read per output doubles K, and the state then reaches 540 to 870 mV, past the output swing at ff_hot.
+     - Gm = (Iop - Ion)/Vid, K measured as the differential step after 500 ns of 200 mV.
+     - Now: core_dc prints k and gm_us. The conversion bench prints peak_diff_mv (under 500 mV).
+   * - 7
+     - medium
+     - With 1.5 mV systematic and 2 mV random offset, 14 to 21 % of untrimmed parts miss the conversion row, and CI runs that row without mismatch.
+     - Systematic OTA offset under 0.75 mV, random sigma under 1 mV.
+     - Later: a make target that runs the conversion bench over 30 mismatch seeds at tt and records the result.
+   * - 8
+     - medium
+     - Counting only the conversions, the CPU budget missed test_short, power and a circuit fault on a long row, which would take CI past 30 minutes.
+     - Every run counted, two minutes at most for one n=6 conversion, circuit faults only on short rows.
+     - Now: the bias fault sits on bias_startup. The conversion at ss_cold is timed alone (doc/notes/cpu-time.md).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 26 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - Wake-up and CMFB phase margin are specified on the extracted core, but their benches could keep simulating the schematic with estimated wire loads, and pass while the drawn wiring costs phase margin.
+     - Both rows stay open until the core is drawn. The power bench takes the core from signoff, which will hand it the extracted netlist once the core has its layout. The cmfb bench breaks the loop between the OTA and the CMFB, so it must move to the extracted core's own nets.
+     - Later: the core layout and its configuration. Both rows are on the open list.
+   * - 2
+     - medium
+     - One Rout at balance can hide an output resistance that collapses beyond 150 mV per side, which the n=6 rows cannot see and which would cost up to 3 LSB at n=10.
+     - The core bench sweeps the differential output over ±250 mV with the CMFB closed. The model will take that current curve in place of one Rout.
+     - Now: core_dc prints rout_c_min_us over the sweep. Later: the model bench.
+   * - 3
+     - medium
+     - The position of the counts in the test-mode serial stream, and the clock of done, are undefined, so a tester and the logic can disagree.
+     - The last decision is held for eight clocks, then the 52 count bits follow one per clock, MSB first. busy stays high throughout and done pulses once, in the clock after the last bit.
+     - Later: the test-mode stream and its logic bench case.
+   * - 4
+     - medium
+     - A start pulse during wake-up could be dropped, remembered, or converted at once with an unsettled bias.
+     - A start during wake-up is remembered with its n and test, and the conversion begins when ready rises.
+     - Now: the controller does this, and the conversion bench raises start during wake-up. Later: the logic bench case.
