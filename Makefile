@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: all setup rtl tables conversion test signoff pytest pending back-to-back clean
+.PHONY: all setup rtl tables conversion test signoff pytest pending back-to-back plots clean
 
 all: rtl
 
@@ -31,6 +31,11 @@ conversion: setup rtl
 # two conversions with enable held high, +220 mV then 0 mV
 back-to-back: setup rtl
 	$(SIGNOFF) sim signoff/adc.toml back_to_back --corner $(CORNER)
+
+# datasheet plots from the conversion runs of the last signoff run
+plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots/make_plots.py build/signoff/adc/spec/conversion
 
 signoff: rtl
 	$(SIGNOFF) run signoff/adc.toml

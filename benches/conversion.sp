@@ -39,6 +39,7 @@ xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_rese
 .control
 save v(vinp_s) v(vinn_s) v(done) v(strobe) v(comp) v(xadc.intp) v(xadc.intn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 tran 5n 76u 0 10n
+wrdata state.txt v(xadc.intp) v(xadc.intn) v(comp)
 
 * code at the end, only if the conversion finished
 let last = length(time) - 1

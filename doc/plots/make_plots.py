@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the conversion runs of a signoff run: python3 doc/plots/make_plots.py [RUN_FOLDER]"""
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+RUN = re.compile(r"(?P<corner>\w+?)_vin_mv_(?P<vin>-?[\d.]+)$")
+CORNERS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
+
+
+def conversion_runs(folder):
+    """(corner, vin_mv, code, run folder) of every conversion run that printed a code."""
+    runs = []
+    for log in sorted(Path(folder).glob("*_vin_mv_*/run.log")):
+        match = RUN.match(log.parent.name)
+        codes = re.findall(r"(?m)^code = (\d+)\s*$", log.read_text(errors="replace"))
+        if not match or len(codes) != 1:
+            raise ValueError(f"{log}: no single code in the run")
+        runs.append((match["corner"], float(match["vin"]), int(codes[0]), log.parent))
+    if not runs:
+        raise FileNotFoundError(f"no conversion runs under {folder}")
+    return runs
+
+
+def pyplot():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def plot_transfer(runs, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    ideal = np.linspace(-200, 199.9, 2000)
+    axes.step(ideal, np.floor((ideal + 200) / 6.25), where="post", color="0.7", lw=1, label="ideal")
+    for corner, colour in CORNERS.items():
+        points = sorted((vin, code) for name, vin, code, _ in runs if name == corner)
+        if points:
+            axes.plot(*zip(*points), "o", ms=4, color=colour, label=corner)
+    axes.set_xlabel("differential input (mV)")
+    axes.set_ylabel("code, n = 6")
+    axes.set_title("Whole converter on transistors (schematic)", fontsize=10)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def read_state(path):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 6:
+        raise ValueError(f"{path}: expected three vectors with their time columns")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+
+
+def plot_state(folder, vin_mv, path):
+    plt = pyplot()
+    time, intp, intn, comp = read_state(Path(folder) / "state.txt")
+    window = time > 10.5e-6
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 3.6), dpi=100, sharex=True,
+                                          gridspec_kw={"height_ratios": [3, 1]})
+    upper.plot(1e6 * time[window], 1000 * (intp - intn)[window], lw=0.7)
+    upper.set_ylabel("intp - intn (mV)")
+    upper.set_title(f"Integrator state at tt, {vin_mv:+g} mV, n = 6 (schematic)", fontsize=10)
+    upper.grid(alpha=0.3)
+    lower.plot(1e6 * time[window], comp[window] > comp.max() / 2, lw=0.7, color="tab:green")
+    lower.set_ylabel("comp")
+    lower.set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/adc/spec/conversion")
+    runs = conversion_runs(folder)
+    plot_transfer(runs, HERE / "transfer_n6.png")
+    typical = [(vin, run) for corner, vin, _, run in runs if corner == "tt" and not math.isclose(vin, 0)]
+    vin_mv, run = max(typical)
+    plot_state(run, vin_mv, HERE / "state_tt.png")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,83 @@
+# Monitor ADC datasheet
+
+The monitor ADC is a duty-cycled first-order incremental converter for the diagnostics monitor of an optical transceiver in SKY130. A Krummenacher linearized transconductor with PMOS inputs charges two grounded 2 pF MIM capacitors, so the integrator is a continuous-time gm-C stage. Each 1 us period integrates the input for its first half and the 200 mV reference for its second half, with the reference sign set by a comparison made one clock before the input window ends. After 2^n periods one more comparison reads the residue sign, and the code is the number of positive decisions less one if the residue is negative. For an integrator that starts from zero this is exactly floor((Vin + 200 mV)/LSB), with LSB = 400 mV/2^n, and the result depends on neither Gm nor C. The scheme follows "A First Order Incremental Analog to Digital Converter Based on Continuous Time Circuits" (Sections 2 and 3).
+
+All figures on this page are from the schematic with estimated wire loads, simulated in ngspice 45 on sky130_fd_pr. None is extracted yet.
+
+## Pins
+
+| Pin | Dir | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | Analog and logic supply |
+| vinp, vinn | in | 0.4 V common mode, ±200 mV differential | Input |
+| refp, refn | in | 0.5 V and 0.3 V | Reference, 200 mV from the bench |
+| vcm | in | 0.4 V | Zero input and test-mode shorted input |
+| clk | in | 8 MHz | Eight clocks per period |
+| rst_n | in | logic | Asynchronous reset, synchronous release |
+| enable | in | logic | Keeps the analog on. Low powers it down after the conversion in progress |
+| start | in | logic, one clock | Starts a conversion, sampled on the rising clock edge |
+| n[3:0] | in | 6 to 12 | Resolution, clamped to 6 and 12 |
+| test | in | logic | Test mode for the next conversion |
+| code[11:0] | out | logic | Result, held until the next conversion ends |
+| ready | out | logic | High once the analog has been awake for 10 us |
+| busy | out | logic | From the accepted start until done |
+| done | out | logic | One-clock pulse when code is updated |
+| sdo | out | logic | Test-mode serial stream (held low, see Test mode) |
+
+## Operation
+
+With rst_n released the analog is off (pd high) and the OTA inputs are held at vcm. When enable rises, or a start arrives, pd falls and the controller holds int_reset and sel_zero for 80 clocks (10 us) before ready rises. While the analog is on and no conversion runs, the integrator stays in reset with zero input. A start is remembered together with its n and test, also when it arrives during wake-up, and the conversion then begins when ready rises. A start while busy is ignored.
+
+Every conversion begins with one whole period of reset, so a residue, an idle drift or an over-range input never carries into the next code. In each of the 2^n periods, clocks 0 to 3 select the input, strobe is high during clock 3 and the decision is sampled at the end of it, and clocks 4 to 7 select the reference crossed when the decision is 1 and direct when it is 0. One zero-input clock and a strobed clock then give the residue sign, and done pulses as code is written. If enable is low at that point, the analog powers down again.
+
+| Conversion | Periods | Time from start, analog on | Time from start, analog off |
+|---|---|---|---|
+| n = 6 | 64 | 65.3 us | 75.3 us |
+| n = 10 | 1024 | 1.025 ms | 1.035 ms |
+| n = 12 | 4096 | 4.097 ms | 4.107 ms |
+
+## Test mode
+
+With test high at the start, the conversion integrates vcm in every input window, so the code measures the converter's own offset. The transconductor's offset enters both halves of each period, and a shorted-input code at n=6 is floor((200 mV - 2 Vnull)/LSB), where Vnull is the differential input that nulls the OTA's output current on its DC bench. code is updated and done pulses after this conversion.
+
+The reference conversion and the serial stream are not built yet, and sdo is held low. When they are, the controller will follow the shorted conversion with one period of reset and a conversion of the reference. Each period's decision appears on sdo during the following period. The last decision is held for eight clocks, then the four 13-bit counts (up and down of the shorted conversion, then of the reference conversion) follow, one bit per clock and MSB first. busy stays high throughout, and done pulses once, in the clock after the last count bit.
+
+## Blocks
+
+| Block | Content | Current at tt |
+|---|---|---|
+| core | Krummenacher transconductor with a second, crossed cell that cancels most of the cubic term, folded cascode output, CMFB by two degenerated NMOS pairs against vcmo, 2 x 2 pF MIM | 22 uA |
+| mux | Transmission gates for input, reference direct and crossed and zero, with break-before-make drivers, and a low-Vt reset switch across intp and intn | leakage only |
+| comparator | Resistor-loaded NMOS preamp, StrongARM latch, NOR output latch | 4.1 uA |
+| bias | Beta multiplier on res_high_po with start-up and power-down, cascoded output sinks, vcmo reference | 4.0 uA |
+| controller | SystemVerilog, simulated in Icarus through d_cosim | not counted |
+
+Block figures at the three corners, each from its own testbench (`signoff sim signoff/adc.toml BENCH --corner C`):
+
+| Figure | Budget | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Integrator step K | 0.75 at tt, 0.6 to 1.0 | 0.749 | 0.796 | 0.746 | core_dc |
+| Gm (uS) | about 3 | 3.23 | 3.85 | 2.85 | core_dc |
+| Gm linearity (%) | at most 0.2 | 0.45 | 0.52 | 0.59 | core_dc |
+| Rout·C at balance (ms) | at least 1 | 3.6 | 3.7 | 2.7 | core_dc |
+| Rout·C, lowest over ±250 mV per side (ms) | at least 1 | 2.2 | 1.9 | 2.2 | core_dc |
+| Output common mode (V) | 0.8 to 0.9 | 0.862 | 0.849 | 0.870 | core_dc |
+| CMFB phase margin (deg) | at least 50 | 78 | 82 | 73 | cmfb |
+| Mux Ron, 0.3 to 0.5 V (kohm) | under 5 at ss_cold | 1.50 | 2.72 | 1.14 | mux_dc |
+| Reset switch Ron, 0.75 to 0.95 V (kohm) | under 100 at ss_cold | 6.9 | 36.8 | 4.4 | mux_dc |
+| Reset switch leakage (pA) | under 10 at ff_hot | 0.55 | 0.53 | 1.01 | mux_dc |
+| Break-before-make gap (ns) | 2 to 5 | 3.03 | 3.80 | 2.61 | mux_dc |
+| Comparator decision for 1 mV (ns) | under 100 at ss_cold | 1.04 | 1.65 | 0.75 | comparator_tran |
+| Bias settling (us) | 3 | 0.42 | 0.55 | 0.36 | bias_startup |
+| ib_ota (uA) | 2 at tt | 2.00 | 1.45 | 2.65 | bias_startup |
+| vcmo (V) | 0.8 to 0.9 | 0.851 | 0.850 | 0.861 | bias_startup |
+
+These figures are without mismatch. Under mismatch the transconductor's offset is far above its budget (see doc/notes/core-offset.md).
+
+## Plots
+
+![Codes at n = 6 against the ideal staircase](plots/transfer_n6.png)
+
+![Integrator state and decisions during one conversion](plots/state_tt.png)
+
+Both plots are made by `make plots` (doc/plots/make_plots.py) from the conversion runs of the last `signoff run signoff/adc.toml`, on the schematic.
