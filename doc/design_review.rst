@@ -34,7 +34,7 @@ First review
      - medium
      - A 1.8 V transmission gate is off at the 0.85 V output common mode at ss_cold 1.62 V, so the reset leaves the last residue on the integrator.
      - Reset switch with a budget of its own (Ron under 100 kohm from 0.75 to 0.95 V at ss_cold, leakage under 10 pA at ff_hot), on low-Vt devices.
-     - Now: the power bench starts from 150 mV on the integrator and prints residue_mv at ready. mux_dc prints the reset switch Ron and leakage at any corner.
+     - Now: the power bench starts from 150 mV on the integrator and prints residue_mv at ready. Because the core pulls both outputs to vss in power-down, that case is easy, so the bench also prints residue_clear_mv, the state left one period after a conversion ends with enable high, which the reset switch must clear at the working common mode. mux_dc prints the reset switch Ron and leakage at any corner.
    * - 5
      - medium
      - With the offset read as the nulling input but used with the sign of Vos, a part with Vnull = 3.2 mV is predicted at 33 against a real 30.

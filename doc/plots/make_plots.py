@@ -36,18 +36,27 @@ def pyplot():
 
 def plot_transfer(runs, path):
     plt = pyplot()
-    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=100, sharex=True,
+                                          gridspec_kw={"height_ratios": [2, 1]})
     ideal = np.linspace(-200, 199.9, 2000)
-    axes.step(ideal, np.floor((ideal + 200) / 6.25), where="post", color="0.7", lw=1, label="ideal")
-    for corner, colour in CORNERS.items():
+    upper.step(ideal, np.floor((ideal + 200) / 6.25), where="post", color="0.7", lw=1, label="ideal")
+    for shift, (corner, colour) in zip((-4, 0, 4), CORNERS.items()):
         points = sorted((vin, code) for name, vin, code, _ in runs if name == corner)
-        if points:
-            axes.plot(*zip(*points), "o", ms=4, color=colour, label=corner)
-    axes.set_xlabel("differential input (mV)")
-    axes.set_ylabel("code, n = 6")
-    axes.set_title("Whole converter on transistors (schematic)", fontsize=10)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
+        if not points:
+            continue
+        vin, code = map(np.array, zip(*points))
+        error = code - np.floor((vin + 200) / 6.25)
+        upper.plot(vin, code, "o", ms=3, color=colour, label=corner)
+        lower.plot(vin + shift, error, "o", ms=4, color=colour)
+    upper.set_ylabel("code, n = 6")
+    upper.set_title("Whole converter on transistors (schematic)", fontsize=10)
+    upper.legend(fontsize=8)
+    upper.grid(alpha=0.3)
+    lower.axhspan(-1, 1, color="tab:green", alpha=0.1)
+    lower.set_ylim(-2, 2)
+    lower.set_ylabel("error (LSB)")
+    lower.set_xlabel("differential input (mV)")
+    lower.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

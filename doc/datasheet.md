@@ -56,12 +56,12 @@ Block figures at the three corners, each from its own testbench (`signoff sim si
 
 | Figure | Budget | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Integrator step K | 0.75 at tt, 0.6 to 1.0 | 0.749 | 0.796 | 0.746 | core_dc |
-| Gm (uS) | about 3 | 3.23 | 3.85 | 2.85 | core_dc |
-| Gm linearity (%) | at most 0.2 | 0.45 | 0.52 | 0.59 | core_dc |
-| Rout·C at balance (ms) | at least 1 | 3.6 | 3.7 | 2.7 | core_dc |
-| Rout·C, lowest over ±250 mV per side (ms) | at least 1 | 2.2 | 1.9 | 2.2 | core_dc |
-| Output common mode (V) | 0.8 to 0.9 | 0.862 | 0.849 | 0.870 | core_dc |
+| Integrator step K | 0.75 at tt, 0.6 to 1.0 | 0.74 | 0.78 | 0.73 | core_dc |
+| Gm (uS) | about 3 | 3.29 | 3.88 | 2.91 | core_dc |
+| Gm linearity (%) | at most 0.2 | 0.24 | 0.58 | 0.36 | core_dc |
+| Rout·C at balance (ms) | at least 1 | 4.7 | 4.8 | 3.6 | core_dc |
+| Rout·C, lowest over ±250 mV per side (ms) | at least 1 | 2.7 | 1.5 | 2.9 | core_dc |
+| Output common mode (V) | 0.8 to 0.9 | 0.864 | 0.856 | 0.871 | core_dc |
 | CMFB phase margin (deg) | at least 50 | 78 | 82 | 73 | cmfb |
 | Mux Ron, 0.3 to 0.5 V (kohm) | under 5 at ss_cold | 1.50 | 2.72 | 1.14 | mux_dc |
 | Reset switch Ron, 0.75 to 0.95 V (kohm) | under 100 at ss_cold | 6.9 | 36.8 | 4.4 | mux_dc |
