@@ -197,7 +197,7 @@ module controller (
                     phase  <= phase + 3'd1;
                     strobe <= (phase == 3'd0);
                     if (phase == 3'd1) begin
-                        code      <= saturate(up_count, !comp, n_from_last(last_period));
+                        code      <= saturate(up_count, !comp, last_period + 13'd1);
                         done      <= 1'b1;
                         busy      <= 1'b0;
                         int_reset <= 1'b1;
@@ -217,10 +217,6 @@ module controller (
             endcase
         end
     end
-
-    function automatic logic [12:0] n_from_last(input logic [12:0] last);
-        return last + 13'd1;
-    endfunction
 
     // code = up - (residue negative), held to 0 .. 2^n - 1
     function automatic logic [11:0] saturate(input logic [12:0] up,
