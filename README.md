@@ -30,7 +30,26 @@ The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion con
 
 Figures from the last whole run, `signoff run signoff/adc.toml` (the run that `make test` and CI make), at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Every figure is from the schematic with estimated wire loads. None is extracted or from the model yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | State |
+|---|---|---|---|---|---|---|
+| Wake-up to bias within 2 % and common mode within 5 mV | at most 10 us | 8.7 | 9.1 | 7.7 | schematic | met on the schematic, open until the core is drawn and extracted |
+| Power-down current of the analog blocks | at most 1 uA at ff_hot | | | 0.12 | schematic | met |
+| Active current | at most 80 uA at tt | 30.6 | | | schematic | met |
+| Conversion at n=6, seven inputs, worst error | at most 1 LSB | 1 | 1 | 0 | schematic | met |
+| Conversion at n=6 at typical (conversion_typical) | at most 1 LSB | 1 | | | schematic | met |
+| Test-mode shorted input against the code predicted from Vnull, three seeds | at most 1 LSB | 0, 0, 0 | | | schematic | met |
+| CMFB phase margin | at least 50 deg | 77.7 | 82.1 | 72.8 | schematic | met on the schematic, open until the core is drawn and extracted |
+| Bias start-up, supply ramp and power-down release | at most 10 us | 0.42 | 0.55 | 0.36 | schematic | met |
+| INL at n=10 | at most 3 LSB | | | | model | not built (model bench) |
+| INL at n=10, stretch | at most 1.5 LSB | | | | model | not built |
+| Transition noise at n=10, stretch | at most 0.5 LSB rms | | | | .noise estimate | not built |
+| Model against transistors at n=6 | at most 1 LSB | | | | model | not built |
+| Controller bench and reset test | 0 failures, 0 unknowns | | | | Icarus | not built |
+| Controller through OpenROAD: violations, setup and hold slack | 0, at least 0 ns | | | | flow | not built |
+
+The conversion errors of 1 LSB sit at inputs that lie close to a code edge: 0 mV at tt (exactly on the edge between 31 and 32) and ±180 mV at ss_cold (0.2 LSB from an edge, where the Gm compression of 0.58 % moves the code). The peak integrator state stays under 390 mV (limit 500 mV), and none of the 1,300 comparator decisions checked in these runs went against the sign of the state. The planted bias fault (tests/faults/bias_no_startup.patch) is caught by bias_startup.
+
+![Codes and errors at n = 6 at the three corners](doc/plots/transfer_n6.png)
 
 Block figures (K, Gm, linearity, Rout·C, switch Ron, comparator speed, bias settling) are in the [datasheet](doc/datasheet.md), each from its own testbench.
 
