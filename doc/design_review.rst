@@ -54,7 +54,7 @@ First review
      - medium
      - Counting only the conversions, the CPU budget missed test_short, power and a circuit fault on a long row, which would take CI past 30 minutes.
      - Every run counted, two minutes at most for one n=6 conversion, circuit faults only on short rows.
-     - Now: the bias fault sits on bias_startup. The conversion at ss_cold is timed alone (doc/notes/cpu-time.md).
+     - Now: the bias fault sits on bias_startup. The conversion at ss_cold is timed alone (63 s on one core, doc/notes/cpu-time.md), and the whole CI run on a clean clone took under 8 minutes on eight cores.
 
 Second review
 -------------
