@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was reviewed twice before design work, by reading and by arithmetic, without simulating a circuit. Each fault below was shown with a failing case, and the plan was fixed. The last column says which test or run covers the case, and whether it exists now or comes with a later part.
+The plan of the converter was reviewed twice, by reading and by arithmetic, without simulating a circuit. Each fault below was shown with a failing case, and the plan was fixed. The last column says which test or run covers the case, and whether it exists now or comes with a later part.
 
 First review
 ------------
