@@ -147,6 +147,37 @@ xmp1b t1 cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.
 xmp2a t2 vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmp2b t2 cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
+* wake-up boosts
+* The sink gates (about 10 pF), vbt and vbpc would otherwise be charged by a single
+* 1 uA unit after power-down. Each boost compares a copy of the node's diode with a
+* reference of about 0.1 uA and drives the node through a follower until the copy wins,
+* a few tens of mV from the operating point. The follower is then reverse biased.
+
+* 1/8 of a PMOS unit, 0.12 uA
+xsu_nu kn ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W/L of the sink unit, 1 uA at the operating point
+xsu_ns kn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* follower from vdd, tens of uA into the sink gates
+xsu_nb vdd kn vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* 1/10 of an NMOS unit, 0.1 uA
+xsu_td kt vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* quarter of the W/L of xmpbt, 0.25 uA at the operating point
+xsu_ts kt vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* low-Vt follower, still strong near 0.85 V at ss_cold
+xsu_tb sd kt vbt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* 1/10 of an NMOS unit, 0.1 uA
+xsu_pd kp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* copy of xmpbc, 1 uA at the operating point
+xsu_ps kp vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* low-Vt follower, as xsu_tb
+xsu_pb sd kp vbpc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Both followers return to vss through a regular-Vt switch that is open in power-down,
+* because the low-Vt devices alone leaked 0.14 uA there at ff_hot.
+* Ron far below that of the followers
+xsu_sw sd pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * power-down clamps
 * pulls the PMOS mirror gates to vdd
 xpdb ib pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -162,5 +193,9 @@ xpdnc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xpdop outp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matches xpdop
 xpdon outn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* boost comparators, followers off
+xpdkn kn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdkt kt pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdkp kp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends ota
