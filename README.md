@@ -32,11 +32,11 @@ Figures from the last whole run, `signoff run signoff/adc.toml` (the run that `m
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | State |
 |---|---|---|---|---|---|---|
-| Wake-up to bias within 2 % and common mode within 5 mV | at most 10 us | 8.7 | 9.1 | 7.7 | schematic | met on the schematic, open until the core is drawn and extracted |
-| Power-down current of the analog blocks | at most 1 uA at ff_hot | | | 0.12 | schematic | met |
-| Active current | at most 80 uA at tt | 30.6 | | | schematic | met |
-| Conversion at n=6, seven inputs, worst error | at most 1 LSB | 1 | 1 | 0 | schematic | met |
-| Conversion at n=6 at typical (conversion_typical) | at most 1 LSB | 1 | | | schematic | met |
+| Wake-up to bias within 2 % and common mode within 5 mV | at most 10 us | 3.13 | 5.63 | 3.90 | schematic | met on the schematic, open until the core is drawn and extracted |
+| Power-down current of the analog blocks | at most 1 uA at ff_hot | | | 0.122 | schematic | met |
+| Active current | at most 80 uA at tt | 31.3 | | | schematic | met |
+| Conversion at n=6, seven inputs, worst error | at most 1 LSB | 0 | 1 | 0 | schematic | met |
+| Conversion at n=6 at typical (conversion_typical) | at most 1 LSB | 0 | | | schematic | met |
 | Test-mode shorted input against the code predicted from Vnull, three seeds | at most 1 LSB | 0, 0, 0 | | | schematic | met |
 | CMFB phase margin | at least 50 deg | 77.7 | 82.1 | 72.8 | schematic | met on the schematic, open until the core is drawn and extracted |
 | Bias start-up, supply ramp and power-down release | at most 10 us | 0.42 | 0.55 | 0.36 | schematic | met |
@@ -47,7 +47,7 @@ Figures from the last whole run, `signoff run signoff/adc.toml` (the run that `m
 | Controller bench and reset test | 0 failures, 0 unknowns | | | | Icarus | not built |
 | Controller through OpenROAD: violations, setup and hold slack | 0, at least 0 ns | | | | flow | not built |
 
-The conversion errors of 1 LSB sit at inputs that lie close to a code edge: 0 mV at tt (exactly on the edge between 31 and 32) and ±180 mV at ss_cold (0.2 LSB from an edge, where the Gm compression of 0.58 % moves the code). The peak integrator state stays under 390 mV (limit 500 mV), and none of the 1,300 comparator decisions checked in these runs went against the sign of the state. The planted bias fault (tests/faults/bias_no_startup.patch) is caught by bias_startup.
+At ss_cold the errors of 1 LSB sit at inputs close to a code edge: 0 mV lies exactly on the edge between 31 and 32, and ±180 mV lie 0.2 LSB from an edge, where the Gm compression of 0.58 % moves the code. The three seeds of the test-mode row had null inputs of +3.8, -2.4 and +16.6 mV and gave the predicted codes 30, 32 and 26. The peak integrator state stays under 391 mV (limit 500 mV), and none of the 1,252 comparator decisions checked in the conversions went against the sign of the state. The reset leaves under 1 uV one period after a conversion at every corner. The planted bias fault (tests/faults/bias_no_startup.patch) is caught by bias_startup. The run took 7 minutes on eight cores.
 
 ![Codes and errors at n = 6 at the three corners](doc/plots/transfer_n6.png)
 

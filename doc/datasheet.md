@@ -46,7 +46,7 @@ The reference conversion and the serial stream are not built yet, and sdo is hel
 
 | Block | Content | Current at tt |
 |---|---|---|
-| core | Krummenacher transconductor with a second, crossed cell that cancels most of the cubic term, folded cascode output, CMFB by two degenerated NMOS pairs against vcmo, 2 x 2 pF MIM | 22 uA |
+| core | Krummenacher transconductor with a second, crossed cell that cancels most of the cubic term, folded cascode output with self-ending wake-up boosts on its bias gates, CMFB by two degenerated NMOS pairs against vcmo with a slew assist, 2 x 2 pF MIM | 22.5 uA |
 | mux | Transmission gates for input, reference direct and crossed and zero, with break-before-make drivers, and a low-Vt reset switch across intp and intn | leakage only |
 | comparator | Resistor-loaded NMOS preamp, StrongARM latch, NOR output latch | 4.1 uA |
 | bias | Beta multiplier on res_high_po with start-up and power-down, cascoded output sinks, vcmo reference | 4.0 uA |

@@ -4,4 +4,4 @@ With a 0.1 ns maximum step the first run at ff_hot gave both decisions inverted,
 
 With a maximum step of 50 ps or 20 ps the same circuit decided correctly at every corner, including 0.2 mV of input at tt. The testbench now runs with a 20 ps maximum step, and any deck that simulates the comparator in a conversion needs a similar limit around the strobe edges.
 
-The conversion bench keeps a 10 ns maximum step, because a 20 ps step over 76 us would not fit the two minutes that a conversion may take. It checks instead that every decision whose input exceeds 2 mV follows the sign of the integrator state at the strobe (wrong_decisions). In the whole `signoff run` the 21 conversions at tt, ss_cold and ff_hot checked about 1,300 such decisions and found none wrong.
+The conversion bench keeps a 10 ns maximum step, because a 20 ps step over 76 us would not fit the two minutes that a conversion may take. It checks instead that every decision whose input exceeds 2 mV follows the sign of the integrator state at the strobe (wrong_decisions). In the whole `signoff run` the 21 conversions at tt, ss_cold and ff_hot checked 1,252 such decisions and found none wrong.
