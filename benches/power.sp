@@ -32,7 +32,7 @@ vn1 n1 0 {vdd}
 vn0 n0 0 0
 vtest test 0 0
 
-xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset strobe comp adc
+xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop strobe comp adc
 
 * a residue of 150 mV left on the integrator; the reset during wake-up must clear it
 .ic v(xadc.intp)=0.925 v(xadc.intn)=0.775

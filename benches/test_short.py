@@ -17,7 +17,7 @@ DC_DECK = """* OTA null input with both outputs held at the common mode
 .include "{root}/cells/adc.spice"
 
 * the converter comes first, as in the conversion deck, so that both draw the same mismatch
-xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset strobe comp adc
+xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop strobe comp adc
 
 vdd vdd 0 {{vdd}}
 vcm_input cm 0 0.4

@@ -1,10 +1,12 @@
-* Integrator core: transconductor, common-mode feedback and MIM integrating capacitors
+* Integrator core: chopped transconductor, common-mode feedback and MIM integrating capacitors
 .include ota.spice
 .include cmfb.spice
+.include chop.spice
 
-.subckt core vdd vss pd otap otan intp intn ib_ota ib_cmfb vcmo
+.subckt core vdd vss pd chop otap otan intp intn ib_ota ib_cmfb vcmo
 
-xota vdd vss pd otap otan intp intn cmc ib_ota ota
+xota vdd vss pd gp gn op on cmc ib_ota ota
+xchop vdd vss chop otap otan gp gn op on intp intn chop
 xcmfb vdd vss pd intp intn vcmo cmc ib_cmfb cmfb
 
 * integrating capacitors, 4 x 0.5 pF a side
@@ -24,5 +26,10 @@ cwp intp vss 30f
 cwn intn vss 30f
 * cmc spans both output branches
 cwc cmc vss 10f
+* gates and outputs of the transconductor run to the crossings
+cwgp gp vss 10f
+cwgn gn vss 10f
+cwop op vss 10f
+cwon on vss 10f
 
 .ends core
