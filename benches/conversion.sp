@@ -33,13 +33,14 @@ vn2 n2 0 {vdd}
 vn1 n1 0 {vdd}
 vn0 n0 0 0
 vtest test 0 0
+vchop_en chop_en 0 {vdd}
 
 xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop strobe comp adc
 
 .control
-save v(vinp_s) v(vinn_s) v(done) v(strobe) v(comp) v(xadc.intp) v(xadc.intn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
+save v(vinp_s) v(vinn_s) v(done) v(strobe) v(comp) v(chop) v(xadc.intp) v(xadc.intn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 tran 5n 76u 0 10n
-wrdata state.txt v(xadc.intp) v(xadc.intn) v(comp)
+wrdata state.txt v(xadc.intp) v(xadc.intn) v(comp) v(strobe) v(chop)
 
 * code at the end, only if the conversion finished
 let last = length(time) - 1
@@ -81,6 +82,7 @@ if finished = 1
   end
 end
 
+echo "vin_mv = $&vin_mv"
 echo "code = $&code"
 echo "wanted_code = $&wanted"
 echo "code_error_lsb = $&code_error_lsb"

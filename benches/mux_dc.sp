@@ -160,22 +160,22 @@ meas tran e20 when v(g_in)=h rise=1
 meas tran e60 when v(g_refx)=h rise=1
 meas tran e100 when v(g_refd)=h rise=1
 meas tran e140 when v(g_zero)=h rise=1
-meas tran on_in_n when v(xmux_gap.in_en)=h rise=1
-meas tran on_in_p when v(xmux_gap.in_enb)=h fall=1
-meas tran off_in_n when v(xmux_gap.in_en)=h fall=1
-meas tran off_in_p when v(xmux_gap.in_enb)=h rise=1
-meas tran on_refx_n when v(xmux_gap.refx_en)=h rise=1
-meas tran on_refx_p when v(xmux_gap.refx_enb)=h fall=1
-meas tran off_refx_n when v(xmux_gap.refx_en)=h fall=1
-meas tran off_refx_p when v(xmux_gap.refx_enb)=h rise=1
-meas tran on_refd_n when v(xmux_gap.refd_en)=h rise=1
-meas tran on_refd_p when v(xmux_gap.refd_enb)=h fall=1
-meas tran off_refd_n when v(xmux_gap.refd_en)=h fall=1
-meas tran off_refd_p when v(xmux_gap.refd_enb)=h rise=1
-meas tran on_zero_n when v(xmux_gap.zero_en)=h rise=1
-meas tran on_zero_p when v(xmux_gap.zero_enb)=h fall=1
-meas tran off_zero_n when v(xmux_gap.zero_en)=h fall=1
-meas tran off_zero_p when v(xmux_gap.zero_enb)=h rise=1
+meas tran on_in_n when v(xmux_gap.xin.en)=h rise=1
+meas tran on_in_p when v(xmux_gap.xin.enb)=h fall=1
+meas tran off_in_n when v(xmux_gap.xin.en)=h fall=1
+meas tran off_in_p when v(xmux_gap.xin.enb)=h rise=1
+meas tran on_refx_n when v(xmux_gap.xrefx.en)=h rise=1
+meas tran on_refx_p when v(xmux_gap.xrefx.enb)=h fall=1
+meas tran off_refx_n when v(xmux_gap.xrefx.en)=h fall=1
+meas tran off_refx_p when v(xmux_gap.xrefx.enb)=h rise=1
+meas tran on_refd_n when v(xmux_gap.xrefd.en)=h rise=1
+meas tran on_refd_p when v(xmux_gap.xrefd.enb)=h fall=1
+meas tran off_refd_n when v(xmux_gap.xrefd.en)=h fall=1
+meas tran off_refd_p when v(xmux_gap.xrefd.enb)=h rise=1
+meas tran on_zero_n when v(xmux_gap.xzero.en)=h rise=1
+meas tran on_zero_p when v(xmux_gap.xzero.enb)=h fall=1
+meas tran off_zero_n when v(xmux_gap.xzero.en)=h fall=1
+meas tran off_zero_p when v(xmux_gap.xzero.enb)=h rise=1
 
 * A switch is on once either device is on, and off once both are off.
 let on_in = min(on_in_n, on_in_p) - e20

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Test-mode shorted-input code against the code predicted from the OTA's null input."""
+"""Test-mode shorted-input code against the code predicted from the OTA's null input in both chop states."""
 import math
 import os
 import re
@@ -18,6 +18,9 @@ DC_DECK = """* OTA null input with both outputs held at the common mode
 
 * the converter comes first, as in the conversion deck, so that both draw the same mismatch
 xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop strobe comp adc
+
+.param chop_state = 0
+vchop chop 0 {{chop_state*vdd}}
 
 vdd vdd 0 {{vdd}}
 vcm_input cm 0 0.4
@@ -42,9 +45,17 @@ vhold_p xadc.intp hold_p 0
 vhold_n xadc.intn hold_n 0
 
 .control
+set num_threads=1
 dc vdiff -0.15 0.15 {step}
 let idiff = i(vhold_p) - i(vhold_n)
-wrdata null_sweep.txt idiff
+wrdata null_low.txt idiff
+
+* same mismatch draw, crossings swapped
+alterparam chop_state = 1
+reset
+dc vdiff -0.15 0.15 {step}
+let idiff = i(vhold_p) - i(vhold_n)
+wrdata null_high.txt idiff
 .endc
 .end
 """
@@ -68,9 +79,11 @@ def null_input_mv(vid, idiff):
     return 1000 * crossings[0]
 
 
-def predicted_code(vnull_mv, lsb_mv=LSB_MV):
-    """Shorted-input code: the offset counts in both halves, and Vnull = -Vos."""
-    return math.floor((200 - 2 * vnull_mv) / lsb_mv)
+def predicted_code(vnull_low_mv, vnull_high_mv, lsb_mv=LSB_MV):
+    """Shorted-input code: each chop state integrates for half the periods, its offset
+    counts in both halves of a period, and Vnull = -Vos. Without the chop both
+    arguments are the null input of the direct state."""
+    return math.floor((200 - (vnull_low_mv + vnull_high_mv)) / lsb_mv)
 
 
 def read_sweep(path):
@@ -95,7 +108,7 @@ def read_code(log):
     return int(codes[0])
 
 
-def conversion_deck(header, netlist):
+def conversion_deck(header, netlist, chop_enable=True):
     """The conversion deck at n = 6 with the test input set, made from the conversion bench."""
     text = (ROOT / "benches/conversion.sp").read_text()
     controller = (ROOT / "benches/controller.inc").read_text().replace("$ROOT", str(ROOT))
@@ -103,7 +116,10 @@ def conversion_deck(header, netlist):
         (".include ../cells/adc.spice\n", f'.include "{header}"\n.include "{netlist}"\n.include "{ROOT}/cells/adc.spice"\n'),
         (".include controller.inc\n", controller),
         ("vtest test 0 0\n", "vtest test 0 {vdd}\n"),
+        (".control\n", ".control\nset num_threads=1\n"),
     ]
+    if not chop_enable:
+        edits.append(("vchop_en chop_en 0 {vdd}\n", "vchop_en chop_en 0 0\n"))
     lines = text.split("\n", 1)
     body = lines[1]
     for old, new in edits:
@@ -124,18 +140,24 @@ def simulate(deck, name, folder):
     return log
 
 
-def main():
+def main(chop_enable):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
 
     simulate(DC_DECK.format(header=header, netlist=netlist, root=ROOT, step=VID_STEP), "null.sp", folder)
-    vnull_mv = null_input_mv(*read_sweep(folder / "null_sweep.txt"))
+    vnull_low_mv = null_input_mv(*read_sweep(folder / "null_low.txt"))
+    vnull_high_mv = null_input_mv(*read_sweep(folder / "null_high.txt"))
 
-    code = read_code(simulate(conversion_deck(header, netlist), "shorted.sp", folder))
-    predicted = predicted_code(vnull_mv)
+    code = read_code(simulate(conversion_deck(header, netlist, chop_enable), "shorted.sp", folder))
+    if chop_enable:
+        predicted = predicted_code(vnull_low_mv, vnull_high_mv)
+    else:
+        predicted = predicted_code(vnull_low_mv, vnull_low_mv)
 
-    print(f"ota_offset_mv = {vnull_mv:.4f}")
+    print(f"ota_offset_mv = {vnull_low_mv:.4f}")
+    print(f"vnull_high_mv = {vnull_high_mv:.4f}")
+    print(f"chopped_offset_mv = {(vnull_low_mv + vnull_high_mv) / 2:.4f}")
     print(f"predicted_code = {predicted}")
     print(f"code = {code}")
     print(f"code_error_lsb = {abs(code - predicted)}")
@@ -143,7 +165,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(chop_enable="--chop-off" not in sys.argv[1:])
     except (OSError, ValueError, RuntimeError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"test_short: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,21 +2,22 @@
 `timescale 1ns / 1ps
 
 module adc_cosim (
-    input  logic [9:0]  inputs,
-    output logic [22:0] outputs
+    input  logic [10:0] inputs,
+    output logic [23:0] outputs
 );
 
     logic [11:0] code;
-    logic        pd, sel_in, sel_refd, sel_refx, sel_zero, int_reset, strobe;
+    logic        pd, sel_in, sel_refd, sel_refx, sel_zero, int_reset, strobe, chop;
     logic        ready, busy, done, sdo;
 
     controller controller (
-        .clk      (inputs[9]),
-        .rst_n    (inputs[8]),
-        .enable   (inputs[7]),
-        .start    (inputs[6]),
-        .n        (inputs[5:2]),
-        .test     (inputs[1]),
+        .clk      (inputs[10]),
+        .rst_n    (inputs[9]),
+        .enable   (inputs[8]),
+        .start    (inputs[7]),
+        .n        (inputs[6:3]),
+        .test     (inputs[2]),
+        .chop_en  (inputs[1]),
         .comp     (inputs[0]),
         .pd       (pd),
         .sel_in   (sel_in),
@@ -25,6 +26,7 @@ module adc_cosim (
         .sel_zero (sel_zero),
         .int_reset(int_reset),
         .strobe   (strobe),
+        .chop     (chop),
         .code     (code),
         .ready    (ready),
         .busy     (busy),
@@ -32,7 +34,7 @@ module adc_cosim (
         .sdo      (sdo)
     );
 
-    assign outputs = {pd, sel_in, sel_refd, sel_refx, sel_zero, int_reset, strobe,
+    assign outputs = {pd, sel_in, sel_refd, sel_refx, sel_zero, int_reset, strobe, chop,
                       ready, busy, done, sdo, code};
 
 endmodule

@@ -4,6 +4,8 @@
 // 0 to 3 with the comparator strobed at clock 3, then the reference with its
 // sign from that decision for clocks 4 to 7. A zero-input clock and one more
 // strobe read the residue sign, and code = up - (residue negative), saturated.
+// With chop_en high, chop crosses the transconductor for the second half of
+// the periods, so its offset integrates with both signs and cancels.
 `timescale 1ns / 1ps
 
 module controller (
@@ -13,6 +15,7 @@ module controller (
     input  logic        start,
     input  logic [3:0]  n,
     input  logic        test,
+    input  logic        chop_en,
     input  logic        comp,
     output logic        pd,
     output logic        sel_in,
@@ -21,6 +24,7 @@ module controller (
     output logic        sel_zero,
     output logic        int_reset,
     output logic        strobe,
+    output logic        chop,
     output logic [11:0] code,
     output logic        ready,
     output logic        busy,
@@ -70,8 +74,10 @@ module controller (
     logic [12:0] period;
     logic [12:0] up_count;
     logic [12:0] last_period;
+    logic [12:0] chop_period;
     logic        request;
     logic        test_latched;
+    logic        chop_latched;
 
     wire wake_done   = (wake_count == WAKE_CLOCKS - 1);
     wire last_phase  = (phase == 3'd7);
@@ -89,8 +95,10 @@ module controller (
             period       <= '0;
             up_count     <= '0;
             last_period  <= 13'd63;
+            chop_period  <= 13'd32;
             request      <= 1'b0;
             test_latched <= 1'b0;
+            chop_latched <= 1'b0;
             code         <= '0;
             pd           <= 1'b1;
             sel_in       <= 1'b0;
@@ -99,6 +107,7 @@ module controller (
             sel_zero     <= 1'b1;
             int_reset    <= 1'b0;
             strobe       <= 1'b0;
+            chop         <= 1'b0;
             ready        <= 1'b0;
             busy         <= 1'b0;
             done         <= 1'b0;
@@ -110,7 +119,9 @@ module controller (
                 request      <= 1'b1;
                 busy         <= 1'b1;
                 test_latched <= test;
+                chop_latched <= chop_en;
                 last_period  <= (13'd1 << n_clamped) - 13'd1;
+                chop_period  <= 13'd1 << (n_clamped - 4'd1);
             end
 
             case (state)
@@ -188,6 +199,9 @@ module controller (
                             period   <= period + 13'd1;
                             sel_zero <= test_latched;
                             sel_in   <= !test_latched;
+                            // The swap falls in the mux's break-before-make gap.
+                            if (period + 13'd1 == chop_period)
+                                chop <= chop_latched;
                         end
                     end
                 end
@@ -200,6 +214,7 @@ module controller (
                         code      <= saturate(up_count, !comp, last_period + 13'd1);
                         done      <= 1'b1;
                         busy      <= 1'b0;
+                        chop      <= 1'b0;
                         int_reset <= 1'b1;
                         sel_zero  <= 1'b1;
                         if (enable) begin

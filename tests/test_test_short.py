@@ -10,19 +10,33 @@ import test_short  # noqa: E402
 # prediction: the offset counts twice, with the sign of the null input
 
 def test_prediction_centre():
-    assert test_short.predicted_code(0.0) == 32
+    assert test_short.predicted_code(0.0, 0.0) == 32
 
 
 def test_prediction_follows_null_input_sign():
-    # a series source of -5 mV needs +5 mV to null, and the reverse
-    assert test_short.predicted_code(5.0) == 30
-    assert test_short.predicted_code(-5.0) == 33
+    # without the chop a series source of -5 mV needs +5 mV to null, and the reverse
+    assert test_short.predicted_code(5.0, 5.0) == 30
+    assert test_short.predicted_code(-5.0, -5.0) == 33
 
 
 def test_prediction_counts_offset_twice():
     # 3.2 mV of null input moves 6.4 mV, one step and a bit
-    assert test_short.predicted_code(3.2) == 30
-    assert test_short.predicted_code(1.5) == 31
+    assert test_short.predicted_code(3.2, 3.2) == 30
+    assert test_short.predicted_code(1.5, 1.5) == 31
+
+
+def test_chopped_prediction_cancels_the_offset():
+    # a transconductor offset nulls with opposite signs in the two chop states
+    assert test_short.predicted_code(16.6, -16.6) == 32
+    assert test_short.predicted_code(-5.0, 5.0) == 32
+
+
+def test_chopped_prediction_keeps_the_residual():
+    # 3.2 and -2.2 mV leave 1 mV, which lowers the code by 0.16 LSB across the edge
+    assert test_short.predicted_code(3.2, -2.2) == 31
+    assert test_short.predicted_code(-2.2, 3.2) == 31
+    # a series source ahead of both crossings nulls with the same sign in both states
+    assert test_short.predicted_code(5.0, 5.0) == 30
 
 
 # null input from a sweep
@@ -92,5 +106,12 @@ def test_conversion_deck_sets_test_mode():
     deck = test_short.conversion_deck("header.spice", "cells.spice")
     assert "vtest test 0 {vdd}" in deck
     assert "vtest test 0 0\n" not in deck
+    assert "vchop_en chop_en 0 {vdd}\n" in deck
     assert '.include "cells.spice"' in deck
     assert "$ROOT" not in deck
+
+
+def test_conversion_deck_without_chop():
+    deck = test_short.conversion_deck("header.spice", "cells.spice", chop_enable=False)
+    assert "vchop_en chop_en 0 0\n" in deck
+    assert "vchop_en chop_en 0 {vdd}" not in deck
