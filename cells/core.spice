@@ -20,16 +20,4 @@ xcn2 intn vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcn3 intn vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcn4 intn vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-* wire estimates
-* intp and intn run past the capacitor array to the mux and comparator
-cwp intp vss 30f
-cwn intn vss 30f
-* cmc spans both output branches
-cwc cmc vss 10f
-* gates and outputs of the transconductor run to the crossings
-cwgp gp vss 10f
-cwgn gn vss 10f
-cwop op vss 10f
-cwon on vss 10f
-
 .ends core

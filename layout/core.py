@@ -1,0 +1,523 @@
+#!/usr/bin/env python3
+"""Draws the integrator core from Magic's sky130 device cells and writes its GDS and a PNG."""
+import math
+import os
+import re
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, "build", "layout")
+DEVICES = os.path.join(BUILD, "devices")
+PNG = os.path.join(ROOT, "doc", "plots", "core_layout.png")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PORTS = "vdd vss pd chop otap otan intp intn ib_ota ib_cmfb vcmo".split()
+
+NWELL, DIFF, TAP, LI, MCON = (64, 20), (65, 20), (65, 44), (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
+VIA3, MET4, VIA4, MET5 = (70, 44), (71, 20), (71, 44), (72, 20)
+LABEL = {MET3: (70, 5)}
+
+GRID = 0.005
+TRACK_PITCH = 0.8
+SPINE_PITCH = 0.8
+SAME_GAP = 0.4
+CLASS_GAP = 1.5
+MAX_FINGER = 12.0
+REST_WIDTH = 160.0
+
+# Floorplan, top to bottom. "d:" is a dummy with every terminal on the bulk
+# of the device it copies, "/n" draws 1/n of the width (the parts merge in LVS).
+FLOORPLAN = [
+    # tail units as a 3 x 3 Latin square, tail of the opposing cell on the diagonal
+    ("xota", "d:xmt1a xmt1a xmt2a xmtc1 d:xmt1a xmpbb"),
+    ("xota", "d:xmt1a xmt2b xmpba xmt1b d:xmt1a xmpn"),
+    ("xota", "d:xmt1a xmtc2 xmt1c xmt2c d:xmt1a xmpnc"),
+    # input pairs ABBA, each half in a well on its own source
+    ("xota", "d:xm1/2 xm1/2 xm2/2 xm2/2 xm1/2 d:xm1/2 "
+             "d:xmc1/2 xmc1/2 xmc2/2 xmc2/2 xmc1/2 d:xmc1/2"),
+    # degeneration, series pairs ABBA in the shared wells x and xc
+    ("xota", "d:xm3a1 xm3a1 xm3a2 xm4a1 xm4a2 xm4b1 xm4b2 xm3b1 xm3b2 d:xm3a1 "
+             "d:xmc3a1 xmc3a1 xmc3a2 xmc4a1 xmc4a2 xmc4b1 xmc4b2 xmc3b1 xmc3b2 d:xmc3a1"),
+    # fixed output sources with their diode at the ends
+    ("xota", "d:xmp1a/2 xmpbt/2 xmp1a/2 xmp2a/2 xmp2a/2 xmp1a/2 xmpbt/2 d:xmp1a/2"),
+    # controlled output sources with the CMFB loads that copy them
+    ("xota", "d:xmp1b/2 xcmfb.xmla/2 xmp1b/2 xmp2b/2 xcmfb.xmlb/2 "
+             "xcmfb.xmlb/2 xmp2b/2 xmp1b/2 xcmfb.xmla/2 d:xmp1b/2 xmpc1 xmpc2"),
+    ("", "rest pfet"),
+    # fold sinks, cross-coupled over two rows
+    ("xota", "d:xmn1a xmn1a xmn2a xmn2b xmn1b xmn1c xmn2c d:xmn1a xmnb"),
+    ("xota", "d:xmn1a xmn2d xmn1d xmn1e xmn2e xmn2f xmn1f d:xmn1a xmnpc"),
+    ("xota", "xmnbt xmnl1 xmnl2 xmnc1 xmnc2"),
+    # CMFB tails and sensing pairs, ABBA on the nodes a and cmc
+    ("xcmfb", "d:xmta1 xmcna xmta1 xmta2 xmtb2 xmtb1 xmcnb d:xmta1 "
+              "d:xma1 xma1 xma2 xmb2 xmb1 d:xma1"),
+    ("", "rest nfet"),
+    ("xcmfb", "xra xrb"),
+]
+
+# MIM units, intp (p) and intn (n) in a common-centroid 2 x 4 array. No dummy
+# units: a dummy MIM would be a new device in LVS.
+CAPS = ["p n n p", "n p p n"]
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                             (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, half):
+    rect(cell, layer, x - half, y - half, x + half, y + half)
+
+
+# netlist
+
+def read_subckts(path, subckts):
+    folder = os.path.dirname(path)
+    lines = []
+    for raw in open(path):
+        raw = raw.split("$")[0].rstrip()
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw and not raw.startswith("*"):
+            lines.append(raw)
+    current = None
+    for line in lines:
+        words = line.split()
+        key = words[0].lower()
+        if key == ".include":
+            read_subckts(os.path.join(folder, words[1].strip("\"'")), subckts)
+        elif key == ".subckt":
+            current = subckts[words[1]] = {"ports": words[2:], "items": []}
+        elif key == ".ends":
+            current = None
+        elif current is not None and key.startswith("x"):
+            nets = [w for w in words[1:] if "=" not in w]
+            params = dict(w.split("=") for w in words[1:] if "=" in w)
+            current["items"].append((words[0], nets[:-1], nets[-1], params))
+    return subckts
+
+
+def flatten(subckts, name, prefix="", netmap=None):
+    devices = {}
+    body = subckts[name]
+    netmap = netmap or {p: p for p in body["ports"]}
+    for inst, nets, model, params in body["items"]:
+        local = [netmap.get(n, prefix + n) for n in nets]
+        if model in subckts:
+            inner = dict(zip(subckts[model]["ports"], local))
+            devices.update(flatten(subckts, model, prefix + inst + ".", inner))
+        else:
+            devices[prefix + inst] = {"model": model, "nets": local,
+                                      "w": float(params.get("w", 0)),
+                                      "l": float(params.get("l", 0))}
+    return devices
+
+
+# device cells
+
+def fingers(width):
+    count = max(1, math.ceil(width / MAX_FINGER - 1e-9))
+    while abs(width / count * 100 - round(width / count * 100)) > 1e-6:
+        count += 1
+    return count
+
+
+def cell_name(model, w, l, nf):
+    short = model.replace("sky130_fd_pr__", "")
+    return f"{short}_w{w:g}_l{l:g}_nf{nf}".replace(".", "p")
+
+
+def device_script(name, model, params):
+    lines = [f"load {name} -force",
+             f"set p [sky130::{model}_defaults]"]
+    lines += [f"dict set p {k} {v}" for k, v in params.items()]
+    lines += [f"sky130::{model}_draw $p", f"gds write {name}.gds"]
+    return lines
+
+
+def generate(specs):
+    os.makedirs(DEVICES, exist_ok=True)
+    script = []
+    for name, (model, params) in sorted(specs.items()):
+        if not os.path.exists(os.path.join(DEVICES, name + ".gds")):
+            script += device_script(name, model, params)
+    if script:
+        with open(os.path.join(DEVICES, "gen.tcl"), "w") as out:
+            out.write("\n".join(script + ["quit -noprompt", ""]))
+        rc = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "gen.tcl"],
+                       cwd=DEVICES, check=True, stdout=subprocess.DEVNULL)
+    cells = {}
+    for name in specs:
+        cells[name] = gdstk.read_gds(os.path.join(DEVICES, name + ".gds")).top_level()[0]
+    return cells
+
+
+def boxes(cell, layer):
+    return [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
+
+
+def union_box(found):
+    return (min(b[0][0] for b in found), min(b[0][1] for b in found),
+            max(b[1][0] for b in found), max(b[1][1] for b in found))
+
+
+def unit_info(cell, kind):
+    """Terminal geometry of one generated cell, in its own coordinates."""
+    info = {"cell": cell, "kind": kind}
+    shapes = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) != (235, 4)]
+    info["box"] = union_box(shapes)
+    ring = union_box(boxes(cell, TAP))
+    info["ring"] = (ring[0] + 0.085, ring[1] + 0.085)
+    wells = boxes(cell, NWELL)
+    info["well"] = union_box(wells) if wells else None
+    if kind == "res":
+        ends = [b for b in boxes(cell, LI) if abs(b[1][0] - b[0][0] - 0.35) < 0.01
+                and b[1][1] - b[0][1] < 5]
+        info["ends"] = sorted(((b[0][0] + b[1][0]) / 2, b[0][1]) for b in ends)
+        return info
+    diff = union_box(boxes(cell, DIFF))
+    metal = boxes(cell, MET1)
+    info["stripes"] = sorted(((b[0][0] + b[1][0]) / 2, b[0][1]) for b in metal
+                             if b[1][1] <= diff[3] + 0.01)
+    info["gates"] = sorted(b for b in metal if b[0][1] > diff[3])
+    return info
+
+
+# placement
+
+def parse_slot(token, prefix):
+    dummy = token.startswith("d:")
+    token = token[2:] if dummy else token
+    name, _, parts = token.partition("/")
+    if "." not in name and prefix:
+        name = prefix + "." + name
+    return name, int(parts or 1), dummy
+
+
+def slot_spec(device, parts):
+    model = device["model"]
+    if "res_high_po" in model:
+        # Magic extracts the snake about 0.3 um shorter per segment than drawn.
+        segments = 10
+        return ("res", "sky130_fd_pr__res_high_po_0p35",
+                {"l": snap(device["l"] / segments + 0.3), "nx": segments, "snake": 1})
+    w = device["w"] / parts
+    nf = fingers(w)
+    kind = "pfet" if "pfet" in model else "nfet"
+    return (kind, model, {"w": snap(w / nf), "l": device["l"], "nf": nf, "botc": 0})
+
+
+def build_rows(devices):
+    rows = []
+    placed = {}
+    for prefix, text in FLOORPLAN:
+        if text.startswith("rest"):
+            rows.append(text)
+            continue
+        row = []
+        for token in text.split():
+            name, parts, dummy = parse_slot(token, prefix)
+            row.append((name, parts, dummy))
+            if not dummy:
+                placed[name] = placed.get(name, 0) + 1 / parts
+        rows.append(row)
+    for name, share in placed.items():
+        if abs(share - 1) > 1e-6:
+            sys.exit(f"layout: {name} is placed {share:g} times")
+    expanded = []
+    for row in rows:
+        if not isinstance(row, str):
+            expanded.append(row)
+            continue
+        kind = row.split()[1]
+        rest = sorted((devices[n]["model"], n) for n in devices
+                      if n not in placed and kind in devices[n]["model"])
+        line, width = [], 0.0
+        for model, name in rest:
+            placed[name] = 1
+            size = max(devices[name]["l"], 0.5) + 3
+            if width + size > REST_WIDTH:
+                expanded.append(line)
+                line, width = [], 0.0
+            line.append((name, 1, False))
+            width += size
+        if line:
+            expanded.append(line)
+    missing = [n for n in devices if n not in placed and "cap_mim" not in devices[n]["model"]]
+    if missing:
+        sys.exit("layout: not in the floorplan: " + " ".join(missing))
+    return expanded
+
+
+class Slot:
+    def __init__(self, name, device, unit, dummy):
+        self.name, self.device, self.unit, self.dummy = name, device, unit, dummy
+        self.x = 0.0
+
+    @property
+    def bulk(self):
+        return self.device["nets"][-1]
+
+    def net(self, terminal):
+        if self.dummy or terminal == "b":
+            return self.bulk
+        if self.unit["kind"] == "res":
+            return self.device["nets"][terminal]
+        d, g, s, b = self.device["nets"]
+        return {"d": d, "g": g, "s": s, "b": b}[terminal]
+
+    def group(self):
+        return (self.device["model"], self.bulk if self.unit["kind"] == "pfet" else "")
+
+
+def main():
+    subckts = read_subckts(os.path.join(ROOT, "cells", "core.spice"), {})
+    devices = flatten(subckts, "core")
+    rows = build_rows(devices)
+
+    specs = {}
+    row_slots = []
+    for row in rows:
+        slots = []
+        for name, parts, dummy in row:
+            kind, model, params = slot_spec(devices[name], parts)
+            unit = cell_name(model, params.get("w", 0.35), params["l"], params.get("nf", params.get("nx")))
+            specs[unit] = (model, params)
+            slots.append((name, unit, kind, dummy))
+        row_slots.append(slots)
+    cap = devices[[n for n in devices if "cap_mim" in devices[n]["model"]][0]]
+    cap_unit = cell_name(cap["model"], cap["w"], cap["l"], 1)
+    specs[cap_unit] = (cap["model"], {"w": cap["w"], "l": cap["l"]})
+    cells = generate(specs)
+    units = {}
+
+    top = gdstk.Cell("core")
+    library = gdstk.Library("core_lib", unit=1e-6, precision=1e-9)
+
+    # rows in x
+    layout_rows = []
+    for slots in row_slots:
+        row, cursor, last = [], 0.0, None
+        for name, unit_name, kind, dummy in slots:
+            if unit_name not in units:
+                units[unit_name] = unit_info(cells[unit_name], kind)
+            slot = Slot(name, devices[name], units[unit_name], dummy)
+            box = slot.unit["box"]
+            if last is not None:
+                cursor += SAME_GAP if slot.group() == last.group() else CLASS_GAP
+            slot.x = snap(cursor - box[0])
+            cursor = slot.x + box[2]
+            row.append(slot)
+            last = slot
+        layout_rows.append(row)
+    width = max(row[-1].x + row[-1].unit["box"][2] for row in layout_rows)
+
+    # terminals per channel: gates go up into channel 2i, the rest down into 2i+1
+    channels = [[] for _ in range(2 * len(layout_rows))]
+    for index, row in enumerate(layout_rows):
+        for slot in row:
+            unit = slot.unit
+            down = channels[2 * index + 1]
+            down.append((slot.net("b"), slot.x + unit["ring"][0], slot, "ring"))
+            if unit["kind"] == "res":
+                for terminal, (x, _) in enumerate(unit["ends"]):
+                    down.append((slot.net(terminal), slot.x + x, slot, ("end", terminal)))
+                continue
+            for k, (x, _) in enumerate(unit["stripes"]):
+                down.append((slot.net("s" if k % 2 == 0 else "d"), slot.x + x, slot, ("stripe", k)))
+            gates = unit["gates"]
+            middle = (gates[0][0][0] + gates[-1][1][0]) / 2
+            channels[2 * index].append((slot.net("g"), slot.x + middle, slot, "gate"))
+
+    # spines: nets in more than one channel, and every port
+    seen = {}
+    for index, terminals in enumerate(channels):
+        for net, *_ in terminals:
+            seen.setdefault(net, set()).add(index)
+    spined = sorted(n for n in seen if len(seen[n]) > 1 or n in PORTS)
+    spined = [n for n in spined if n != "vss"] + ["vss"]
+    spine_x = {net: snap(width + 3 + k * SPINE_PITCH) for k, net in enumerate(spined)}
+
+    # tracks: left-edge packing of each net's span
+    tracks = []
+    for terminals in channels:
+        spans = {}
+        for net, x, *_ in terminals:
+            lo, hi = spans.get(net, (x, x))
+            spans[net] = (min(lo, x), max(hi, x))
+        for net in spans:
+            if net in spine_x:
+                spans[net] = (spans[net][0], spine_x[net])
+        lanes, assigned = [], {}
+        for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
+            for lane, end in enumerate(lanes):
+                if end + 1.0 < lo:
+                    break
+            else:
+                lanes.append(0.0)
+                lane = len(lanes) - 1
+            lanes[lane] = hi
+            assigned[net] = (lane, lo, hi)
+        tracks.append((len(lanes), assigned))
+
+    # rows and channels in y, top down
+    y = 0.0
+    lane_y, row_bottom = [], []
+    for index, row in enumerate(layout_rows):
+        count, _ = tracks[2 * index]
+        y -= 1.0
+        lane_y.append([snap(y - k * TRACK_PITCH) for k in range(count)][::-1])
+        y -= max(count - 1, 0) * TRACK_PITCH + 1.2
+        height = max(s.unit["box"][3] - s.unit["box"][1] for s in row)
+        y = snap(y - height)
+        row_bottom.append(y)
+        count, _ = tracks[2 * index + 1]
+        y -= 1.2
+        lane_y.append([snap(y - k * TRACK_PITCH) for k in range(count)])
+        y -= max(count - 1, 0) * TRACK_PITCH + 1.0
+    bottom = y
+
+    # devices, well bridges between neighbours of one group
+    for index, row in enumerate(layout_rows):
+        for k, slot in enumerate(row):
+            slot.y = snap(row_bottom[index] - slot.unit["box"][1])
+            top.add(gdstk.Reference(slot.unit["cell"], (slot.x, slot.y)))
+            if k and slot.unit["well"] and row[k - 1].group() == slot.group():
+                left, right = row[k - 1], slot
+                lw, rw = left.unit["well"], right.unit["well"]
+                rect(top, NWELL, left.x + lw[2] - 0.01, max(left.y + lw[1], right.y + rw[1]),
+                     right.x + rw[0] + 0.01, min(left.y + lw[3], right.y + rw[3]))
+
+    # jumpers from each terminal to its track
+    spine_span = {}
+    for index, terminals in enumerate(channels):
+        _, assigned = tracks[index]
+        for net, (lane, lo, hi) in assigned.items():
+            ty = lane_y[index][lane]
+            rect(top, MET2, lo - 0.25, ty - 0.2, hi + 0.25, ty + 0.2)
+            if net in spine_x:
+                square(top, VIA2, spine_x[net], ty, 0.1)
+                low, high = spine_span.get(net, (ty, ty))
+                spine_span[net] = (min(low, ty), max(high, ty))
+        for net, x, slot, what in terminals:
+            ty = lane_y[index][assigned[net][0]]
+            unit = slot.unit
+            if what == "gate":
+                gates = unit["gates"]
+                g0, g1 = gates[0], gates[-1]
+                rect(top, MET1, slot.x + g0[0][0], slot.y + g0[0][1], slot.x + g1[1][0], slot.y + g0[1][1])
+                rect(top, MET1, x - 0.13, slot.y + g0[0][1], x + 0.13, ty)
+            elif what == "ring":
+                rx, ry = unit["ring"]
+                square(top, MCON, x, slot.y + ry, 0.085)
+                rect(top, MET1, x - 0.145, slot.y + ry + 0.145, x + 0.145, ty)
+            elif what[0] == "end":
+                end_y = slot.y + unit["ends"][what[1]][1] + 0.3
+                square(top, MCON, x, end_y, 0.085)
+                rect(top, MET1, x - 0.145, end_y + 0.145, x + 0.145, ty)
+            else:
+                start = slot.y + unit["stripes"][what[1]][1]
+                rect(top, MET1, x - 0.115, start + 0.1, x + 0.115, ty)
+            square(top, MET1, x, ty, 0.16)
+            square(top, VIA1, x, ty, 0.075)
+
+    # capacitor array right of the spines, its bottom plates one sheet with the vss spine
+    cap_cell = cells[cap_unit]
+    library.add(cap_cell)
+    cbox = union_box([p.bounding_box() for p in cap_cell.polygons])
+    top_plate = union_box([b for b in boxes(cap_cell, MET4) if b[0][0] < 0])
+    pitch_x, pitch_y = cbox[2] - cbox[0] + 1.5, cbox[3] - cbox[1] + 1.5
+    left = spine_x["vss"] + 2.0 - cbox[0]
+    upper = -4.0 - cbox[3]
+    centers = {"p": [], "n": []}
+    for r, line in enumerate(CAPS):
+        for c, net in enumerate(line.split()):
+            cx, cy = snap(left + c * pitch_x), snap(upper - r * pitch_y)
+            top.add(gdstk.Reference(cap_cell, (cx, cy)))
+            centers[net].append((r, cx, cy))
+    array = (left + cbox[0], upper - pitch_y + cbox[1], left + 3 * pitch_x + cbox[2], upper + cbox[3])
+    rect(top, MET3, spine_x["vss"] - 0.2, array[1], array[2], array[3])
+    spine_span["vss"] = (min(spine_span["vss"][0], array[1] + 0.3), max(spine_span["vss"][1], array[3] - 0.3))
+
+    # intp on met4 buses above and below the array
+    plate_x = (top_plate[0] + top_plate[2]) / 2
+    for r, bus_y in ((0, array[3] + 1.0), (1, array[1] - 1.0)):
+        units_here = [(cx, cy) for rr, cx, cy in centers["p"] if rr == r]
+        for cx, cy in units_here:
+            edge = cy + (top_plate[3] if r == 0 else top_plate[1])
+            rect(top, MET4, cx + plate_x - 1.0, edge, cx + plate_x + 1.0, bus_y)
+        x_end = max(cx for cx, _ in units_here) + plate_x + 1.0
+        rect(top, MET4, spine_x["intp"] - 0.3, bus_y - 0.5, x_end, bus_y + 0.5)
+        square(top, VIA3, spine_x["intp"], bus_y, 0.1)
+        low, high = spine_span["intp"]
+        spine_span["intp"] = (min(low, bus_y - 0.3), max(high, bus_y + 0.3))
+
+    # intn on met5 straps through the middle of each row
+    for r in (0, 1):
+        units_here = [(cx, cy) for rr, cx, cy in centers["n"] if rr == r]
+        strap_y = units_here[0][1]
+        for cx, cy in units_here:
+            square(top, VIA4, cx + plate_x, cy, 0.4)
+        x_end = max(cx for cx, _ in units_here) + plate_x + 0.8
+        rect(top, MET5, spine_x["intn"] - 0.8, strap_y - 0.8, x_end, strap_y + 0.8)
+        square(top, VIA4, spine_x["intn"], strap_y, 0.4)
+        square(top, MET4, spine_x["intn"], strap_y, 0.6)
+        square(top, VIA3, spine_x["intn"], strap_y, 0.1)
+        low, high = spine_span["intn"]
+        spine_span["intn"] = (min(low, strap_y - 0.3), max(high, strap_y + 0.3))
+
+    # spines and port labels
+    for net, x in spine_x.items():
+        low, high = spine_span[net]
+        rect(top, MET3, x - 0.2, low - 0.3, x + 0.2, high + 0.3)
+        if net in PORTS:
+            top.add(gdstk.Label(net, (x, snap(high)), layer=LABEL[MET3][0], texttype=LABEL[MET3][1]))
+
+    for unit in units.values():
+        library.add(unit["cell"])
+    library.add(top)
+    os.makedirs(BUILD, exist_ok=True)
+    library.write_gds(os.path.join(BUILD, "core.gds"))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {sum(len(r) for r in layout_rows)} transistor slots, "
+          f"{len(spined)} spines")
+    draw_png(top)
+
+
+def draw_png(top):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    colours = [(NWELL, "#c8c8a0"), (DIFF, "#3c9c3c"), ((66, 20), "#d04040"), (LI, "#a070c0"),
+               (MET1, "#4060e0"), (MET2, "#e0a020"), (MET3, "#20b0b0"), ((89, 44), "#a0a0a0"),
+               (MET4, "#8040a0"), (MET5, "#c06080")]
+    flat = top.copy("flat").flatten()
+    figure, axes = plt.subplots(figsize=(9, 7), dpi=110)
+    for layer, colour in colours:
+        shapes = [p.points for p in flat.polygons if (p.layer, p.datatype) == layer]
+        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45))
+    (x0, y0), (x1, y1) = flat.bounding_box()
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title("Integrator core, SKY130")
+    figure.tight_layout()
+    os.makedirs(os.path.dirname(PNG), exist_ok=True)
+    figure.savefig(PNG)
+
+
+if __name__ == "__main__":
+    main()
