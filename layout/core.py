@@ -18,7 +18,7 @@ PORTS = "vdd vss pd chop otap otan intp intn ib_ota ib_cmfb vcmo".split()
 NWELL, DIFF, TAP, LI, MCON = (64, 20), (65, 20), (65, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
 VIA3, MET4, VIA4, MET5 = (70, 44), (71, 20), (71, 44), (72, 20)
-LABEL = {MET3: (70, 5)}
+LABEL = {MET2: (69, 5), MET3: (70, 5)}
 
 GRID = 0.005
 TRACK_PITCH = 0.8
@@ -26,36 +26,37 @@ SPINE_PITCH = 0.8
 SAME_GAP = 0.4
 CLASS_GAP = 1.5
 MAX_FINGER = 12.0
-REST_WIDTH = 160.0
+REST_WIDTH = 120.0
+CAP_NETS = ["intp", "intn", "vss"]
 
 # Floorplan, top to bottom. "d:" is a dummy with every terminal on the bulk
 # of the device it copies, "/n" draws 1/n of the width (the parts merge in LVS).
 FLOORPLAN = [
     # tail units as a 3 x 3 Latin square, tail of the opposing cell on the diagonal
-    ("xota", "d:xmt1a xmt1a xmt2a xmtc1 d:xmt1a xmpbb"),
-    ("xota", "d:xmt1a xmt2b xmpba xmt1b d:xmt1a xmpn"),
-    ("xota", "d:xmt1a xmtc2 xmt1c xmt2c d:xmt1a xmpnc"),
+    ("xota", "d:xmt1a xmt1a xmt2a xmtc1 d:xmt1a xmpbb xmpc1 xmpc2"),
+    ("xota", "d:xmt1a xmt2b xmpba xmt1b d:xmt1a xmpn "
+             "d:xm3a1 xm3a1 xm3a2 xm4a1 xm4a2 xm4b1 xm4b2 xm3b1 xm3b2 d:xm3a1"),
+    ("xota", "d:xmt1a xmtc2 xmt1c xmt2c d:xmt1a xmpnc "
+             "d:xmc3a1 xmc3a1 xmc3a2 xmc4a1 xmc4a2 xmc4b1 xmc4b2 xmc3b1 xmc3b2 d:xmc3a1"),
     # input pairs ABBA, each half in a well on its own source
     ("xota", "d:xm1/2 xm1/2 xm2/2 xm2/2 xm1/2 d:xm1/2 "
              "d:xmc1/2 xmc1/2 xmc2/2 xmc2/2 xmc1/2 d:xmc1/2"),
-    # degeneration, series pairs ABBA in the shared wells x and xc
-    ("xota", "d:xm3a1 xm3a1 xm3a2 xm4a1 xm4a2 xm4b1 xm4b2 xm3b1 xm3b2 d:xm3a1 "
-             "d:xmc3a1 xmc3a1 xmc3a2 xmc4a1 xmc4a2 xmc4b1 xmc4b2 xmc3b1 xmc3b2 d:xmc3a1"),
     # fixed output sources with their diode at the ends
     ("xota", "d:xmp1a/2 xmpbt/2 xmp1a/2 xmp2a/2 xmp2a/2 xmp1a/2 xmpbt/2 d:xmp1a/2"),
     # controlled output sources with the CMFB loads that copy them
     ("xota", "d:xmp1b/2 xcmfb.xmla/2 xmp1b/2 xmp2b/2 xcmfb.xmlb/2 "
-             "xcmfb.xmlb/2 xmp2b/2 xmp1b/2 xcmfb.xmla/2 d:xmp1b/2 xmpc1 xmpc2"),
+             "xcmfb.xmlb/2 xmp2b/2 xmp1b/2 xcmfb.xmla/2 d:xmp1b/2"),
     ("", "rest pfet"),
-    # fold sinks, cross-coupled over two rows
-    ("xota", "d:xmn1a xmn1a xmn2a xmn2b xmn1b xmn1c xmn2c d:xmn1a xmnb"),
-    ("xota", "d:xmn1a xmn2d xmn1d xmn1e xmn2e xmn2f xmn1f d:xmn1a xmnpc"),
-    ("xota", "xmnbt xmnl1 xmnl2 xmnc1 xmnc2"),
+    # fold sinks, cross-coupled over three rows
+    ("xota", "d:xmn1a xmn1a xmn2a xmn2b xmn1b d:xmn1a xmnb"),
+    ("xota", "d:xmn1a xmn2c xmn1c xmn1d xmn2d d:xmn1a xmnpc"),
+    ("xota", "d:xmn1a xmn1e xmn2e xmn2f xmn1f d:xmn1a xmnbt"),
     # CMFB tails and sensing pairs, ABBA on the nodes a and cmc
-    ("xcmfb", "d:xmta1 xmcna xmta1 xmta2 xmtb2 xmtb1 xmcnb d:xmta1 "
-              "d:xma1 xma1 xma2 xmb2 xmb1 d:xma1"),
+    ("xota", "xmnl1 xmnl2 xmnc1 xmnc2 "
+             "d:xcmfb.xmta1 xcmfb.xmcna xcmfb.xmta1 xcmfb.xmta2 xcmfb.xmtb2 xcmfb.xmtb1 "
+             "xcmfb.xmcnb d:xcmfb.xmta1"),
+    ("xcmfb", "d:xma1 xma1 xma2 xmb2 xmb1 d:xma1 xra xrb"),
     ("", "rest nfet"),
-    ("xcmfb", "xra xrb"),
 ]
 
 # MIM units, intp (p) and intn (n) in a common-centroid 2 x 4 array. No dummy
@@ -206,10 +207,13 @@ def parse_slot(token, prefix):
 def slot_spec(device, parts):
     model = device["model"]
     if "res_high_po" in model:
-        # Magic extracts the snake about 0.3 um shorter per segment than drawn.
-        segments = 10
+        # Magic reads a snake of n segments of length l as n (l + 0.13) - 4.29 um
+        # (fitted at n = 10 and 20), so l is solved for the schematic's length. The
+        # generator rounds l badly off the 10 nm grid.
+        segments = 20
+        length = (device["l"] + 4.29) / segments - 0.13
         return ("res", "sky130_fd_pr__res_high_po_0p35",
-                {"l": snap(device["l"] / segments + 0.3), "nx": segments, "snake": 1})
+                {"l": round(length, 2), "nx": segments, "snake": 1})
     w = device["w"] / parts
     nf = fingers(w)
     kind = "pfet" if "pfet" in model else "nfet"
@@ -338,14 +342,29 @@ def main():
             middle = (gates[0][0][0] + gates[-1][1][0]) / 2
             channels[2 * index].append((slot.net("g"), slot.x + middle, slot, "gate"))
 
-    # spines: nets in more than one channel, and every port
-    seen = {}
+    # spines: the capacitor nets in a column of their own between the rows and
+    # the array, every other net that spans channels near the middle of its terminals
+    seen, where = {}, {}
     for index, terminals in enumerate(channels):
-        for net, *_ in terminals:
+        for net, x, *_ in terminals:
             seen.setdefault(net, set()).add(index)
-    spined = sorted(n for n in seen if len(seen[n]) > 1 or n in PORTS)
-    spined = [n for n in spined if n != "vss"] + ["vss"]
-    spine_x = {net: snap(width + 3 + k * SPINE_PITCH) for k, net in enumerate(spined)}
+            where.setdefault(net, []).append(x)
+    spine_x = {net: snap(width + 3 + k * SPINE_PITCH) for k, net in enumerate(CAP_NETS)}
+    taken = []
+    for net in sorted(seen, key=lambda n: min(seen[n]) - max(seen[n])):
+        if net in spine_x or len(seen[net]) < 2:
+            continue
+        low, high = min(seen[net]), max(seen[net])
+        xs = sorted(where[net])
+        home = round(xs[len(xs) // 2] / SPINE_PITCH)
+        for step in range(1000):
+            k = home + (step + 1) // 2 * (1 if step % 2 else -1)
+            x = snap(k * SPINE_PITCH)
+            if 1 < x < width - 1 and not any(x == tx and low <= th and tl <= high
+                                             for tx, tl, th in taken):
+                break
+        taken.append((x, low, high))
+        spine_x[net] = x
 
     # tracks: left-edge packing of each net's span
     tracks = []
@@ -356,7 +375,7 @@ def main():
             spans[net] = (min(lo, x), max(hi, x))
         for net in spans:
             if net in spine_x:
-                spans[net] = (spans[net][0], spine_x[net])
+                spans[net] = (min(spans[net][0], spine_x[net]), max(spans[net][1], spine_x[net]))
         lanes, assigned = [], {}
         for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
             for lane, end in enumerate(lanes):
@@ -398,12 +417,15 @@ def main():
                      right.x + rw[0] + 0.01, min(left.y + lw[3], right.y + rw[3]))
 
     # jumpers from each terminal to its track
-    spine_span = {}
+    spine_span, labelled = {}, set()
     for index, terminals in enumerate(channels):
         _, assigned = tracks[index]
         for net, (lane, lo, hi) in assigned.items():
             ty = lane_y[index][lane]
             rect(top, MET2, lo - 0.25, ty - 0.2, hi + 0.25, ty + 0.2)
+            if net in PORTS and net not in spine_x and net not in labelled:
+                labelled.add(net)
+                top.add(gdstk.Label(net, (snap(lo), ty), layer=LABEL[MET2][0], texttype=LABEL[MET2][1]))
             if net in spine_x:
                 square(top, VIA2, spine_x[net], ty, 0.1)
                 low, high = spine_span.get(net, (ty, ty))
@@ -489,7 +511,7 @@ def main():
     library.write_gds(os.path.join(BUILD, "core.gds"))
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {sum(len(r) for r in layout_rows)} transistor slots, "
-          f"{len(spined)} spines")
+          f"{len(spine_x)} spines")
     draw_png(top)
 
 
