@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
 
-.PHONY: all setup rtl tables conversion test signoff pytest pending back-to-back plots clean
+.PHONY: all setup rtl tables layout conversion test signoff pytest pending back-to-back plots clean
 
 all: rtl
 
@@ -23,6 +23,11 @@ tables: build/sizing/.done
 build/sizing/.done: sizing/build_tables.py sizing/tables.py
 	$(PYTHON) sizing/build_tables.py build/sizing
 	touch $@
+
+# integrator core GDS from Magic's device cells, and its picture
+layout: setup
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) layout/core.py
 
 # one conversion at each of the seven inputs, typical corner
 conversion: setup rtl

@@ -26,8 +26,8 @@ SPINE_PITCH = 0.8
 SAME_GAP = 0.4
 CLASS_GAP = 1.5
 MAX_FINGER = 12.0
-REST_WIDTH = 120.0
-CAP_NETS = ["intp", "intn", "vss"]
+REST_WIDTH = 110.0
+CAP_NETS = ["vss", "intp", "intn"]
 
 # Floorplan, top to bottom. "d:" is a dummy with every terminal on the bulk
 # of the device it copies, "/n" draws 1/n of the width (the parts merge in LVS).
@@ -248,7 +248,7 @@ def build_rows(devices):
         line, width = [], 0.0
         for model, name in rest:
             placed[name] = 1
-            size = max(devices[name]["l"], 0.5) + 3
+            size = devices[name]["l"] + 2.0
             if width + size > REST_WIDTH:
                 expanded.append(line)
                 line, width = [], 0.0
@@ -452,50 +452,50 @@ def main():
             square(top, MET1, x, ty, 0.16)
             square(top, VIA1, x, ty, 0.075)
 
-    # capacitor array right of the spines, its bottom plates one sheet with the vss spine
+    # capacitor array under the rows, bottom plates on one met3 sheet with a strap to the vss spine
     cap_cell = cells[cap_unit]
     library.add(cap_cell)
     cbox = union_box([p.bounding_box() for p in cap_cell.polygons])
     top_plate = union_box([b for b in boxes(cap_cell, MET4) if b[0][0] < 0])
+    plate_x = (top_plate[0] + top_plate[2]) / 2
     pitch_x, pitch_y = cbox[2] - cbox[0] + 1.5, cbox[3] - cbox[1] + 1.5
-    left = spine_x["vss"] + 2.0 - cbox[0]
-    upper = -4.0 - cbox[3]
+    left, upper = -cbox[0], bottom - 3.0 - cbox[3]
     centers = {"p": [], "n": []}
     for r, line in enumerate(CAPS):
         for c, net in enumerate(line.split()):
             cx, cy = snap(left + c * pitch_x), snap(upper - r * pitch_y)
             top.add(gdstk.Reference(cap_cell, (cx, cy)))
-            centers[net].append((r, cx, cy))
-    array = (left + cbox[0], upper - pitch_y + cbox[1], left + 3 * pitch_x + cbox[2], upper + cbox[3])
-    rect(top, MET3, spine_x["vss"] - 0.2, array[1], array[2], array[3])
-    spine_span["vss"] = (min(spine_span["vss"][0], array[1] + 0.3), max(spine_span["vss"][1], array[3] - 0.3))
+            centers[net].append((r, cx + plate_x, cy))
+    array = (0, upper - pitch_y + cbox[1], left + 3 * pitch_x + cbox[2], upper + cbox[3])
+    rect(top, MET3, array[0], array[1], array[2], array[3])
+    middle = snap((array[1] + array[3]) / 2)
+    rect(top, MET3, array[2] - 1.0, middle - 0.5, spine_x["vss"] + 0.2, middle + 0.5)
+    low, high = spine_span["vss"]
+    spine_span["vss"] = (min(low, middle - 0.3), high)
 
     # intp on met4 buses above and below the array
-    plate_x = (top_plate[0] + top_plate[2]) / 2
     for r, bus_y in ((0, array[3] + 1.0), (1, array[1] - 1.0)):
-        units_here = [(cx, cy) for rr, cx, cy in centers["p"] if rr == r]
-        for cx, cy in units_here:
-            edge = cy + (top_plate[3] if r == 0 else top_plate[1])
-            rect(top, MET4, cx + plate_x - 1.0, edge, cx + plate_x + 1.0, bus_y)
-        x_end = max(cx for cx, _ in units_here) + plate_x + 1.0
-        rect(top, MET4, spine_x["intp"] - 0.3, bus_y - 0.5, x_end, bus_y + 0.5)
+        plates = [(x, y) for row, x, y in centers["p"] if row == r]
+        for x, y in plates:
+            edge = y + (top_plate[3] if r == 0 else top_plate[1])
+            rect(top, MET4, x - 1.0, edge, x + 1.0, bus_y)
+        rect(top, MET4, min(x for x, _ in plates) - 1.0, bus_y - 0.5, spine_x["intp"] + 0.3, bus_y + 0.5)
         square(top, VIA3, spine_x["intp"], bus_y, 0.1)
         low, high = spine_span["intp"]
-        spine_span["intp"] = (min(low, bus_y - 0.3), max(high, bus_y + 0.3))
+        spine_span["intp"] = (min(low, bus_y - 0.3), high)
 
     # intn on met5 straps through the middle of each row
     for r in (0, 1):
-        units_here = [(cx, cy) for rr, cx, cy in centers["n"] if rr == r]
-        strap_y = units_here[0][1]
-        for cx, cy in units_here:
-            square(top, VIA4, cx + plate_x, cy, 0.4)
-        x_end = max(cx for cx, _ in units_here) + plate_x + 0.8
-        rect(top, MET5, spine_x["intn"] - 0.8, strap_y - 0.8, x_end, strap_y + 0.8)
+        plates = [(x, y) for row, x, y in centers["n"] if row == r]
+        strap_y = plates[0][1]
+        for x, y in plates:
+            square(top, VIA4, x, y, 0.4)
+        rect(top, MET5, min(x for x, _ in plates) - 0.8, strap_y - 0.8, spine_x["intn"] + 0.8, strap_y + 0.8)
         square(top, VIA4, spine_x["intn"], strap_y, 0.4)
         square(top, MET4, spine_x["intn"], strap_y, 0.6)
         square(top, VIA3, spine_x["intn"], strap_y, 0.1)
         low, high = spine_span["intn"]
-        spine_span["intn"] = (min(low, strap_y - 0.3), max(high, strap_y + 0.3))
+        spine_span["intn"] = (min(low, strap_y - 0.3), high)
 
     # spines and port labels
     for net, x in spine_x.items():
@@ -525,11 +525,11 @@ def draw_png(top):
                (MET1, "#4060e0"), (MET2, "#e0a020"), (MET3, "#20b0b0"), ((89, 44), "#a0a0a0"),
                (MET4, "#8040a0"), (MET5, "#c06080")]
     flat = top.copy("flat").flatten()
-    figure, axes = plt.subplots(figsize=(9, 7), dpi=110)
+    (x0, y0), (x1, y1) = flat.bounding_box()
+    figure, axes = plt.subplots(figsize=(1.5 + 9 * (x1 - x0) / (y1 - y0), 9.5), dpi=120)
     for layer, colour in colours:
         shapes = [p.points for p in flat.polygons if (p.layer, p.datatype) == layer]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45))
-    (x0, y0), (x1, y1) = flat.bounding_box()
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")

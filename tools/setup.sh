@@ -3,7 +3,7 @@
 set -euo pipefail
 
 missing=()
-for tool in ngspice iverilog signoff; do
+for tool in ngspice iverilog signoff magic; do
     command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
@@ -13,4 +13,8 @@ fi
 
 if ! python3 -c "import numpy, pytest" 2>/dev/null; then
     python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+fi
+
+if ! python3 -c "import gdstk" 2>/dev/null; then
+    python3 -m pip install --quiet --disable-pip-version-check gdstk
 fi
