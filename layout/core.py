@@ -349,7 +349,8 @@ def main():
         for net, x, *_ in terminals:
             seen.setdefault(net, set()).add(index)
             where.setdefault(net, []).append(x)
-    spine_x = {net: snap(width + 3 + k * SPINE_PITCH) for k, net in enumerate(CAP_NETS)}
+    # intp and intn sit two pitches apart to keep their coupling down
+    spine_x = {net: snap(width + 3 + k * SPINE_PITCH) for k, net in zip((0, 1, 3), CAP_NETS)}
     taken = []
     for net in sorted(seen, key=lambda n: min(seen[n]) - max(seen[n])):
         if net in spine_x or len(seen[net]) < 2:
@@ -504,13 +505,21 @@ def main():
         if net in PORTS:
             top.add(gdstk.Label(net, (x, snap(high)), layer=LABEL[MET3][0], texttype=LABEL[MET3][1]))
 
+    # lower left corner to the origin
+    (x0, y0), _ = top.bounding_box()
+    shift = (-snap(x0), -snap(y0))
+    for polygon in top.polygons:
+        polygon.translate(shift)
+    for item in top.references + top.labels:
+        item.origin = (snap(item.origin[0] + shift[0]), snap(item.origin[1] + shift[1]))
+
     for unit in units.values():
         library.add(unit["cell"])
     library.add(top)
     os.makedirs(BUILD, exist_ok=True)
     library.write_gds(os.path.join(BUILD, "core.gds"))
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {sum(len(r) for r in layout_rows)} transistor slots, "
+    print(f"core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {sum(len(r) for r in layout_rows)} device slots, "
           f"{len(spine_x)} spines")
     draw_png(top)
 
