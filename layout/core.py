@@ -2,7 +2,6 @@
 """Draws the integrator core from Magic's sky130 device cells and writes its GDS and a PNG."""
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -51,10 +50,11 @@ FLOORPLAN = [
     ("xota", "d:xmn1a xmn1a xmn2a xmn2b xmn1b d:xmn1a xmnb"),
     ("xota", "d:xmn1a xmn2c xmn1c xmn1d xmn2d d:xmn1a xmnpc"),
     ("xota", "d:xmn1a xmn1e xmn2e xmn2f xmn1f d:xmn1a xmnbt"),
-    # CMFB tails and sensing pairs, ABBA on the nodes a and cmc
+    # sink and output cascodes, CMFB tails ABBA on the nodes a and cmc
     ("xota", "xmnl1 xmnl2 xmnc1 xmnc2 "
              "d:xcmfb.xmta1 xcmfb.xmcna xcmfb.xmta1 xcmfb.xmta2 xcmfb.xmtb2 xcmfb.xmtb1 "
              "xcmfb.xmcnb d:xcmfb.xmta1"),
+    # CMFB sensing pairs ABBA on the same nodes, degeneration resistors
     ("xcmfb", "d:xma1 xma1 xma2 xmb2 xmb1 d:xma1 xra xrb"),
     ("", "rest nfet"),
 ]
@@ -298,7 +298,11 @@ def main():
             specs[unit] = (model, params)
             slots.append((name, unit, kind, dummy))
         row_slots.append(slots)
-    cap = devices[[n for n in devices if "cap_mim" in devices[n]["model"]][0]]
+    caps = [d for d in devices.values() if "cap_mim" in d["model"]]
+    for net, key in zip(CAP_NETS[1:], "pn"):
+        if sum(d["nets"][0] == net for d in caps) != " ".join(CAPS).split().count(key):
+            sys.exit(f"layout: the MIM array does not match the units on {net}")
+    cap = caps[0]
     cap_unit = cell_name(cap["model"], cap["w"], cap["l"], 1)
     specs[cap_unit] = (cap["model"], {"w": cap["w"], "l": cap["l"]})
     cells = generate(specs)
@@ -342,8 +346,8 @@ def main():
             middle = (gates[0][0][0] + gates[-1][1][0]) / 2
             channels[2 * index].append((slot.net("g"), slot.x + middle, slot, "gate"))
 
-    # spines: the capacitor nets in a column of their own between the rows and
-    # the array, every other net that spans channels near the middle of its terminals
+    # spines: the capacitor nets in a column right of the rows, every other net
+    # that spans channels near the middle of its terminals
     seen, where = {}, {}
     for index, terminals in enumerate(channels):
         for net, x, *_ in terminals:
