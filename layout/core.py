@@ -154,8 +154,9 @@ def generate(specs):
         with open(os.path.join(DEVICES, "gen.tcl"), "w") as out:
             out.write("\n".join(script + ["quit -noprompt", ""]))
         rc = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "gen.tcl"],
-                       cwd=DEVICES, check=True, stdout=subprocess.DEVNULL)
+        with open(os.path.join(DEVICES, "gen.log"), "w") as log:
+            subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "gen.tcl"],
+                           cwd=DEVICES, check=True, stdout=log, stderr=subprocess.STDOUT)
     cells = {}
     for name in specs:
         cells[name] = gdstk.read_gds(os.path.join(DEVICES, name + ".gds")).top_level()[0]

@@ -58,7 +58,7 @@ The nets of the capacitor array (vss, intp and intn) have their spines in a colu
 | LVS, Magic and netgen | 163 devices and 11 ports match uniquely |
 | Extraction (capacitance only) | 3,150 fF of wiring in all |
 
-The wire loads that the schematic used to carry compare with the extraction as follows:
+cells/core.spice no longer carries its estimated wire loads, because LVS refuses ideal elements. The estimates compare with the extraction as follows:
 
 | Net | Former estimate (fF) | Extracted (fF) |
 |---|---|---|
