@@ -26,7 +26,6 @@ build/sizing/.done: sizing/build_tables.py sizing/tables.py
 
 # integrator core GDS from Magic's device cells, and its picture
 layout: setup
-	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) layout/core.py
 
 # one conversion at each of the seven inputs, typical corner
@@ -38,11 +37,11 @@ back-to-back: setup rtl
 	$(SIGNOFF) sim signoff/adc.toml back_to_back --corner $(CORNER)
 
 # datasheet plots from the conversion runs of the last signoff run
-plots:
-	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+plots: setup
 	$(PYTHON) doc/plots/make_plots.py build/signoff/adc/spec/conversion
 
-signoff: rtl
+signoff: rtl layout
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/adc.toml
 
 pytest:
@@ -53,8 +52,9 @@ pending:
 	@cat signoff/pending
 
 # CI: sign-off run, own tests, then the open items whatever the outcome
-test: setup rtl tables
+test: setup rtl tables layout
 	status=0; \
+	$(SIGNOFF) run signoff/core.toml || status=1; \
 	$(SIGNOFF) run signoff/adc.toml || status=1; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \

@@ -15,6 +15,6 @@ if ! python3 -c "import numpy, pytest" 2>/dev/null; then
     python3 -m pip install --quiet --disable-pip-version-check numpy pytest
 fi
 
-if ! python3 -c "import gdstk" 2>/dev/null; then
-    python3 -m pip install --quiet --disable-pip-version-check gdstk
+if ! python3 -c "import gdstk, matplotlib" 2>/dev/null; then
+    python3 -m pip install --quiet --disable-pip-version-check gdstk matplotlib
 fi
