@@ -2,8 +2,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 SIGNOFF ?= signoff
+SEEDS ?= 30
+CORES ?= 8
 
-.PHONY: all setup rtl tables layout conversion test signoff pytest pending back-to-back plots clean
+.PHONY: all setup rtl tables layout conversion test signoff pytest pending back-to-back mismatch crossings plots clean
 
 all: rtl
 
@@ -35,6 +37,17 @@ conversion: setup rtl
 # two conversions with enable held high, +220 mV then 0 mV
 back-to-back: setup rtl
 	$(SIGNOFF) sim signoff/adc.toml back_to_back --corner $(CORNER)
+
+# conversion at n=6 and Vnull over SEEDS mismatch seeds at tt, recorded in doc/notes
+mismatch: setup rtl layout
+	-$(SIGNOFF) sim signoff/adc.toml conversion --corner tt --samples $(SEEDS) --at vin_mv=-180,0,180 -j $(CORES) --out build/mismatch/conversion
+	-$(SIGNOFF) sim signoff/adc.toml core_dc --corner tt --samples $(SEEDS) -j $(CORES) --out build/mismatch/core_dc
+	$(PYTHON) tools/mismatch_record.py build/mismatch --seeds $(SEEDS) --command "make mismatch SEEDS=$(SEEDS)"
+
+# block benches at the crossings of the specification's ranges, recorded in doc/notes
+crossings: setup rtl layout
+	-$(SIGNOFF) sim benches/crossings.toml core_dc cmfb mux_dc comparator_tran bias_startup -j $(CORES) --out build/crossings
+	$(PYTHON) tools/crossings_record.py build/crossings --command "make crossings"
 
 # datasheet plots from the conversion runs of the last signoff run
 plots: setup

@@ -64,7 +64,7 @@ The machine needs ngspice (45, with d_cosim and the Icarus shim), Icarus Verilog
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which is where this first cut stands.
 
-Other targets: `make tables` (gm/ID and delay tables in build/sizing), `make back-to-back` (two conversions with enable held high, see doc/notes/back-to-back.md), `make plots` (the datasheet plots from the last run), and `signoff sim signoff/adc.toml BENCH --corner tt` for one testbench at one corner while designing (core_dc, cmfb, mux_dc, comparator_tran, bias_startup, power, conversion, test_short).
+Other targets: `make tables` (gm/ID and delay tables in build/sizing), `make back-to-back` (two conversions with enable held high, see doc/notes/back-to-back.md), `make mismatch` (the conversion at n=6 at -180, 0 and +180 mV and the raw offset over 30 mismatch seeds at tt, recorded in doc/notes/mismatch-record.md, with SEEDS and CORES to change the count and the cores), `make crossings` (each block's testbench at the crossings of the specification's ranges that the three corners leave out, configured in benches/crossings.toml and recorded in doc/notes/crossings-record.md), `make plots` (the datasheet plots from the last run), and `signoff sim signoff/adc.toml BENCH --corner tt` for one testbench at one corner while designing (core_dc, cmfb, mux_dc, comparator_tran, bias_startup, power, conversion, test_short).
 
 ## Layout of the repository
 
