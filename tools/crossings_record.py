@@ -94,12 +94,13 @@ def float_or_none(text):
     return number if math.isfinite(number) else None
 
 
-def read_run(log, names):
-    """(figures, problem) of one run. A figure printed twice with two values, or not as a
-    finite number, is missing."""
-    if not log.is_file():
+def read_run(folder, names):
+    """(figures, problem) of one run folder. A deck prints into run.log and a command bench into
+    command.log. A figure printed twice with two values, or not as a finite number, is missing."""
+    logs = [folder / name for name in ("run.log", "command.log", "post.log") if (folder / name).is_file()]
+    if not any(log.name != "post.log" for log in logs):
         return {}, "no run log"
-    text = log.read_text(errors="replace")
+    text = "\n".join(log.read_text(errors="replace") for log in logs)
     if FAILED_RUN.search(text):
         return {}, "the simulation failed"
     printed = {}
@@ -136,7 +137,7 @@ def collect(out, corners):
         names = [figure.name for figure in block.figures]
         table = {name: {} for name in names}
         for corner in corners:
-            figures, problem = read_run(Path(out) / "spec" / block.bench / corner / "run.log", names)
+            figures, problem = read_run(Path(out) / "spec" / block.bench / corner, names)
             for name in names:
                 value = figures.get(name)
                 table[name][corner] = (value, problem or ("" if value is not None else f"no {name}"))
