@@ -176,9 +176,8 @@ def verdict(value, limit):
 def record(seeds, command):
     figures = summary(seeds)
     missed = misses(seeds)
-    lsb = LSB_MV
-    residual_mean_mv = None if figures["residual_mean_lsb"] is None else figures["residual_mean_lsb"] * lsb
-    residual_sigma_mv = None if figures["residual_sigma_lsb"] is None else figures["residual_sigma_lsb"] * lsb
+    residual_mean_mv = None if figures["residual_mean_lsb"] is None else figures["residual_mean_lsb"] * LSB_MV
+    residual_sigma_mv = None if figures["residual_sigma_lsb"] is None else figures["residual_sigma_lsb"] * LSB_MV
     range_mv = figures["range_n10_mv"]
     lines = [
         f"Written by tools/mismatch_record.py from the runs of `{command}`.",
@@ -190,7 +189,7 @@ def record(seeds, command):
         "and read the raw offset Vnull of each seed from the core_dc bench. The core is the first instance "
         "in both decks, so seed k of core_dc draws the same core as seed k of the conversion. "
         "The fraction error is the fractional code from the final state less the ideal fraction, "
-        f"and one LSB is {lsb:g} mV.",
+        f"and one LSB is {LSB_MV:g} mV.",
         "",
         "## Results",
         "",
