@@ -61,7 +61,17 @@ let vnull_mv = vnull_v*1e3
 let gm_us = (ip - i0)/0.2*1e6
 let dev = (idiff - i0)/(ip - i0) - v(vid)/0.2
 let gm_lin_pct = vecmax(abs(dev))*100
+let vsweep = v(vid)
 print gm_us vnull_mv gm_lin_pct
+
+* odd part of the curve, (I(v) - I(-v))/2, from the same sweep run backwards;
+* the chop cancels the even part, not this one
+dc vid 0.2 -0.2 -0.005
+let iodd = (dc1.idiff - 2*i(vout))/2
+let last = length(iodd) - 1
+let odd_dev = iodd/iodd[last] - dc1.vsweep/0.2
+let gm_odd_lin_pct = vecmax(abs(odd_dev))*100
+print gm_odd_lin_pct
 
 * output resistance per side over +-250 mV a side (+-500 mV differential), CMFB closed
 dc vout -0.5 0.5 0.01

@@ -7,9 +7,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import conversion_fraction
+
 ROOT = Path(__file__).resolve().parent.parent
 LSB_MV = 400 / 64
-VID_STEP = 0.0005
+VID_STEP = 0.0025
 
 DC_DECK = """* OTA null input with both outputs held at the common mode
 .include "{header}"
@@ -46,14 +48,14 @@ vhold_n xadc.intn hold_n 0
 
 .control
 set num_threads=1
-dc vdiff -0.15 0.15 {step}
+dc vdiff -0.1 0.1 {step}
 let idiff = i(vhold_p) - i(vhold_n)
 wrdata null_low.txt idiff
 
 * same mismatch draw, crossings swapped
 alterparam chop_state = 1
 reset
-dc vdiff -0.15 0.15 {step}
+dc vdiff -0.1 0.1 {step}
 let idiff = i(vhold_p) - i(vhold_n)
 wrdata null_high.txt idiff
 .endc
@@ -161,6 +163,10 @@ def main(chop_enable):
     print(f"predicted_code = {predicted}")
     print(f"code = {code}")
     print(f"code_error_lsb = {abs(code - predicted)}")
+
+    # the fraction of the shorted code gives the offset that the chop leaves
+    _, error_lsb, _, _, _ = conversion_fraction.fractional_code(conversion_fraction.read_state(folder / "state.txt"), 0.0)
+    print(f"residual_offset_mv = {error_lsb * LSB_MV:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,12 @@
-* Ideal stand-ins for the transconductor and the CMFB, for the common-mode loop bench.
+* Ideal stand-ins for the transconductor and the CMFB inside a core, for the common-mode loop bench.
 * Loop gain T(s) = g_out * g_sense * r_sense / (s * c_out * (1 + s * r_sense * c_sense)) with
-* g_out = 1 mS into c_out = 2 nF a side (the MIM units add 0.1 %), g_sense * r_sense = 10 and
-* r_sense * c_sense = 0.2 us, so the phase margin is about 52 degrees.
+* g_out = 1 mS into c_out = 2 nF a side, g_sense * r_sense = 10 and r_sense * c_sense = 0.2 us,
+* so the phase margin is about 52 degrees.
+
+.subckt core vdd vss pd chop otap otan intp intn ib_ota ib_cmfb vcmo
+xota vdd vss pd otap otan intp intn cmc ib_ota ota
+xcmfb vdd vss pd intp intn vcmo cmc ib_cmfb cmfb
+.ends
 
 .subckt ota vdd vss pd inp inn outp outn cmc ib
 vtop top vss 1.0
