@@ -71,8 +71,8 @@ Second review
    * - 1
      - high
      - Wake-up and CMFB phase margin are specified on the extracted core, but their benches could keep simulating the schematic with estimated wire loads, and pass while the drawn wiring costs phase margin.
-     - Both rows stay open until the core is drawn. The power bench takes the core from signoff, which will hand it the extracted netlist once the core has its layout. The cmfb bench breaks the loop between the OTA and the CMFB, so it must move to the extracted core's own nets.
-     - Later: the core layout and its configuration. Both rows are on the open list.
+     - The core is drawn, and every row of the converter simulates its extraction. The cmfb bench opens cmc in a copy of the netlist that signoff hands it, so it works on the flat extraction as on the schematic.
+     - Now: layout/core.py and signoff/core.toml (DRC, LVS, extraction and the phase margin of the extracted core), the core's layout key in signoff/adc.toml for wakeup and cmfb_phase_margin.
    * - 2
      - medium
      - One Rout at balance can hide an output resistance that collapses beyond 150 mV per side, which the n=6 rows cannot see and which would cost up to 3 LSB at n=10.
@@ -88,3 +88,38 @@ Second review
      - A start pulse during wake-up could be dropped, remembered, or converted at once with an unsettled bias.
      - A start during wake-up is remembered with its n and test, and the conversion begins when ready rises.
      - Now: the controller does this, and the conversion bench raises start during wake-up. Later: the logic bench case.
+
+Review of the offset chop
+-------------------------
+
+After the first cut the transconductor's random offset (8.5 mV sigma over eight seeds) put most untrimmed parts outside the conversion row, so the core gained an input and an output crossing that swap once in the middle of each conversion. The change was reviewed in the same way before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 26 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - The chop cancels the offset in the code but not in the range. At n=10 with +190 mV in and an offset of +8.5 mV, the first half of the conversion sees 207 mV, every decision is 1 and the state grows by 5 mV a period, so the code ends 8 LSB low. At n=6 the ±180 mV inputs go 2 LSB off from an offset of 23.7 mV.
+     - The raw offset keeps a budget of its own (Vnull sigma under 7.5 mV over 30 seeds at tt, aim 4 mV), and the n=10 range is stated as ±(200 mV - 2 abs(Vos)). Chopping every period was rejected, because the gate load then no longer settles from window to window and leaves a gain error near 2.6 %. Dynamic element matching of the fold sinks and output sources is later work.
+     - Now: ``make mismatch`` (30 seeds at -180, 0 and +180 mV with the chop on, and Vnull of each seed) and the test_short_unchopped bench, which converts the same parts with the chop off (doc/notes/chop-on-and-off.md). Later: a model run at n=10, ±190 mV, with the offset at ±3 sigma.
+   * - 2
+     - medium
+     - The residual offset read from the final state was divided by K·Vref, but one code is 2·K·Vref of final state, so a true 0.6 mV reads 1.2 mV and fails its budget.
+     - One code of state is taken from the same run, as the difference between the state steps of periods with a low and with a high decision, which is 2·K·Vref.
+     - Now: benches/conversion_fraction.py, run after every conversion, and its tests (+1 mV on an offset-free stand-in reads +0.16 LSB at n=6, -1 mV reads -0.16). test_short prints residual_offset_mv from the same measurement.
+   * - 3
+     - low
+     - With the chop on, the full-scale reference conversion of the test mode overranges one half for either sign of offset (n=10 and +8.5 mV give 21 downs instead of none).
+     - The reference conversion always runs with chop low.
+     - Later: the reference conversion and its logic bench case, and a transistor run of the whole test mode.
+   * - 4
+     - low
+     - The first cut's linearity figure of 0.58 % at ss_cold is mismatch-free, so it is odd, and the chop does not reduce it. It is worth 2.97 LSB at n=10 and leaves nothing of the 3 LSB row for the leak.
+     - The transconductor itself must reach 0.39 % on the odd part of its curve at every corner, without counting on the chop.
+     - Now: core_dc prints gm_odd_lin_pct at every corner (doc/notes/core-linearity.md). Later: the model's inl_lsb.

@@ -18,6 +18,7 @@ All figures on this page are from the schematic with estimated wire loads, simul
 | start | in | logic, one clock | Starts a conversion, sampled on the rising clock edge |
 | n[3:0] | in | 6 to 12 | Resolution, clamped to 6 and 12 |
 | test | in | logic | Test mode for the next conversion |
+| chop_en | in | logic | High chops the transconductor once in the middle of each conversion (the normal setting). Low keeps the chop off, to read the raw offset |
 | code[11:0] | out | logic | Result, held until the next conversion ends |
 | ready | out | logic | High once the analog has been awake for 10 us |
 | busy | out | logic | From the accepted start until done |
@@ -30,6 +31,14 @@ With rst_n released the analog is off (pd high) and the OTA inputs are held at v
 
 Every conversion begins with one whole period of reset, so a residue, an idle drift or an over-range input never carries into the next code. In each of the 2^n periods, clocks 0 to 3 select the input, strobe is high during clock 3 and the decision is sampled at the end of it, and clocks 4 to 7 select the reference crossed when the decision is 1 and direct when it is 0. One zero-input clock and a strobed clock then give the residue sign, and done pulses as code is written. If enable is low at that point, the analog powers down again.
 
+## Offset chop
+
+The transconductor's random offset is several millivolts, because every current error at its fold nodes is divided by a Gm of only about 3 uS, and it counts in both halves of every period. The core therefore crosses the transconductor's inputs and outputs together halfway through each conversion. chop is low for the first 2^(n-1) periods and high for the rest, and it switches once, at the boundary between clock 7 and clock 0, inside the mux's break-before-make gap. The two crossings leave the signal's sign unchanged, so the mux, the reference selection and the decisions work as before, while the offset current reaches the capacitors with the opposite sign in the second half and cancels in the count. The even part of the Gm curve cancels in the same way. The charge on the capacitors is continuous across the swap, so the residue still gives the exact floor.
+
+Both crossings are break-before-make, because an overlap of the output crossing would short intp to intn. The input crossing is a regular transmission gate at 0.3 to 0.5 V, the output crossing uses low-Vt devices as the reset switch does, because a regular nfet is off at the 0.85 V output common mode at ss_cold.
+
+The chop cancels the offset in the code but not in the input range. While abs(Vin) + 2 abs(Vos) exceeds 200 mV in one half of a conversion, every decision of that half is the same and the state grows. At n=6 the seven inputs of the conversion row tolerate an offset of about 17 mV. At n=10 the usable range is ±(200 mV - 2 abs(Vos)), given below from the mismatch record.
+
 | Conversion | Periods | Time from start, analog on | Time from start, analog off |
 |---|---|---|---|
 | n = 6 | 64 | 65.3 us | 75.3 us |
@@ -38,7 +47,7 @@ Every conversion begins with one whole period of reset, so a residue, an idle dr
 
 ## Test mode
 
-With test high at the start, the conversion integrates vcm in every input window, so the code measures the converter's own offset. The transconductor's offset enters both halves of each period, and a shorted-input code at n=6 is floor((200 mV - 2 Vnull)/LSB), where Vnull is the differential input that nulls the OTA's output current on its DC bench. code is updated and done pulses after this conversion.
+With test high at the start, the conversion integrates vcm in every input window, so the code measures the converter's own offset. It runs with the chop as chop_en sets it. The transconductor's offset enters both halves of each period, and a shorted-input code at n=6 is floor((200 mV - (Vnull_low + Vnull_high))/LSB), where Vnull_low and Vnull_high are the differential inputs that null the core's output current on its DC bench with chop low and high. With chop_en low both terms are the raw Vnull, so a production test with chop_en low reads the raw offset and one with chop_en high reads what the chop leaves. A perfect part sits exactly on the edge between codes 31 and 32, so the fraction of the code (from the final state) is the better measure of the residual. code is updated and done pulses after this conversion.
 
 The reference conversion and the serial stream are not built yet, and sdo is held low. When they are, the controller will follow the shorted conversion with one period of reset and a conversion of the reference. Each period's decision appears on sdo during the following period. The last decision is held for eight clocks, then the four 13-bit counts (up and down of the shorted conversion, then of the reference conversion) follow, one bit per clock and MSB first. busy stays high throughout, and done pulses once, in the clock after the last count bit.
 
