@@ -54,55 +54,59 @@ xmt2b s2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=
 xmt2c s2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pairs, each in its own well tied to its source
-* W/L 3 keeps the source at most vdd - 0.27 V at ss_cold with 0.5 V on the gate,
-* 24/8 um for 0.8 mV of Vth mismatch
-xm1 f1 inp s1 s1 sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* W/L 2.9 keeps the source at most vdd - 0.27 V at ss_cold with 0.5 V on the gate,
+* 23/8 um for 0.8 mV of Vth mismatch
+xm1 f1 inp s1 s1 sky130_fd_pr__pfet_01v8_lvt w=23 l=8 ad=6.67 as=6.67 pd=46.58 ps=46.58
 * matches xm1
-xm2 f2 inn s2 s2 sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm2 f2 inn s2 s2 sky130_fd_pr__pfet_01v8_lvt w=23 l=8 ad=6.67 as=6.67 pd=46.58 ps=46.58
 
 * degeneration in triode, gates on the inputs, shared well on the midpoint
-* W/L ratio of about 3 to xm1 sets Gm, together with the opposing cell below.
-* Each device is four 2/1.95 um units, two in series by two in parallel. As a single unit
-* its 5.5 mV of Vth mismatch left Vnull alone but tilted Gm between positive and negative
-* inputs, so the reference half of a conversion saw a different offset. A longer single
-* device of the same ratio falls in another model bin and lost the Gm linearity at ss_cold.
-xm3a1 d3a1 inp s1 x sky130_fd_pr__pfet_01v8_lvt w=2 l=1.95 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3a2 x inp d3a1 x sky130_fd_pr__pfet_01v8_lvt w=2 l=1.95 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3b1 d3b1 inp s1 x sky130_fd_pr__pfet_01v8_lvt w=2 l=1.95 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3b2 x inp d3b1 x sky130_fd_pr__pfet_01v8_lvt w=2 l=1.95 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W/L ratio of about 3.2 to xm1 sets Gm, together with the opposing cell below.
+* Each device is four 1.37/1.52 um units, two in series by two in parallel. As a single unit
+* its Vth mismatch left Vnull alone but tilted Gm between positive and negative inputs, so
+* the reference half of a conversion saw a different offset. The short units sit about
+* 55 mV below xm1 in Vth, which sets how the cubic term of this cell moves over the
+* corners. Keep L inside the 1.5 to 2 um model bin.
+xm3a1 d3a1 inp s1 x sky130_fd_pr__pfet_01v8_lvt w=1.37 l=1.52 ad=0.3973 as=0.3973 pd=3.32 ps=3.32
+xm3a2 x inp d3a1 x sky130_fd_pr__pfet_01v8_lvt w=1.37 l=1.52 ad=0.3973 as=0.3973 pd=3.32 ps=3.32
+xm3b1 d3b1 inp s1 x sky130_fd_pr__pfet_01v8_lvt w=1.37 l=1.52 ad=0.3973 as=0.3973 pd=3.32 ps=3.32
+xm3b2 x inp d3b1 x sky130_fd_pr__pfet_01v8_lvt w=1.37 l=1.52 ad=0.3973 as=0.3973 pd=3.32 ps=3.32
 * matches xm3
-xm4a1 d4a1 inn s2 x sky130_fd_pr__pfet_01v8_lvt w=2 l=1.95 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4a2 x inn d4a1 x sky130_fd_pr__pfet_01v8_lvt w=2 l=1.95 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4b1 d4b1 inn s2 x sky130_fd_pr__pfet_01v8_lvt w=2 l=1.95 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4b2 x inn d4b1 x sky130_fd_pr__pfet_01v8_lvt w=2 l=1.95 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4a1 d4a1 inn s2 x sky130_fd_pr__pfet_01v8_lvt w=1.37 l=1.52 ad=0.3973 as=0.3973 pd=3.32 ps=3.32
+xm4a2 x inn d4a1 x sky130_fd_pr__pfet_01v8_lvt w=1.37 l=1.52 ad=0.3973 as=0.3973 pd=3.32 ps=3.32
+xm4b1 d4b1 inn s2 x sky130_fd_pr__pfet_01v8_lvt w=1.37 l=1.52 ad=0.3973 as=0.3973 pd=3.32 ps=3.32
+xm4b2 x inn d4b1 x sky130_fd_pr__pfet_01v8_lvt w=1.37 l=1.52 ad=0.3973 as=0.3973 pd=3.32 ps=3.32
 
 * A Krummenacher cell compresses as vid^2/(8 Vov^2), and the headroom allows only about
 * 0.25 V of overdrive. A second, weaker cell at a third of the tail current is therefore
 * connected with its outputs crossed. It compresses sooner, so its subtracted current cancels
-* most of the cubic term of the main cell (Gm linearity 0.25 to 0.6 % instead of 1.5 to 3.7 %).
+* most of the cubic term of the main cell (odd-part Gm linearity 0.12 to 0.19 % instead of
+* 1.5 to 3.7 %).
 
 * opposing cell tails, one PMOS unit (1 uA) each
 xmtc1 sc1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmtc2 sc2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * opposing cell pair, drains crossed onto the fold nodes
-* W/L 2.25 at 1 uA gives the lower overdrive that sets the cancelling cubic term,
-* 18/8 um for matching
-xmc1 f2 inp sc1 sc1 sky130_fd_pr__pfet_01v8_lvt w=18 l=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* W/L 1.75 at 1 uA gives the lower overdrive that sets the cancelling cubic term,
+* 14/8 um for 1 mV of Vth mismatch
+xmc1 f2 inp sc1 sc1 sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * matches xmc1
-xmc2 f1 inn sc2 sc2 sky130_fd_pr__pfet_01v8_lvt w=18 l=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmc2 f1 inn sc2 sc2 sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * opposing cell degeneration, four units each as in xm3
-* W/L ratio of about 2 to xmc1, tuned with xm3 for the flattest Gm over the three corners
-xmc3a1 dc3a1 inp sc1 xc sky130_fd_pr__pfet_01v8_lvt w=2 l=1.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc3a2 xc inp dc3a1 xc sky130_fd_pr__pfet_01v8_lvt w=2 l=1.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc3b1 dc3b1 inp sc1 xc sky130_fd_pr__pfet_01v8_lvt w=2 l=1.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc3b2 xc inp dc3b1 xc sky130_fd_pr__pfet_01v8_lvt w=2 l=1.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W/L ratio of about 2.2 to xmc1. The long units in the 2 to 4 um bin sit only 35 mV below
+* xmc1 in Vth, against 55 mV in xm3, which keeps the cancellation from ss_cold to ff_hot
+* (see doc/notes/core-linearity.md). Keep L inside the 2 to 4 um model bin.
+xmc3a1 dc3a1 inp sc1 xc sky130_fd_pr__pfet_01v8_lvt w=2.72 l=3.4 ad=0.7888 as=0.7888 pd=6.02 ps=6.02
+xmc3a2 xc inp dc3a1 xc sky130_fd_pr__pfet_01v8_lvt w=2.72 l=3.4 ad=0.7888 as=0.7888 pd=6.02 ps=6.02
+xmc3b1 dc3b1 inp sc1 xc sky130_fd_pr__pfet_01v8_lvt w=2.72 l=3.4 ad=0.7888 as=0.7888 pd=6.02 ps=6.02
+xmc3b2 xc inp dc3b1 xc sky130_fd_pr__pfet_01v8_lvt w=2.72 l=3.4 ad=0.7888 as=0.7888 pd=6.02 ps=6.02
 * matches xmc3
-xmc4a1 dc4a1 inn sc2 xc sky130_fd_pr__pfet_01v8_lvt w=2 l=1.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc4a2 xc inn dc4a1 xc sky130_fd_pr__pfet_01v8_lvt w=2 l=1.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc4b1 dc4b1 inn sc2 xc sky130_fd_pr__pfet_01v8_lvt w=2 l=1.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc4b2 xc inn dc4b1 xc sky130_fd_pr__pfet_01v8_lvt w=2 l=1.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc4a1 dc4a1 inn sc2 xc sky130_fd_pr__pfet_01v8_lvt w=2.72 l=3.4 ad=0.7888 as=0.7888 pd=6.02 ps=6.02
+xmc4a2 xc inn dc4a1 xc sky130_fd_pr__pfet_01v8_lvt w=2.72 l=3.4 ad=0.7888 as=0.7888 pd=6.02 ps=6.02
+xmc4b1 dc4b1 inn sc2 xc sky130_fd_pr__pfet_01v8_lvt w=2.72 l=3.4 ad=0.7888 as=0.7888 pd=6.02 ps=6.02
+xmc4b2 xc inn dc4b1 xc sky130_fd_pr__pfet_01v8_lvt w=2.72 l=3.4 ad=0.7888 as=0.7888 pd=6.02 ps=6.02
 
 * fold sinks, six NMOS units (6 uA) each: 3 uA and 1 uA from the two cells, 2 uA output branch
 xmn1a g1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
