@@ -41,7 +41,7 @@ cw_intn intn 0 15f
 
 * Loop break: lbreak closes the loop at DC, cinj drives the OTA side in AC.
 lbreak cmc cmc_ota 1e9
-cinj cmc_ota inj 1
+cinj cmc_ota inj 1u
 vinj inj 0 dc 0 ac 1
 
 * The replicas of the OTA's gates on cmc drain into a stiff node near the cascode sources.
