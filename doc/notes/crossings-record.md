@@ -19,22 +19,22 @@ The three corners of the specification pair slow transistors with cold, low supp
 
 | Block | Figure | Crossing | Value |
 |---|---|---|---|
-| Core | Integrator step K | ff_rc_high | 0.511 against 0.6 to 1.0 |
-| Core | Integrator step K | tt_hot | 0.579 against 0.6 to 1.0 |
-| Core | Integrator step K | fs | 0.593 against 0.6 to 1.0 |
+| Core | Integrator step K | ff_rc_high | 0.543 against 0.6 to 1.0 |
+| Core | Integrator step K | tt_hot | 0.596 against 0.6 to 1.0 |
 | Core | Rout·C, lowest over the swing (us) | ff_hot_lv | 48 against at least 1000 |
-| Core | Rout·C, lowest over the swing (us) | ss_rc_low | 723 against at least 1000 |
+| Core | Rout·C, lowest over the swing (us) | ss_rc_low | 757 against at least 1000 |
 | Mux | Shortest break-before-make gap (ns) | ss_rc_low | 1.98 against at least 2 |
 
 ## Core (core_dc)
 
 | Figure | Budget | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | tt_cold | tt_hot | sf | fs | Worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Integrator step K | 0.6 to 1.0 | 0.700 | 0.626 | 0.857 | **0.511** miss | 0.752 | **0.579** miss | 0.691 | **0.593** miss | 0.511 |
-| Gm (uS) |  | 3.90 | 2.90 | 3.88 | 2.91 | 3.79 | 2.97 | 3.50 | 3.04 |  |
-| Gm linearity (%) |  | 0.54 | 0.36 | 0.56 | 0.36 | 0.33 | 0.34 | 0.18 | 0.33 |  |
-| Rout·C, lowest over the swing (us) | at least 1000 | 5167 | **48** miss | **723** miss | 3686 | 2881 | 1694 | 3113 | 1582 | 48 |
-| Output common mode (V) | 0.8 to 0.9 | 0.861 | 0.869 | 0.855 | 0.875 | 0.865 | 0.865 | 0.859 | 0.871 | 0.875 |
+| Integrator step K | 0.6 to 1.0 | 0.681 | 0.665 | 0.835 | **0.543** miss | 0.764 | **0.596** miss | 0.684 | 0.623 | 0.543 |
+| Gm (uS) |  | 3.80 | 3.09 | 3.79 | 3.10 | 3.86 | 3.07 | 3.46 | 3.20 |  |
+| Gm linearity, whole curve (%) |  | 0.20 | 0.12 | 0.20 | 0.12 | 0.20 | 0.17 | 0.12 | 0.17 |  |
+| Gm linearity, odd part (%) | at most 0.39 | 0.20 | 0.12 | 0.20 | 0.12 | 0.20 | 0.17 | 0.12 | 0.17 | 0.20 |
+| Rout·C, lowest over the swing (us) | at least 1000 | 5279 | **48** miss | **757** miss | 3736 | 2925 | 1717 | 3159 | 1608 | 48 |
+| Output common mode (V) | 0.8 to 0.9 | 0.861 | 0.869 | 0.855 | 0.875 | 0.865 | 0.865 | 0.859 | 0.870 | 0.875 |
 | Core current (uA) |  | 22.3 | 22.6 | 22.1 | 22.8 | 22.3 | 22.6 | 22.6 | 22.4 |  |
 
 ## CMFB (cmfb)
