@@ -13,7 +13,7 @@
 * driver
 xinv1n selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xinv1p selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
-xres selb rc vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 19 kohm, sets the gap with the cap
+xres selb rc vss sky130_fd_pr__res_high_po w=0.35 l=21 $ 20 kohm, sets the gap with the cap; 2 ns at ss, 1.62 V, -40 C, low passives
 xcap rc vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF, sets the gap with the resistor
 xinv2n sharp rc vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ wide, trips near Vtn, adds 30 fF to the RC node
 xinv2p sharp rc vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.25 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ fast rising edge at ss_cold

@@ -13,7 +13,7 @@ Each connection is a transmission gate of nfet_01v8 and pfet_01v8, both W/L 1/0.
 
 ## Break-before-make
 
-The four selects change on the same clock edge. Each select has its own driver, in which a NOR of the inverted select and a delayed copy of it makes the switch enable. When a select falls, the NOR pulls the enable low within one gate delay. When it rises, the enable waits for the delayed copy, which comes from a 19 kohm res_high_po and a 76 fF MIM capacitor read by an inverter.
+The four selects change on the same clock edge. Each select has its own driver, in which a NOR of the inverted select and a delayed copy of it makes the switch enable. When a select falls, the NOR pulls the enable low within one gate delay. When it rises, the enable waits for the delayed copy, which comes from a 20 kohm res_high_po and a 76 fF MIM capacitor read by an inverter.
 
 An RC delay read by an ordinary inverter gave a gap of 3.0 ns at ff_hot but 6.0 ns at ss_cold, because the inverter is slow to respond to a slow edge at the low supply and the resistor and capacitor are both high at that corner (see mux-gap-spread.md). The reading inverter therefore has a 24 um wide nfet, so it trips close to Vtn on the falling RC node. Vtn is highest at ss_cold, so that corner trips earliest, which offsets most of the extra gate delay. The 24 um gate adds about 30 fF to the RC node, which is part of the delay.
 

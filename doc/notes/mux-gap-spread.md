@@ -7,3 +7,5 @@ The gap must stay between 2 and 5 ns at tt, ss_cold and ff_hot, a ratio of 2.5. 
 3. The logic pfets then had to be lengthened to 0.25 um for leakage (see mux-design.md), which slowed the rising edges at ss_cold and raised the ratio to 1.76. Widening the pfets of the reading inverter and of the NOR to 3.36 um and the nfet to 24 um, with a 19 kohm resistor, gave 2.61, 3.03 and 3.80 ns, a ratio of 1.46 centred in the window.
 
 The third sizing is the one in the cell. The remaining margin is about 0.6 ns at ff_hot and 1.2 ns at ss_cold, before layout parasitics and mismatch.
+
+At the crossings (doc/notes/crossings-record.md) the third sizing gave 1.98 ns at ss, 1.62 V, -40 C with low resistors and capacitors, where the slow gates meet the short RC. The resistor went from 20 to 21 um (19 to 20 kohm), which moved that crossing to 2.15 ns and the longest gap, at ff, 1.98 V, 85 C with high passives, from 4.16 to 4.36 ns (`signoff sim benches/crossings.toml mux_dc --corner ss_rc_low` and `--corner ff_rc_high`).
