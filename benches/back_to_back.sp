@@ -17,14 +17,11 @@ rrefp refp_s refp 1k
 rrefn refn_s refn 1k
 rvcm vcm_s vcm 1k
 
-vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
-rclk clk_s clk 50
-cclk clk 0 20f
 
-* starts at 0.4 us (during wake-up) and at 76 us, n = 6
+* starts at 0.5 us (during wake-up) and at 76 us, n = 6
 vrst rst_n 0 pwl(0 {vdd} 20n {vdd} 21n 0 0.2u 0 0.201u {vdd})
 venable enable 0 pwl(0 0 0.3u 0 0.301u {vdd})
-vstart start 0 pwl(0 0 0.4u 0 0.401u {vdd} 0.52u {vdd} 0.521u 0 76u 0 76.001u {vdd} 76.12u {vdd} 76.121u 0)
+vstart start 0 pwl(0 0 0.5u 0 0.501u {vdd} 0.62u {vdd} 0.621u 0 76u 0 76.001u {vdd} 76.12u {vdd} 76.121u 0)
 vn3 n3 0 0
 vn2 n2 0 {vdd}
 vn1 n1 0 {vdd}

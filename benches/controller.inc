@@ -1,8 +1,17 @@
 * Controller in Icarus through d_cosim, with its logic bridges
 
+* 8 MHz clock, made on the logic side with rising edges at 62.5 ns + k x 125 ns. An
+* analog pulse source sets four breakpoints a clock, and those cost a third of
+* the iterations of a conversion (doc/notes/cpu-time.md); the clock reaches
+* only the controller, so nothing analog is lost. A bench holds start high
+* across one rising edge, at least 50 ns before and after it.
+vclk_rate clk_rate 0 1
+aclk clk_rate clk_d clock_8mhz
+.model clock_8mhz d_osc cntl_array=[0 2] freq_array=[8e6 8e6] duty_cycle=0.5 init_phase=0
+
 * logic inputs
-abridge_in [clk rst_n enable start n3 n2 n1 n0 test chop_en comp]
-+ [clk_d rst_n_d enable_d start_d n3_d n2_d n1_d n0_d test_d chop_en_d comp_d] logic_in
+abridge_in [rst_n enable start n3 n2 n1 n0 test chop_en comp]
++ [rst_n_d enable_d start_d n3_d n2_d n1_d n0_d test_d chop_en_d comp_d] logic_in
 * one threshold, so that a slow analog edge never reads as unknown
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 ccomp_load comp 0 5f

@@ -18,16 +18,12 @@ rrefp refp_s refp 1k
 rrefn refn_s refn 1k
 rvcm vcm_s vcm 1k
 
-* 8 MHz clock, 1 ns edges through 50 ohm
-vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
-rclk clk_s clk 50
-cclk clk 0 20f
 
 * host: reset, then enable with a start during wake-up, n = 6
 * rst_n falls once after time zero, so that Icarus sees the edge
 vrst rst_n 0 pwl(0 {vdd} 20n {vdd} 21n 0 0.2u 0 0.201u {vdd})
 venable enable 0 pwl(0 0 0.3u 0 0.301u {vdd})
-vstart start 0 pwl(0 0 0.4u 0 0.401u {vdd} 0.52u {vdd} 0.521u 0)
+vstart start 0 pwl(0 0 0.5u 0 0.501u {vdd} 0.62u {vdd} 0.621u 0)
 vn3 n3 0 0
 vn2 n2 0 {vdd}
 vn1 n1 0 {vdd}

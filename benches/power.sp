@@ -3,6 +3,11 @@ Monitor ADC power-down, wake-up and active current
 .include controller.inc
 .param vin_cm = 0.4
 
+* Gear integration: during wake-up no breakpoint falls for microseconds, and the
+* trapezoidal rule then rings point to point by 5 uA in the supply current,
+* which the 2 % settling test would read as unsettled (doc/notes/cpu-time.md)
+.options method=gear
+
 vdd vdd 0 {vdd}
 
 * input at +110 mV, which leaves a residue, reference and common mode, each through 1 kohm
@@ -17,10 +22,6 @@ rrefp refp_s refp 1k
 rrefn refn_s refn 1k
 rvcm vcm_s vcm 1k
 
-* 8 MHz clock, 1 ns edges through 50 ohm
-vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
-rclk clk_s clk 50
-cclk clk 0 20f
 
 * host: reset, power-down until 3 us, enable, one start at 25 us, n = 6
 vrst rst_n 0 pwl(0 {vdd} 20n {vdd} 21n 0 0.2u 0 0.201u {vdd})

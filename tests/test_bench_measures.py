@@ -33,7 +33,7 @@ def test_conversion_error_of_a_swapped_integrator(tmp_path):
 
 def test_conversion_without_clock_reports_full_error(tmp_path):
     figures = run_bench("conversion", tmp_path, {"vin_mv": 60},
-                        edits=[("vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)", "vclk clk_s 0 0")])
+                        edits=[("aclk clk_rate clk_d clock_8mhz", "aclk clk_d clock_stuck\n.model clock_stuck d_pulldown")])
     assert figures["code_error_lsb"] == 64
     assert figures["wrong_decisions"] == 65
 

@@ -41,5 +41,9 @@ rawake awake_drive awake 1meg
 cawake awake vss 1p
 bawake_load vdd vss i = 10u*v(awake)
 sdischarge awake vss pd vss switch
+* the bias outputs carry no current here; tie them so that the operating point solves
+rib_ota ib_ota vss 1g
+rib_cmfb ib_cmfb vss 1g
+rib_comp ib_comp vss 1g
 .model switch sw vt=0.9 ron=1k roff=1e13
 .ends

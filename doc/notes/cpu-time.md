@@ -3,3 +3,26 @@
 One n=6 conversion of the whole converter (76 us of transient with the controller in Icarus) took 63 s of wall time on one core at ss_cold (vin = +180 mV, `signoff sim signoff/adc.toml conversion --corner ss_cold --at vin_mv=180`, 194 MB), and about 64 s at tt. That is inside the two minutes that a conversion may take, with room for the 65 decision checks that the deck measures after the run.
 
 The seven inputs of the conversion row at one corner run in parallel and took 75 to 86 s of wall time on eight cores.
+
+## After the chop and the drawn core
+
+The whole CI run on a clean clone, with the extracted core and the offset chop, took 2096 s on eight cores, of which 2010 s were the spec rows of signoff/adc.toml, over the 30 minutes allowed. Each conversion took 440 to 590 s of wall time with eight in parallel (file times in build/signoff/adc/spec/conversion), and each power run about 600 s.
+
+Cause: the conversion was not slower per device but per time point. ngspice's statistics (`rusage all` after the tran of a copy of the tt conversion at 0 mV) gave 38,951 accepted time points and 139,843 iterations for 76 us, 529 points per 1 us period. Reading the time points of one period showed about 20 points at each of the 16 clock edges, 320 of the 529: the clock was an analog pulse source through 50 ohm, whose four corners per clock are breakpoints, after each of which ngspice restarts with a short step. The clock reaches nothing analog, only the controller through its bridge. The schematic core gave the same number of points (38,812) in 216 s, the extracted one 344 s, the rest being its extra devices and 1,160 wiring capacitors.
+
+Tried on the same copy:
+
+| Change | Points | Iterations | Wall time | Code |
+|---|---|---|---|---|
+| none | 38,951 | 139,843 | 597 s | 32 |
+| largest step 25 ns in place of 10 ns | 33,699 | 126,704 | 354 s (other load) | 32 |
+| Gear integration | 44,851 | 166,472 | 560 s | 32 |
+| KLU solver | 38,951 | 139,839 | 577 s | 32 |
+| clock made on the logic side (d_osc) | 19,748 | 93,918 | 418 s with KLU, 369 s alone | 32 |
+| the same with device bypass | 19,748 | 95,309 | 414 s | 31, so bypass is not used |
+
+The four runs of a row were made at the same time on the same machine; the wall times of different rows are not comparable, because the load on the machine changed by a factor of 1.7 between them.
+
+Fix: benches/controller.inc makes the 8 MHz clock with XSPICE's d_osc, rising at 62.5 ns + k x 125 ns, and the benches lost their analog clock source. The old analog clock crossed its threshold 0.5 ns after the breakpoints of the start and enable sources, so which came first was decided by the time points; the starts now cover one rising edge with about 60 ns on either side. The ideal bias stand-in in tests/cases ties its three current outputs to ground through 1 Gohm, because with the old clock its operating point had also failed and only the transient operating point had kept the initial condition of the integrator.
+
+With no clock breakpoints, the power bench at tt read a wake-up of 9.996 us, against 4.67 us before. The supply current alternated by ±5 uA (16 %) from one time point to the next, 10 ns apart, from the release of power-down until the ready edge set the next breakpoint: the point-to-point ringing of the trapezoidal rule, which the clock's breakpoints had reset before, each 62.5 ns. The power bench now uses Gear integration (`.options method=gear`); on a copy cut at 14 us the current between 13.0 and 13.5 us then stays within 30.5496 to 30.5496 uA.
