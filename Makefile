@@ -4,6 +4,7 @@ CORNER ?= tt
 SIGNOFF ?= signoff
 SEEDS ?= 30
 CORES ?= 8
+NETLIST ?= extracted
 
 .PHONY: all setup rtl tables layout conversion test signoff pytest pending back-to-back mismatch crossings plots clean
 
@@ -31,18 +32,20 @@ layout: setup
 	$(PYTHON) layout/core.py
 
 # one conversion at each of the seven inputs, typical corner
-conversion: setup rtl
+conversion: setup rtl layout
 	$(SIGNOFF) sim signoff/adc.toml conversion --corner $(CORNER)
 
 # two conversions with enable held high, +220 mV then 0 mV
-back-to-back: setup rtl
+back-to-back: setup rtl layout
 	$(SIGNOFF) sim signoff/adc.toml back_to_back --corner $(CORNER)
 
 # conversion at n=6 and Vnull over SEEDS mismatch seeds at tt, recorded in doc/notes
+# NETLIST=schematic simulates the core's schematic, about 40 % faster; the devices
+# and their mismatch are the same, the wiring capacitance is left out
 mismatch: setup rtl layout
-	-$(SIGNOFF) sim signoff/adc.toml conversion --corner tt --samples $(SEEDS) --at vin_mv=-180,0,180 -j $(CORES) --out build/mismatch/conversion
-	-$(SIGNOFF) sim signoff/adc.toml core_dc --corner tt --samples $(SEEDS) -j $(CORES) --out build/mismatch/core_dc
-	$(PYTHON) tools/mismatch_record.py build/mismatch --seeds $(SEEDS) --command "make mismatch SEEDS=$(SEEDS)"
+	-$(SIGNOFF) sim signoff/adc.toml conversion --corner tt --samples $(SEEDS) --at vin_mv=-180,0,180 -j $(CORES) $(if $(filter schematic,$(NETLIST)),--schematic) --out build/mismatch/conversion
+	-$(SIGNOFF) sim signoff/adc.toml core_dc --corner tt --samples $(SEEDS) -j $(CORES) $(if $(filter schematic,$(NETLIST)),--schematic) --out build/mismatch/core_dc
+	$(PYTHON) tools/mismatch_record.py build/mismatch --seeds $(SEEDS) --command "make mismatch SEEDS=$(SEEDS) NETLIST=$(NETLIST)" $(if $(filter schematic,$(NETLIST)),--netlist "every block as schematic: the core's devices are those of the drawn core with their own mismatch draws and its wiring capacitance is left out")
 
 # block benches at the crossings of the specification's ranges, recorded in doc/notes
 crossings: setup rtl layout

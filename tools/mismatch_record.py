@@ -173,7 +173,7 @@ def verdict(value, limit):
     return "met" if value < limit else "missed"
 
 
-def record(seeds, command):
+def record(seeds, command, netlist="the core extracted from its layout, the rest as schematic"):
     figures = summary(seeds)
     missed = misses(seeds)
     residual_mean_mv = None if figures["residual_mean_lsb"] is None else figures["residual_mean_lsb"] * LSB_MV
@@ -188,6 +188,7 @@ def record(seeds, command):
         f"at n = 6 at tt with chop_en high over {figures['seeds']} fixed mismatch seeds at -180, 0 and +180 mV, "
         "and read the raw offset Vnull of each seed from the core_dc bench. The core is the first instance "
         "in both decks, so seed k of core_dc draws the same core as seed k of the conversion. "
+        f"Netlist: {netlist}. "
         "The fraction error is the fractional code from the final state less the ideal fraction, "
         f"and one LSB is {LSB_MV:g} mV.",
         "",
@@ -253,11 +254,13 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=30)
     parser.add_argument("--record", default="doc/notes/mismatch-record.md")
     parser.add_argument("--command", help="command that made the runs, for the first line")
+    parser.add_argument("--netlist", default="the core extracted from its layout, the rest as schematic",
+                        help="which netlist the runs simulated, for the text")
     arguments = parser.parse_args(argv)
     command = arguments.command or shlex.join(["python3", "tools/mismatch_record.py", *(argv or sys.argv[1:])])
 
     seeds = collect(arguments.out, arguments.seeds)
-    Path(arguments.record).write_text(record(seeds, command))
+    Path(arguments.record).write_text(record(seeds, command, arguments.netlist))
     found = summary(seeds)
     print(f"{arguments.record}: {found['within']} of {found['seeds']} seeds within {CODE_LIMIT_LSB} LSB, "
           f"{len(misses(seeds))} misses")

@@ -49,7 +49,7 @@ def plot_transfer(runs, path):
         upper.plot(vin, code, "o", ms=3, color=colour, label=corner)
         lower.plot(vin + shift, error, "o", ms=4, color=colour)
     upper.set_ylabel("code, n = 6")
-    upper.set_title("Whole converter on transistors (schematic)", fontsize=10)
+    upper.set_title("Whole converter on transistors (core extracted)", fontsize=10)
     upper.legend(fontsize=8)
     upper.grid(alpha=0.3)
     lower.axhspan(-1, 1, color="tab:green", alpha=0.1)
@@ -63,24 +63,27 @@ def plot_transfer(runs, path):
 
 
 def read_state(path):
+    """intp, intn, comp, strobe and chop, each written by wrdata with its time column."""
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 6:
-        raise ValueError(f"{path}: expected three vectors with their time columns")
-    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    if data.ndim != 2 or data.shape[1] != 10:
+        raise ValueError(f"{path}: expected five vectors with their time columns")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 9]
 
 
 def plot_state(folder, vin_mv, path):
     plt = pyplot()
-    time, intp, intn, comp = read_state(Path(folder) / "state.txt")
+    time, intp, intn, comp, chop = read_state(Path(folder) / "state.txt")
     window = time > 10.5e-6
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 3.6), dpi=100, sharex=True,
                                           gridspec_kw={"height_ratios": [3, 1]})
     upper.plot(1e6 * time[window], 1000 * (intp - intn)[window], lw=0.7)
     upper.set_ylabel("intp - intn (mV)")
-    upper.set_title(f"Integrator state at tt, {vin_mv:+g} mV, n = 6 (schematic)", fontsize=10)
+    upper.set_title(f"Integrator state at tt, {vin_mv:+g} mV, n = 6 (core extracted)", fontsize=10)
     upper.grid(alpha=0.3)
-    lower.plot(1e6 * time[window], comp[window] > comp.max() / 2, lw=0.7, color="tab:green")
-    lower.set_ylabel("comp")
+    lower.plot(1e6 * time[window], comp[window] > comp.max() / 2, lw=0.7, color="tab:green", label="comp")
+    lower.plot(1e6 * time[window], 1.2 * (chop[window] > chop.max() / 2), lw=0.9, color="tab:red", label="chop")
+    lower.set_ylabel("logic")
+    lower.legend(fontsize=7, loc="center left")
     lower.set_xlabel("time (us)")
     figure.tight_layout()
     figure.savefig(path)

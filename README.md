@@ -1,24 +1,25 @@
 # Monitor ADC
 
-A duty-cycled 10-bit first-order incremental ADC with a continuous-time gm-C integrator, for the diagnostics monitor of an optical transceiver in SKY130. It reads laser bias, received power, temperature and supply from a ±200 mV differential input at 0.4 V common mode against a 200 mV reference, with a resolution of 6 to 12 bits set by pin n, and it wakes from power-down ready to convert in 10 us. A Krummenacher linearized PMOS-input transconductor drives two grounded MIM capacitors. Each 1 us period integrates the input in its first half and the reference in its second half, with the reference sign chosen by the comparison made one clock before the input window ends, so one reference and a set of inversion switches serve both signs. After 2^n periods the code is the number of positive decisions less one if the residue is negative.
+A duty-cycled 10-bit first-order incremental ADC with a continuous-time gm-C integrator, for the diagnostics monitor of an optical transceiver in SKY130. It reads laser bias, received power, temperature and supply from a ±200 mV differential input at 0.4 V common mode against a 200 mV reference, with a resolution of 6 to 12 bits set by pin n, and it wakes from power-down ready to convert in 10 us. A Krummenacher linearized PMOS-input transconductor drives two grounded MIM capacitors. Each 1 us period integrates the input in its first half and the reference in its second half, with the reference sign chosen by the comparison made one clock before the input window ends, so one reference and a set of inversion switches serve both signs. After 2^n periods the code is the number of positive decisions less one if the residue is negative. Halfway through each conversion the core crosses the transconductor's inputs and outputs together (the offset chop), so its offset cancels in the count.
 
-The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion controller is SystemVerilog that runs inside ngspice through d_cosim and Icarus. This is a first cut. Every block is on transistors and the whole converter converts at every corner, but the core is not drawn yet, and the model, the logic bench and the flow are still to come (see signoff/pending).
+The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion controller is SystemVerilog that runs inside ngspice through d_cosim and Icarus. The integrator core is drawn (layout/core.py), passes DRC and LVS, and every converter row simulates its extraction; the mux, comparator and bias are simulated from their schematics. The model, the logic bench, the test-mode stream and the flow are still to come (see signoff/pending).
 
 ```
-  vinp vinn refp refn vcm                          enable start n[3:0] test clk rst_n
+  vinp vinn refp refn vcm                   enable start n[3:0] test chop_en clk rst_n
     |    |    |    |   |                                        |
- +--v----v----v----v---v---+ otap/otan +-------------------+    |
- | mux: input, reference   |---------->| core: OTA + CMFB  |    |
- | direct / crossed, zero, |           | + 2 x 2 pF MIM    |    |
- | integrator reset switch |<----------| intp / intn       |    |
- +------------^------------+ intp/intn +---------+---------+    |
-              | sel_in sel_refd sel_refx         | intp/intn    |
-              | sel_zero int_reset     +---------v---------+    |
- +------------+---------------------+  | comparator:       |    |
- | controller (SystemVerilog, Icarus |<-| preamp + latch    |    |
- | in ngspice via d_cosim)           |  +---------^---------+    |
- | code[11:0] ready busy done sdo    |   strobe   |              |
- +------------+---------------------+-------------+--------------+
+ +--v----v----v----v---v---+ otap/otan +----------------------+ |
+ | mux: input, reference   |---------->| core (drawn):        | |
+ | direct / crossed, zero, |           | input crossing, OTA, | |
+ | integrator reset switch |<----------| output crossing,     | |
+ +------------^------------+ intp/intn | CMFB, 2 x 2 pF MIM   | |
+              |                        +----^-------+---------+ |
+              | sel_in sel_refd sel_refx    | chop  | intp/intn |
+              | sel_zero int_reset          |  +----v---------+ |
+ +------------+---------------------+-------+  | comparator:  | |
+ | controller (SystemVerilog, Icarus |<--------| preamp+latch | |
+ | in ngspice via d_cosim)           | strobe->+--------------+ |
+ | code[11:0] ready busy done sdo    |<-------------------------+
+ +------------+---------------------+
               | pd
  +------------v---------------------+
  | bias: beta multiplier, start-up,  |--> ib_ota, ib_cmfb, ib_comp, vcmo
@@ -28,18 +29,20 @@ The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion con
 
 ## Results
 
-Figures from the last whole run, `signoff run signoff/adc.toml` (the run that `make test` and CI make), at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Every figure is from the schematic with estimated wire loads. None is extracted or from the model yet.
+Figures from the last whole run, `make test` on a clean clone of the commit "Benches: 8 MHz clock made on the logic side" with an empty HOME (2026-12-23), which runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml`. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Netlist: "extracted core" means the core from the Magic extraction of its layout with wiring capacitance, and the mux, comparator and bias from their schematics (signoff's own table calls a row with any schematic block "met on the schematic"). No row is from the model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | State |
 |---|---|---|---|---|---|---|
-| Wake-up to bias within 2 % and common mode within 5 mV | at most 10 us | 3.13 | 5.63 | 3.90 | schematic | met on the schematic, open until the core is drawn and extracted |
-| Power-down current of the analog blocks | at most 1 uA at ff_hot | | | 0.122 | schematic | met |
-| Active current | at most 80 uA at tt | 31.3 | | | schematic | met |
-| Conversion at n=6, seven inputs, worst error | at most 1 LSB | 0 | 1 | 0 | schematic | met |
-| Conversion at n=6 at typical (conversion_typical) | at most 1 LSB | 0 | | | schematic | met |
-| Test-mode shorted input against the code predicted from Vnull, three seeds | at most 1 LSB | 0, 0, 0 | | | schematic | met |
-| CMFB phase margin | at least 50 deg | 77.7 | 82.1 | 72.8 | schematic | met on the schematic, open until the core is drawn and extracted |
-| Bias start-up, supply ramp and power-down release | at most 10 us | 0.42 | 0.55 | 0.36 | schematic | met |
+| Wake-up to bias within 2 % and common mode within 5 mV (us) | at most 10 | 4.65 | 5.98 | 4.16 | extracted core | met |
+| Power-down current of the analog blocks (uA) | at most 1 at ff_hot | | | 0.123 | extracted core | met |
+| Active current (uA) | at most 80 at tt | 31.3 | | | extracted core | met |
+| Conversion at n=6, seven inputs, worst code error (LSB) | at most 1 | 0 | 1 | 0 | extracted core | met |
+| The same, worst fractional error (LSB) | | 0.29 | 0.54 | 0.20 | extracted core | |
+| Conversion at n=6 at typical (conversion_typical) | at most 1 | 0 | | | extracted core | met |
+| Test-mode shorted input against the code predicted from Vnull, three seeds (LSB) | at most 1 | 1, 0, 1 | | | extracted core | met |
+| CMFB phase margin (deg) | at least 50 | 78.9 | 82.8 | 74.5 | extracted core | met |
+| CMFB phase margin of the drawn core alone, signoff/core.toml (deg) | at least 50 | 78.9 | 82.8 | 74.5 | extracted | met, SIGNOFF PASS |
+| Bias start-up, supply ramp and power-down release (us) | at most 10 | 0.42 | 0.55 | 0.36 | schematic | met |
 | INL at n=10 | at most 3 LSB | | | | model | not built (model bench) |
 | INL at n=10, stretch | at most 1.5 LSB | | | | model | not built |
 | Transition noise at n=10, stretch | at most 0.5 LSB rms | | | | .noise estimate | not built |
@@ -47,33 +50,60 @@ Figures from the last whole run, `signoff run signoff/adc.toml` (the run that `m
 | Controller bench and reset test | 0 failures, 0 unknowns | | | | Icarus | not built |
 | Controller through OpenROAD: violations, setup and hold slack | 0, at least 0 ns | | | | flow | not built |
 
-At ss_cold the errors of 1 LSB sit at inputs close to a code edge: 0 mV lies exactly on the edge between 31 and 32, and ±180 mV lie 0.2 LSB from an edge, where the Gm compression of 0.58 % moves the code. The three seeds of the test-mode row had null inputs of +3.8, -2.4 and +16.6 mV and gave the predicted codes 30, 32 and 26. The peak integrator state stays under 391 mV (limit 500 mV), and none of the 1,252 comparator decisions checked in the conversions went against the sign of the state. The reset leaves under 1 uV one period after a conversion at every corner. The planted bias fault (tests/faults/bias_no_startup.patch) is caught by bias_startup. The run took 7 minutes on eight cores.
+The conversion's fractional error is the code read from the final integrator state less (Vin + 200 mV)/LSB (benches/conversion_fraction.py); the two codes 1 LSB off at ss_cold (61 for 60 at +180 mV, 2 for 3 at -180 mV) are fractions of +0.29 and -0.26 LSB that land across a code edge. The three test-mode seeds had raw offsets Vnull of -7.33, +10.14 and +1.02 mV; with the chop each read code 32, and the residual offset from the final state was +0.53, +0.72 and +0.60 mV. A perfect part sits exactly on the edge between 31 and 32, so an error of 1 LSB there says nothing about the part (doc/notes/chop-on-and-off.md). The peak integrator state stayed under 353 mV (limit 500 mV), and none of the comparator decisions checked in the 21 conversions went against the sign of the state. The planted faults were caught: the bias start-up fault (tests/faults/bias_no_startup.patch) by bias_startup, and a dropped via in the core's layout (tests/faults/core_layout_dropped_via.patch) by lvs.
+
+Time: the whole CI run took 2388 s (39.8 min) on eight cores, of which 2291 s were the rows of signoff/adc.toml: each conversion 530 to 640 s with eight in parallel, each power run about 680 s, test_short three runs of about 590 s (230 s of DC null sweeps, then the shorted conversion) that start only after the conversions, so the last 10 minutes use three cores. That is over the 30 minutes allowed, and it stands on the open list (doc/notes/cpu-time.md); two runs of a timing experiment shared the machine for the last 14 minutes.
+
+### Offset and mismatch
+
+The chop cancels the transconductor's offset in the code but not in the input range. `make mismatch SEEDS=30 NETLIST=schematic` converted at n=6 at tt with chop_en high over 30 fixed mismatch seeds at -180, 0 and +180 mV, every block as schematic (the core's devices as drawn, without the wiring capacitance), and read each seed's raw offset Vnull from core_dc (doc/notes/mismatch-record.md, written by tools/mismatch_record.py):
+
+| Figure | Value | Budget | State |
+|---|---|---|---|
+| Seeds with all three inputs within 1 LSB | 30 of 30 | every seed | met |
+| Raw offset Vnull, mean and sigma over 30 seeds (mV) | -0.63, 9.11 | sigma under 7.5, aim 4 | missed, on the open list |
+| Residual offset with the chop, sigma (mV) | 0.51 | under 1 | met |
+| Input range at n=10, ±(200 mV - 2 x 3 sigma of Vnull) | ±145 mV | | |
+| Largest peak state (mV) | 748, seed 10 at -180 mV (Vnull -20.7 mV) | under 500 | missed, on the open list |
+
+Seed 10 shows the range limit: with -180 mV in and an offset of -20.7 mV, one half of the conversion overranges and the state grows to 748 mV, while the code is still within 1 LSB. At 0 mV, exactly on the edge between codes 31 and 32, each seed read 31 or 32, and the fraction error lay at 0.067 to 0.10 LSB with the sign of the code edge it landed on, never near zero; that 0.08 LSB is not explained yet (doc/notes/fraction-near-code-edge.md). Three parts converted with the chop off (test_short_unchopped, doc/notes/chop-on-and-off.md) show the offset counted twice.
+
+### The drawn core
+
+![Layout of the integrator core](doc/plots/core_layout.png)
+
+The core (transconductor, CMFB, both chop crossings and the 2 x 4 MIM units) measures 135.7 x 321.7 um (43,646 um2), with common-centroid input pairs, tails, sinks, output sources and capacitor array (doc/notes/core-layout.md). Magic and KLayout DRC: 0 errors; LVS: 163 devices and 11 ports match; 3,151 fF of wiring extracted (signoff/core.toml, same run). The wiring adds about 10 % to the integrating capacitance, which lowers K to 0.66 at tt.
+
+### Blocks and crossings
+
+Block figures (K, Gm, odd-part linearity, Rout·C, switch Ron, gaps, comparator speed, bias settling) at the three corners are in the [datasheet](doc/datasheet.md), each from its own testbench. At the other crossings of the specification's ranges (doc/notes/crossings-record.md, `make crossings`, extracted core) three budgets of the design are missed and listed in signoff/pending: K of 0.543 and 0.596 (budget 0.6 to 1.0) at ff with high passives and at tt at 85 C, and the lowest Rout·C over the swing of 0.05 ms and 0.76 ms (budget 1 ms) at 1.62 V with fast transistors at 85 C and with slow ones and low passives. The record still shows the mux gap of 1.98 ns at ss, 1.62 V, -40 C with low passives (budget 2 to 5 ns); the gap resistor was lengthened after it, and `signoff sim benches/crossings.toml mux_dc --corner ss_rc_low` and `--corner ff_rc_high` then gave 2.15 and 4.36 ns (doc/notes/mux-gap-spread.md); the whole record was not run again.
 
 ![Codes and errors at n = 6 at the three corners](doc/plots/transfer_n6.png)
 
-Block figures (K, Gm, linearity, Rout·C, switch Ron, comparator speed, bias settling) are in the [datasheet](doc/datasheet.md), each from its own testbench.
 
 ## Getting started
 
-The machine needs ngspice (45, with d_cosim and the Icarus shim), Icarus Verilog, Python 3 with pip, the SKY130 kit under `PDK_ROOT` (sky130A), and `signoff`, the project's sign-off command. `make setup` checks that these are on the path and installs the Python packages (numpy, pytest). Both commands below run it first.
+The machine needs ngspice (45, with d_cosim and the Icarus shim), Icarus Verilog, Magic, Netgen and KLayout, Python 3 with pip, the SKY130 kit under `PDK_ROOT` (sky130A), and `signoff`, the project's sign-off command. `make setup` checks that these are on the path and installs the Python packages (numpy, pytest, gdstk, matplotlib). Both commands below run it first.
 
 | Command | What it does |
 |---|---|
-| `make conversion` | Builds the controller and converts the seven inputs of the conversion row at tt on the whole converter (`signoff sim`), printing each code and its error |
-| `make test` | Builds the controller and the gm/ID tables, runs `signoff run signoff/adc.toml` whole, then the project's own tests with pytest, then prints signoff/pending. CI (`.ci/run`) calls this |
+| `make conversion` | Builds the controller and the core's layout, and converts the seven inputs of the conversion row at tt on the whole converter with the extracted core (`signoff sim`), printing each code, its error and its fractional error |
+| `make test` | Builds the controller, the gm/ID tables and the core's layout, runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml` whole, then the project's own tests with pytest, then prints signoff/pending. CI (`.ci/run`) calls this |
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which is where this first cut stands.
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which is where the converter stands; the drawn core alone (signoff/core.toml) is SIGNOFF PASS.
 
-Other targets: `make tables` (gm/ID and delay tables in build/sizing), `make back-to-back` (two conversions with enable held high, see doc/notes/back-to-back.md), `make mismatch` (the conversion at n=6 at -180, 0 and +180 mV and the raw offset over 30 mismatch seeds at tt, recorded in doc/notes/mismatch-record.md, with SEEDS and CORES to change the count and the cores), `make crossings` (each block's testbench at the crossings of the specification's ranges that the three corners leave out, configured in benches/crossings.toml and recorded in doc/notes/crossings-record.md), `make plots` (the datasheet plots from the last run), and `signoff sim signoff/adc.toml BENCH --corner tt` for one testbench at one corner while designing (core_dc, cmfb, mux_dc, comparator_tran, bias_startup, power, conversion, test_short).
+Other targets: `make layout` (build/layout/core.gds and doc/plots/core_layout.png), `make tables` (gm/ID and delay tables in build/sizing), `make back-to-back` (two conversions with enable held high, see doc/notes/back-to-back.md), `make mismatch` (the conversion at n=6 at -180, 0 and +180 mV and the raw offset over 30 mismatch seeds at tt, recorded in doc/notes/mismatch-record.md, with SEEDS and CORES to change the count and the cores), `make crossings` (each block's testbench at the crossings of the specification's ranges that the three corners leave out, configured in benches/crossings.toml and recorded in doc/notes/crossings-record.md), `make plots` (the datasheet plots from the last run), and `signoff sim signoff/adc.toml BENCH --corner tt` for one testbench at one corner while designing (core_dc, cmfb, chop_gap, mux_dc, comparator_tran, bias_startup, power, conversion, test_short, test_short_unchopped, back_to_back).
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
-| cells/ | One block a file: core (ota, cmfb), mux, comparator, bias, and the top level adc |
+| cells/ | One block a file: core (ota, chop, cmfb), mux, comparator, bias, and the top level adc |
 | rtl/ | controller.sv and the d_cosim wrapper |
-| benches/ | ngspice testbenches, the controller bridges and the test-mode command bench |
+| benches/ | ngspice testbenches, the controller bridges and clock, the command benches (test_short, cmfb) and the crossings configuration |
+| layout/ | core.py, the gdstk script that draws the core |
 | sizing/ | gm/ID and delay tables from ngspice sweeps |
-| signoff/ | adc.toml, the locked limits adc.limits.toml, and pending |
-| tests/ | pytest for the project's own measurements, ideal stand-in cells in tests/cases/, the planted fault in tests/faults/ |
+| signoff/ | adc.toml and core.toml, the locked limits adc.limits.toml and core.limits.toml, and pending |
+| tools/ | setup, and the writers of the mismatch and crossings records |
+| tests/ | pytest for the project's own measurements, ideal stand-in cells in tests/cases/, the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes and plots |

@@ -2,7 +2,7 @@
 
 The monitor ADC is a duty-cycled first-order incremental converter for the diagnostics monitor of an optical transceiver in SKY130. A Krummenacher linearized transconductor with PMOS inputs charges two grounded 2 pF MIM capacitors, so the integrator is a continuous-time gm-C stage. Each 1 us period integrates the input for its first half and the 200 mV reference for its second half, with the reference sign set by a comparison made one clock before the input window ends. After 2^n periods one more comparison reads the residue sign, and the code is the number of positive decisions less one if the residue is negative. For an integrator that starts from zero this is exactly floor((Vin + 200 mV)/LSB), with LSB = 400 mV/2^n, and the result depends on neither Gm nor C. The scheme follows "A First Order Incremental Analog to Digital Converter Based on Continuous Time Circuits" (Sections 2 and 3).
 
-All figures on this page are from the schematic with estimated wire loads, simulated in ngspice 45 on sky130_fd_pr. None is extracted yet.
+Figures are simulated in ngspice 45 on sky130_fd_pr. The integrator core (transconductor, CMFB, both chop crossings and the capacitors) is drawn and simulated from its Magic extraction with wiring capacitance; the mux, comparator and bias are simulated from their schematics. Each table names the run that made it.
 
 ## Pins
 
@@ -51,6 +51,37 @@ With test high at the start, the conversion integrates vcm in every input window
 
 The reference conversion and the serial stream are not built yet, and sdo is held low. When they are, the controller will follow the shorted conversion with one period of reset and a conversion of the reference. Each period's decision appears on sdo during the following period. The last decision is held for eight clocks, then the four 13-bit counts (up and down of the shorted conversion, then of the reference conversion) follow, one bit per clock and MSB first. busy stays high throughout, and done pulses once, in the clock after the last count bit.
 
+## Converter figures
+
+From the clean-clone CI run of 2026-12-23 (`make test`, which runs `signoff run signoff/adc.toml`), core extracted and the mux, comparator and bias as schematic. The rows still waiting for the model, the logic bench and the flow are listed in the README.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Wake-up to bias within 2 % and common mode within 5 mV (us) | at most 10 | 4.65 | 5.98 | 4.16 |
+| Power-down current (uA) | at most 1 at ff_hot | 0.0046 | 0.0018 | 0.123 |
+| Active current (uA) | at most 80 at tt | 31.3 | 22.4 | 42.4 |
+| Conversion at n=6, seven inputs, worst code error (LSB) | at most 1 | 0 | 1 | 0 |
+| Conversion at n=6, worst fractional error (LSB) | | 0.29 | 0.54 | 0.20 |
+| Peak integrator state (mV) | under 500 | 298 | 256 | 352 |
+| Test-mode shorted input, three seeds, error against prediction (LSB) | at most 1 | 1, 0, 1 | | |
+| CMFB phase margin (deg) | at least 50 | 78.9 | 82.8 | 74.5 |
+| Bias start-up (us) | at most 10 | 0.42 | 0.55 | 0.36 |
+
+The power-down and active currents at the corners where the specification sets no limit are from `signoff sim signoff/adc.toml power --corner tt,ss_cold,ff_hot` on the same commit.
+
+## Offset and mismatch
+
+| Figure | Value | Run |
+|---|---|---|
+| Raw offset Vnull at tt, mean and sigma over 30 seeds (mV) | -0.63, 9.11 (budget: sigma under 7.5) | `make mismatch SEEDS=30 NETLIST=schematic` |
+| Residual offset with the chop, sigma (mV) | 0.51 | same |
+| Conversions at -180, 0 and +180 mV within 1 LSB | 90 of 90 | same |
+| Input range at n=10, ±(200 mV - 2 x 3 sigma of Vnull) | ±145 mV | same |
+| Largest peak state (mV) | 748, where an offset of -20.7 mV overranges one half at -180 mV (limit 500) | same |
+| Shorted-input codes at n=6 with the chop off and on, three seeds | 35, 31, 30 off; 32, 32, 31 on (a perfect part: 32) | test_short_unchopped and test_short, doc/notes/chop-on-and-off.md |
+
+Without the chop the offset counts in both halves of every period, so a shorted input reads floor((200 mV - 2 Vnull)/LSB). With it the code reads the offset that the two chop states leave, a residual of under 1 mV. The usable input range at n=10 is ±(200 mV - 2 abs(Vos)), ±145 mV for a part at 3 sigma. The record with every seed and its misses is doc/notes/mismatch-record.md.
+
 ## Blocks
 
 | Block | Content | Current at tt |
@@ -61,27 +92,47 @@ The reference conversion and the serial stream are not built yet, and sdo is hel
 | bias | Beta multiplier on res_high_po with start-up and power-down, cascoded output sinks, vcmo reference | 4.0 uA |
 | controller | SystemVerilog, simulated in Icarus through d_cosim | not counted |
 
-Block figures at the three corners, each from its own testbench (`signoff sim signoff/adc.toml BENCH --corner C`):
+Block figures at the three corners, each from its own testbench, core extracted and the rest schematic (`signoff sim signoff/adc.toml core_dc cmfb chop_gap mux_dc comparator_tran bias_startup --corner tt,ss_cold,ff_hot`, run on 2026-12-23). The figures at the other crossings of the specification's ranges are in doc/notes/crossings-record.md.
 
 | Figure | Budget | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Integrator step K | 0.75 at tt, 0.6 to 1.0 | 0.74 | 0.78 | 0.73 | core_dc |
-| Gm (uS) | about 3 | 3.29 | 3.88 | 2.91 | core_dc |
-| Gm linearity (%) | at most 0.2 | 0.24 | 0.58 | 0.36 | core_dc |
-| Rout·C at balance (ms) | at least 1 | 4.7 | 4.8 | 3.6 | core_dc |
-| Rout·C, lowest over ±250 mV per side (ms) | at least 1 | 2.7 | 1.5 | 2.9 | core_dc |
+| Integrator step K | 0.75 at tt, 0.6 to 1.0 | 0.661 | 0.677 | 0.670 | core_dc |
+| Gm (uS) | about 3 | 3.37 | 3.79 | 3.10 | core_dc |
+| Integrating capacitance a side, MIM and wiring (pF) | | 2.04 | 2.30 | 1.79 | core_dc |
+| Gm linearity, odd part of the curve (%) | at most 0.39, aim 0.29 | 0.134 | 0.198 | 0.117 | core_dc |
+| Rout·C at balance (ms) | at least 1 | 4.5 | 4.6 | 3.5 | core_dc |
+| Rout·C, lowest over ±250 mV per side (ms) | at least 1 | 2.6 | 1.5 | 2.8 | core_dc |
 | Output common mode (V) | 0.8 to 0.9 | 0.864 | 0.856 | 0.871 | core_dc |
-| CMFB phase margin (deg) | at least 50 | 78 | 82 | 73 | cmfb |
+| Core current (uA) | | 22.5 | 22.1 | 22.8 | core_dc |
+| CMFB phase margin (deg), loop opened at cmc in the extracted netlist | at least 50 | 78.9 | 82.8 | 74.5 | cmfb |
+| CMFB unity-gain frequency (MHz) | | 0.285 | 0.255 | 0.321 | cmfb |
+| Chop break-before-make gap (ns) | above 0 (no overlap) | 4.9 | 7.5 | 3.7 | chop_gap |
 | Mux Ron, 0.3 to 0.5 V (kohm) | under 5 at ss_cold | 1.50 | 2.72 | 1.14 | mux_dc |
 | Reset switch Ron, 0.75 to 0.95 V (kohm) | under 100 at ss_cold | 6.9 | 36.8 | 4.4 | mux_dc |
 | Reset switch leakage (pA) | under 10 at ff_hot | 0.55 | 0.53 | 1.01 | mux_dc |
-| Break-before-make gap (ns) | 2 to 5 | 3.03 | 3.80 | 2.61 | mux_dc |
+| Mux break-before-make gap (ns) | 2 to 5 | 3.17 | 4.07 | 2.73 | mux_dc |
 | Comparator decision for 1 mV (ns) | under 100 at ss_cold | 1.04 | 1.65 | 0.75 | comparator_tran |
+| Comparator current (uA) | | 4.1 | 4.0 | 4.3 | comparator_tran |
 | Bias settling (us) | 3 | 0.42 | 0.55 | 0.36 | bias_startup |
 | ib_ota (uA) | 2 at tt | 2.00 | 1.45 | 2.65 | bias_startup |
 | vcmo (V) | 0.8 to 0.9 | 0.851 | 0.850 | 0.861 | bias_startup |
 
-These figures are without mismatch. Under mismatch the transconductor's offset is far above its budget (see doc/notes/core-offset.md).
+These figures are without mismatch. Under mismatch see Offset and mismatch below.
+
+## Layout of the core
+
+The integrator core is drawn by layout/core.py (gdstk, with Magic's sky130 device cells placed and wired by the script), `make layout`. Common-centroid groups hold the input pairs, the opposing cell, the tails, the fold sinks, the output sources and the 2 x 4 MIM array, with dummies at the edges of each group. The floorplan and the matched groups are in doc/notes/core-layout.md.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area (um2) | 43,646 (135.7 x 322.2 um) | `signoff run signoff/core.toml`, lvs |
+| DRC, Magic full rules and KLayout | 0 errors | same, drc |
+| LVS against cells/core.spice | 163 devices and 11 ports match | same, lvs |
+| Wiring capacitance, extracted | 3,151 fF | same, pex |
+| CMFB phase margin of the drawn core alone at tt, ss_cold, ff_hot (deg) | 78.9, 82.8, 74.5 | same, spec (cmfb, extracted) |
+| Planted fault, a via dropped on one routing track | caught by lvs | same, faults |
+
+![Layout of the integrator core](plots/core_layout.png)
 
 ## Plots
 
@@ -89,4 +140,4 @@ These figures are without mismatch. Under mismatch the transconductor's offset i
 
 ![Integrator state and decisions during one conversion](plots/state_tt.png)
 
-Both plots are made by `make plots` (doc/plots/make_plots.py) from the conversion runs of the last `signoff run signoff/adc.toml`, on the schematic.
+Both plots are made by `make plots` (doc/plots/make_plots.py) from the conversion runs of the last `signoff run signoff/adc.toml`, with the core extracted; the committed ones are from the clean-clone CI run of 2026-12-23 named in the README.

@@ -52,3 +52,7 @@ Note that the regular-Vt diode on ib_ota puts that pin at 0.35 V at ss_cold (0.8
 ## Still open
 
 The random offset is 8.5 mV sigma against 1 mV. What remains is spread over many devices. The two common-mode controlled output units (12/6 um, 4.3 mV each) are the largest. They cannot grow, because their gates are the second pole of the common-mode loop. The tails, sinks, fixed output sources and both pairs give 1.2 to 2.2 mV each. Reaching 1 mV by area alone would take about seventy times more area on each of these devices. An offset of this size is better removed at converter level, for example by swapping the input and output polarity between periods or by subtracting a measured offset.
+
+## After the chop and the linearity resize
+
+`make mismatch SEEDS=30 NETLIST=schematic` (2026-12-23, doc/notes/mismatch-record.md) read Vnull over 30 seeds at tt from core_dc: mean -0.63 mV, sigma 9.11 mV against the budget of 7.5 mV (aim 4). With the chop, all 90 conversions at -180, 0 and +180 mV were within 1 LSB, and the residual offset from the fractional code had a sigma of 0.51 mV. The largest offset, -20.7 mV, made one half of the conversion at -180 mV overrange and the state peak at 748 mV, though its code was still within 1 LSB. The raw offset stays on the open list; the remaining ways are larger fold sinks and output sources, which the CMFB poles limit, and dynamic element matching.

@@ -26,3 +26,9 @@ The four runs of a row were made at the same time on the same machine; the wall 
 Fix: benches/controller.inc makes the 8 MHz clock with XSPICE's d_osc, rising at 62.5 ns + k x 125 ns, and the benches lost their analog clock source. The old analog clock crossed its threshold 0.5 ns after the breakpoints of the start and enable sources, so which came first was decided by the time points; the starts now cover one rising edge with about 60 ns on either side. The ideal bias stand-in in tests/cases ties its three current outputs to ground through 1 Gohm, because with the old clock its operating point had also failed and only the transient operating point had kept the initial condition of the integrator.
 
 With no clock breakpoints, the power bench at tt read a wake-up of 9.996 us, against 4.67 us before. The supply current alternated by ±5 uA (16 %) from one time point to the next, 10 ns apart, from the release of power-down until the ready edge set the next breakpoint: the point-to-point ringing of the trapezoidal rule, which the clock's breakpoints had reset before, each 62.5 ns. The power bench now uses Gear integration (`.options method=gear`); on a copy cut at 14 us the current between 13.0 and 13.5 us then stays within 30.5496 to 30.5496 uA.
+
+The whole CI run on a clean clone after the change took 2388 s (39.8 min), the rows of signoff/adc.toml 2291 s, with each conversion 530 to 640 s and each power run about 680 s with eight in parallel. Two runs of the largest-step experiment in the next paragraph shared the machine for the last 14 minutes, and the power runs are longer with Gear, so the run is not faster than the 2096 s before the change, though each conversion has half the time points. Alone, a conversion of the extracted converter takes about 230 to 370 s; eight together slow each other by about 1.6 times. The time is over the 30 minutes allowed and stays on the open list.
+
+Not yet applied: the largest step of 10 ns now bounds most of the remaining time points. On the same copy with the clock on the logic side, a largest step of 50 ns gave 14,749 points and 81,591 iterations (19,748 and 93,918 with 10 ns) and the same fractional code within 0.0001 LSB (32.0743 against 32.0744); no largest step at all gave more iterations (113,399). The next step is to take the 50 ns step, with the fractional codes of the seven inputs at the three corners compared against the 10 ns run.
+
+The order costs time as well: signoff runs the test_short row after the conversions, and its three runs of about 590 s each (230 s of DC null sweeps with gmin stepping at every point, then the shorted conversion) used three of the eight cores for the last 10 minutes of the run.
