@@ -131,14 +131,26 @@ def conversion_deck(header, netlist, chop_enable=True):
     return "Monitor ADC test-mode shorted-input conversion at n = 6\n" + body
 
 
-def simulate(deck, name, folder):
+def start(deck, name, folder):
+    """One ngspice run in the background, one thread, its log captured."""
     path = folder / name
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=900)
-    log = done.stdout + done.stderr
-    (folder / (path.stem + ".log")).write_text(log)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log):
-        raise RuntimeError(f"{name} failed, see {path.stem}.log")
+    return name, subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, text=True)
+
+
+def finish(run, folder, timeout=900):
+    """Wait for a run from start(); its log, or an error if it failed."""
+    name, process = run
+    try:
+        log, _ = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.communicate()
+        raise
+    (folder / (Path(name).stem + ".log")).write_text(log)
+    if process.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log):
+        raise RuntimeError(f"{name} failed, see {Path(name).stem}.log")
     return log
 
 
@@ -147,11 +159,21 @@ def main(chop_enable):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    simulate(DC_DECK.format(header=header, netlist=netlist, root=ROOT, step=VID_STEP), "null.sp", folder)
+    # the DC null sweeps and the shorted conversion are independent: two runs side by side
+    null_run = start(DC_DECK.format(header=header, netlist=netlist, root=ROOT, step=VID_STEP), "null.sp", folder)
+    try:
+        shorted_run = start(conversion_deck(header, netlist, chop_enable), "shorted.sp", folder)
+    except BaseException:
+        null_run[1].kill()
+        raise
+    try:
+        finish(null_run, folder)
+    except BaseException:
+        shorted_run[1].kill()
+        raise
+    code = read_code(finish(shorted_run, folder))
     vnull_low_mv = null_input_mv(*read_sweep(folder / "null_low.txt"))
     vnull_high_mv = null_input_mv(*read_sweep(folder / "null_high.txt"))
-
-    code = read_code(simulate(conversion_deck(header, netlist, chop_enable), "shorted.sp", folder))
     if chop_enable:
         predicted = predicted_code(vnull_low_mv, vnull_high_mv)
     else:

@@ -29,6 +29,8 @@ With no clock breakpoints, the power bench at tt read a wake-up of 9.996 us, aga
 
 The whole CI run on a clean clone after the change took 2388 s (39.8 min), the rows of signoff/adc.toml 2291 s, with each conversion 530 to 640 s and each power run about 680 s with eight in parallel. Two runs of the largest-step experiment in the next paragraph shared the machine for the last 14 minutes, and the power runs are longer with Gear, so the run is not faster than the 2096 s before the change, though each conversion has half the time points. Alone, a conversion of the extracted converter takes about 230 to 370 s; eight together slow each other by about 1.6 times. The time is over the 30 minutes allowed and stays on the open list.
 
-Not yet applied: the largest step of 10 ns now bounds most of the remaining time points. On the same copy with the clock on the logic side, a largest step of 50 ns gave 14,749 points and 81,591 iterations (19,748 and 93,918 with 10 ns) and the same fractional code within 0.0001 LSB (32.0743 against 32.0744); no largest step at all gave more iterations (113,399). The next step is to take the 50 ns step, with the fractional codes of the seven inputs at the three corners compared against the 10 ns run.
+A largest step of 50 ns was tried next. On a copy of the tt conversion at 0 mV with the clock on the logic side it gave 14,749 points and 81,591 iterations (19,748 and 93,918 with 10 ns) and the same fractional code within 0.0001 LSB (32.0743 against 32.0744); no largest step at all gave more iterations (113,399). Applied to the conversion bench, four of the seven inputs at tt then failed (`signoff sim signoff/adc.toml conversion --corner tt`, 2026-12-23): ngspice printed 'XSPICE time is behind vtime' and 'Error: time reversal ... in Icarus Shim VPI' at 75.69 us or 75.94 us, at the last decision or just after it. The co-simulated controller has no rollback: when the analog solver rejects a step that ended on a clock edge after the controller has already been run to that edge, the two times part. With the 10 ns step the steps that end on a clock edge are short and were never rejected in the 81 conversions of a whole run, so the 10 ns step stays and the 50 ns step is not used.
 
-The order costs time as well: signoff runs the test_short row after the conversions, and its three runs of about 590 s each (230 s of DC null sweeps with gmin stepping at every point, then the shorted conversion) used three of the eight cores for the last 10 minutes of the run.
+The order costs time as well: signoff runs the test_short row after the conversions, and its three runs of about 590 s each (230 s of DC null sweeps with gmin stepping at every point, then the shorted conversion) used three of the eight cores for the last 10 minutes of the run. benches/test_short.py now starts the DC null sweeps and the shorted conversion side by side, each as its own one-thread ngspice run, since neither needs the other; at tt the three seeds took 127 s of wall time in place of 154 s with the same figures (Vnull -7.33, +10.14, +1.02 mV, residual +0.53 to +0.72 mV).
+
+The CI service's run of commit cea40ca, the last before this change, passed in 1523 s (25.4 min), under the 30 minutes allowed; the 2388 s above had two other simulations sharing the machine for its last 14 minutes.

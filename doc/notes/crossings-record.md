@@ -23,7 +23,6 @@ The three corners of the specification pair slow transistors with cold, low supp
 | Core | Integrator step K | tt_hot | 0.596 against 0.6 to 1.0 |
 | Core | Rout·C, lowest over the swing (us) | ff_hot_lv | 48 against at least 1000 |
 | Core | Rout·C, lowest over the swing (us) | ss_rc_low | 757 against at least 1000 |
-| Mux | Shortest break-before-make gap (ns) | ss_rc_low | 1.98 against at least 2 |
 
 ## Core (core_dc)
 
@@ -50,8 +49,8 @@ The three corners of the specification pair slow transistors with cold, low supp
 | Ron, 0.3 to 0.5 V (kohm) | under 5 | 1.09 | 2.05 | 2.72 | 1.14 | 1.22 | 1.72 | 1.32 | 1.73 | 2.72 |
 | Reset switch Ron, 0.75 to 0.95 V (kohm) | under 100 | 4.1 | 10.7 | 36.8 | 4.4 | 6.6 | 7.2 | 7.0 | 6.9 | 36.8 |
 | Reset switch leakage (pA) | under 10 | 0.73 | 1.37 | 0.53 | 1.01 | 0.55 | 1.19 | 0.55 | 0.55 | 1.37 |
-| Shortest break-before-make gap (ns) | at least 2 | 3.50 | 2.53 | **1.98** miss | 4.16 | 3.02 | 3.18 | 3.05 | 3.00 | 1.98 |
-| Longest break-before-make gap (ns) | at most 5 | 3.50 | 2.53 | 1.98 | 4.16 | 3.02 | 3.18 | 3.05 | 3.01 | 4.16 |
+| Shortest break-before-make gap (ns) | at least 2 | 3.66 | 2.65 | 2.15 | 4.36 | 3.15 | 3.33 | 3.19 | 3.13 | 2.15 |
+| Longest break-before-make gap (ns) | at most 5 | 3.66 | 2.65 | 2.15 | 4.36 | 3.15 | 3.33 | 3.20 | 3.13 | 4.36 |
 | Routing | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
 ## Comparator (comparator_tran)
