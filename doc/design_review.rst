@@ -54,7 +54,7 @@ First review
      - medium
      - Counting only the conversions, the CPU budget missed test_short, power and a circuit fault on a long row, which would take CI past 30 minutes.
      - Every run counted, two minutes at most for one n=6 conversion, circuit faults only on short rows.
-     - Now: the bias fault sits on bias_startup. The first cut's conversion at ss_cold took 63 s on one core. With the chop and the extracted core a conversion took 440 to 590 s with eight in parallel and the whole CI run 35 minutes, over the budget; making the clock on the logic side halved the time points (doc/notes/cpu-time.md), but the whole CI run on a clean clone then took 39.8 minutes on eight cores (two runs of a timing experiment shared the machine for its last 14 minutes), still over the budget and on the open list.
+     - Now: the bias fault sits on bias_startup. The first cut's conversion at ss_cold took 63 s on one core. With the chop and the extracted core a conversion took 440 to 590 s with eight in parallel and the whole CI run 35 minutes, over the budget; making the clock on the logic side halved the time points (doc/notes/cpu-time.md), and test_short runs its DC sweeps beside its conversion. The whole CI run on a clean clone then took 10.1 minutes on eight cores, each conversion 124 to 158 s with eight in parallel. Later: the model bench's 21 transistor conversions, counted in the same timed run.
 
 Second review
 -------------

@@ -29,7 +29,7 @@ The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion con
 
 ## Results
 
-Figures from the last whole run, `make test` on a clean clone of the commit "Benches: 8 MHz clock made on the logic side" with an empty HOME (2026-12-23), which runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml`. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Netlist: "extracted core" means the core from the Magic extraction of its layout with wiring capacitance, and the mux, comparator and bias from their schematics (signoff's own table calls a row with any schematic block "met on the schematic"). No row is from the model yet.
+Figures from the last whole run, `make test` on a clean clone of the commit "test_short: DC null sweeps and shorted conversion side by side" with an empty HOME (2026-12-23), which runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml`. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Netlist: "extracted core" means the core from the Magic extraction of its layout with wiring capacitance, and the mux, comparator and bias from their schematics (signoff's own table calls a row with any schematic block "met on the schematic"). No row is from the model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Figures from the last whole run, `make test` on a clean clone of the commit "Ben
 
 The conversion's fractional error is the code read from the final integrator state less (Vin + 200 mV)/LSB (benches/conversion_fraction.py); the two codes 1 LSB off at ss_cold (61 for 60 at +180 mV, 2 for 3 at -180 mV) are fractions of +0.29 and -0.26 LSB that land across a code edge. The three test-mode seeds had raw offsets Vnull of -7.33, +10.14 and +1.02 mV; with the chop each read code 32, and the residual offset from the final state was +0.53, +0.72 and +0.60 mV. A perfect part sits exactly on the edge between 31 and 32, so an error of 1 LSB there says nothing about the part (doc/notes/chop-on-and-off.md). The peak integrator state stayed under 353 mV (limit 500 mV), and none of the comparator decisions checked in the 21 conversions went against the sign of the state. The planted faults were caught: the bias start-up fault (tests/faults/bias_no_startup.patch) by bias_startup, and a dropped via in the core's layout (tests/faults/core_layout_dropped_via.patch) by lvs.
 
-Time: the whole CI run took 2388 s (39.8 min) on eight cores, of which 2291 s were the rows of signoff/adc.toml: each conversion 530 to 640 s with eight in parallel, each power run about 680 s, test_short three runs of about 590 s (230 s of DC null sweeps, then the shorted conversion) that start only after the conversions, so the last 10 minutes use three cores. That is over the 30 minutes allowed, and it stands on the open list (doc/notes/cpu-time.md); two runs of a timing experiment shared the machine for the last 14 minutes.
+Time: the whole CI run took 603 s (10.1 min) on eight cores, of which 549 s were the rows of signoff/adc.toml: each conversion took 124 to 158 s with eight in parallel, each power run 145 to 154 s and each test_short run 130 to 140 s (file times of the runs in build/signoff/adc/spec). The run before took 2388 s with the same conversion and power decks, each conversion then 530 to 640 s, so the machine was about four times slower or busier then; doc/notes/cpu-time.md keeps both.
 
 ### Offset and mismatch
 

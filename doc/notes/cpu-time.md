@@ -34,3 +34,5 @@ A largest step of 50 ns was tried next. On a copy of the tt conversion at 0 mV w
 The order costs time as well: signoff runs the test_short row after the conversions, and its three runs of about 590 s each (230 s of DC null sweeps with gmin stepping at every point, then the shorted conversion) used three of the eight cores for the last 10 minutes of the run. benches/test_short.py now starts the DC null sweeps and the shorted conversion side by side, each as its own one-thread ngspice run, since neither needs the other; at tt the three seeds took 127 s of wall time in place of 154 s with the same figures (Vnull -7.33, +10.14, +1.02 mV, residual +0.53 to +0.72 mV).
 
 The CI service's run of commit cea40ca, the last before this change, passed in 1523 s (25.4 min), under the 30 minutes allowed; the 2388 s above had two other simulations sharing the machine for its last 14 minutes.
+
+The whole CI run on a clean clone after that change (commit "test_short: DC null sweeps and shorted conversion side by side", empty HOME, 2026-12-23) took 603 s (10.1 min), the rows of signoff/adc.toml 549 s. Each conversion took 124 to 158 s with eight in parallel, each power run 145 to 154 s and each test_short run 130 to 140 s, with the same figures as before to the last digit printed. The conversion and power decks were the same as in the 2388 s run, where each conversion took 530 to 640 s, so the machine ran about four times slower then; we do not know what else ran on it. The time is inside the 30 minutes, with room for the model bench's 21 transistor conversions.
