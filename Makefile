@@ -6,7 +6,7 @@ SEEDS ?= 30
 CORES ?= 8
 NETLIST ?= extracted
 
-.PHONY: all setup rtl tables layout conversion test signoff pytest pending back-to-back mismatch crossings plots clean
+.PHONY: all setup rtl tables layout conversion test signoff pytest pending back-to-back test-mode mismatch crossings model-range plots clean
 
 all: rtl
 
@@ -39,6 +39,10 @@ conversion: setup rtl layout
 back-to-back: setup rtl layout
 	$(SIGNOFF) sim signoff/adc.toml back_to_back --corner $(CORNER)
 
+# the whole test mode at n=6 with its serial stream, recorded in doc/notes/test-mode-stream.md
+test-mode: setup rtl layout
+	$(SIGNOFF) sim signoff/adc.toml test_mode --corner $(CORNER)
+
 # conversion at n=6 and Vnull over SEEDS mismatch seeds at tt, recorded in doc/notes
 # NETLIST=schematic simulates the core's schematic, about 40 % faster; the devices
 # and their mismatch are the same, the wiring capacitance is left out
@@ -52,9 +56,15 @@ crossings: setup rtl layout
 	-$(SIGNOFF) sim benches/crossings.toml core_dc cmfb mux_dc comparator_tran bias_startup -j $(CORES) --out build/crossings
 	$(PYTHON) tools/crossings_record.py build/crossings --command "make crossings"
 
+# input range at n=10 with the raw offset at +-3 sigma, from the model on the tt block
+# sweeps of the last signoff run; SIGMA_MV is Vnull's sigma in doc/notes/mismatch-record.md
+SIGMA_MV ?= 9.11
+model-range:
+	$(PYTHON) tools/model_range.py build/signoff/adc/spec/model/tt --sigma-mv $(SIGMA_MV) --command "make model-range"
+
 # datasheet plots from the conversion runs of the last signoff run
 plots: setup
-	$(PYTHON) doc/plots/make_plots.py build/signoff/adc/spec/conversion
+	$(PYTHON) doc/plots/make_plots.py build/signoff/adc/spec/conversion build/signoff/adc/spec/model
 
 signoff: rtl layout
 	$(SIGNOFF) run signoff/core.toml

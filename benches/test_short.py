@@ -110,25 +110,30 @@ def read_code(log):
     return int(codes[0])
 
 
-def conversion_deck(header, netlist, chop_enable=True):
-    """The conversion deck at n = 6 with the test input set, made from the conversion bench."""
+def conversion_deck(header, netlist, chop_enable=True, test=True, vin_mv=None):
+    """The conversion deck at n = 6, made from the conversion bench, test input set by default."""
     text = (ROOT / "benches/conversion.sp").read_text()
     controller = (ROOT / "benches/controller.inc").read_text().replace("$ROOT", str(ROOT))
     edits = [
         (".include ../cells/adc.spice\n", f'.include "{header}"\n.include "{netlist}"\n.include "{ROOT}/cells/adc.spice"\n'),
         (".include controller.inc\n", controller),
-        ("vtest test 0 0\n", "vtest test 0 {vdd}\n"),
         (".control\n", ".control\nset num_threads=1\n"),
     ]
+    if test:
+        edits.append(("vtest test 0 0\n", "vtest test 0 {vdd}\n"))
     if not chop_enable:
         edits.append(("vchop_en chop_en 0 {vdd}\n", "vchop_en chop_en 0 0\n"))
+    if vin_mv is not None:
+        edits.append((".param vin_mv = 0\n", f".param vin_mv = {float(vin_mv):g}\n"))
     lines = text.split("\n", 1)
     body = lines[1]
     for old, new in edits:
         if body.count(old) != 1:
             raise ValueError(f"the conversion bench has {body.count(old)} lines {old.strip()!r}, not one")
         body = body.replace(old, new)
-    return "Monitor ADC test-mode shorted-input conversion at n = 6\n" + body
+    if test:
+        return "Monitor ADC test-mode shorted-input conversion at n = 6\n" + body
+    return lines[0] + "\n" + body
 
 
 def start(deck, name, folder):

@@ -1,0 +1,272 @@
+#!/usr/bin/env python3
+"""Model bench: block sweeps of the converter netlist, the model at n = 10, and with
+vin_mv set one transistor conversion at n = 6 against the model's code."""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import test_short  # noqa: E402
+from model.adc import Comparator, Core, convert, endpoint_inl_lsb, transition_noise_lsb, transitions  # noqa: E402
+
+# In ngspice's HSPICE compatibility mode (ngbehavior=hsa, as the runs are set up) every
+# DC point of the converter needs gmin stepping, about 0.4 to 0.6 s, so the grids are coarse:
+# 10 mV in place of 5 mV moved INL at n = 10 by 0.0003 LSB at tt, and 50 mV in place of
+# 20 mV on the state moved it by under 0.001 LSB at every corner.
+VID_SPAN = 0.25
+VID_STEP = 0.01
+STATE_SPAN = 1.0
+STATE_STEP = 0.05
+STEP_WINDOW_S = 500e-9
+STEP_INPUT_V = 0.2
+INL_BITS = 10
+
+CIRCUIT = """{title}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/cells/adc.spice"
+
+* the converter first, as in the conversion deck, so that both draw the same mismatch
+xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop strobe comp adc
+
+.param chop_state = 0
+vchop chop 0 {{chop_state*vdd}}
+
+vdd vdd 0 {{vdd}}
+vcm_input cm 0 0.4
+vdiff vd 0 dc 0 ac 1 pwl(0 0 2u 0 2.001u {step_input})
+ediffp vinp cm vd 0 0.5
+ediffn vinn cm vd 0 -0.5
+vrefp refp 0 0.5
+vrefn refn 0 0.3
+vvcm vcm 0 0.4
+vpd pd 0 0
+vsel_in sel_in 0 {{vdd}}
+vsel_refd sel_refd 0 0
+vsel_refx sel_refx 0 0
+vsel_zero sel_zero 0 0
+vint_reset int_reset 0 0
+vstrobe strobe 0 0
+.options abstol=1e-15 reltol=1e-5
+{clamp}
+.control
+set num_threads=1
+{analyses}.endc
+.end
+"""
+
+# vstate sets intp - intn and carries (Iop - Ion)/2 while the CMFB keeps the common mode
+SWEEP_CLAMP = """
+vstate xadc.intp xadc.intn dc 0 ac 0
+
+* Iop - Ion as a voltage, 1 V per A, for the transconductor's .noise
+hsense isense 0 vstate 2
+"""
+
+SWEEPS = """
+* transconductor I-V with the state held at zero, and the output sweep at zero input
+dc vdiff -{vid_span} {vid_span} {vid_step}
+let idiff = 2*i(vstate)
+wrdata iv_low.txt idiff
+dc vstate -{state_span} {state_span} {state_step}
+let idiff = 2*i(vstate)
+let preamp = v(xadc.xcomparator.pre_a) - v(xadc.xcomparator.pre_b)
+wrdata state_low.txt idiff preamp
+
+* input-referred noise of the transconductor, and of the comparator's preamp
+noise v(isense) vdiff dec 10 1 100meg
+setplot previous
+wrdata noise_ota.txt inoise_spectrum
+alter vstate ac = 1
+noise v(xadc.xcomparator.pre_a, xadc.xcomparator.pre_b) vstate dec 10 1k 10g
+setplot previous
+wrdata noise_comparator.txt onoise_spectrum inoise_spectrum
+alter vstate ac = 0
+
+* the same sweeps with the crossings swapped, same mismatch draw
+alterparam chop_state = 1
+reset
+dc vdiff -{vid_span} {vid_span} {vid_step}
+let idiff = 2*i(vstate)
+wrdata iv_high.txt idiff
+dc vstate -{state_span} {state_span} {state_step}
+let idiff = 2*i(vstate)
+wrdata state_high.txt idiff
+"""
+
+# An ideal switch reads as open in ngspice's .ac and .noise, so the step has its own deck.
+STEP_CLAMP = """
+* the clamp holds the state at zero until 1.999 us, then the integrator runs free
+vstate xadc.intp mid dc 0
+sclamp mid xadc.intn clamp 0 clamp_switch
+vclamp clamp 0 dc 1 pwl(0 1 1.999u 1 1.9995u 0)
+.model clamp_switch sw vt=0.5 vh=0 ron=1 roff=1e18
+"""
+
+STEP = """
+* integrator step over 500 ns of a 200 mV input
+tran 1n 3u
+let state = v(xadc.intp) - v(xadc.intn)
+meas tran step_start find state at=2u
+meas tran step_end find state at=2.5005u
+"""
+
+
+def block_decks(header, netlist):
+    """The sweep deck and the step deck of the converter netlist."""
+    common = dict(header=header, netlist=netlist, root=ROOT, step_input=STEP_INPUT_V)
+    sweeps = SWEEPS.format(vid_span=VID_SPAN, vid_step=VID_STEP, state_span=STATE_SPAN, state_step=STATE_STEP)
+    return (CIRCUIT.format(title="Monitor ADC model bench: block sweeps", clamp=SWEEP_CLAMP, analyses=sweeps, **common),
+            CIRCUIT.format(title="Monitor ADC model bench: integrator step", clamp=STEP_CLAMP, analyses=STEP, **common))
+
+
+def read_columns(path, columns):
+    """wrdata rows: pairs of sweep value and vector, one pair per vector."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 * columns:
+            raise ValueError(f"{path}:{number}: expected {2 * columns} columns, got {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in {line!r}") from None
+    if len(rows) < 4:
+        raise ValueError(f"{path}: {len(rows)} rows")
+    data = np.array(rows)
+    sweep = data[:, 0]
+    return sweep, [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def read_measure(log, name):
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise ValueError(f"the block deck printed {name} {len(found)} times, not once")
+    return float(found[0])
+
+
+def zero_crossing(x, y):
+    """The one x at which y changes sign, by linear interpolation."""
+    crossings = []
+    for index in range(len(x) - 1):
+        first, second = y[index], y[index + 1]
+        if first == 0:
+            crossings.append(x[index])
+        elif first * second < 0:
+            crossings.append(x[index] - first * (x[index + 1] - x[index]) / (second - first))
+    if y[-1] == 0:
+        crossings.append(x[-1])
+    if len(crossings) != 1:
+        raise ValueError(f"the curve crosses zero {len(crossings)} times, not once")
+    return crossings[0]
+
+
+def check_spectrum(freq, *densities):
+    if len(freq) < 4 or np.any(np.diff(freq) <= 0):
+        raise ValueError("noise spectrum missing or unordered")
+    for density in densities:
+        if np.any(~np.isfinite(density)) or np.any(density <= 0):
+            raise ValueError("noise spectrum not finite and positive")
+
+
+def sampled_noise(freq, output_density, input_density):
+    """rms input-referred noise of a stage whose output is sampled: the output noise
+    integrated over the swept band, divided by the gain at the lowest frequency."""
+    check_spectrum(freq, output_density, input_density)
+    gain = output_density[0] / input_density[0]
+    return float(np.sqrt(np.trapezoid(output_density ** 2, freq)) / gain)
+
+
+def integrating_capacitance(i_step, state_change, window_s=STEP_WINDOW_S):
+    """C per side from the step: the state moves by Idiff x window / C."""
+    if state_change <= 0 or i_step <= 0:
+        raise ValueError(f"the integrator step moved by {state_change} V on {i_step} A, not up")
+    return i_step * window_s / state_change
+
+
+def leak_curve(state, idiff):
+    """Output current against the state, referred to its value at zero state."""
+    return idiff - np.interp(0.0, state, idiff)
+
+
+def blocks(folder):
+    """Core and comparator of the model from the block deck's files and log."""
+    log = (folder / "step.log").read_text()
+    vid, (i_low,) = read_columns(folder / "iv_low.txt", 1)
+    vid_high, (i_high,) = read_columns(folder / "iv_high.txt", 1)
+    state, (out_low, preamp) = read_columns(folder / "state_low.txt", 2)
+    state_high, (out_high,) = read_columns(folder / "state_high.txt", 1)
+    if not (np.array_equal(vid, vid_high) and np.array_equal(state, state_high)):
+        raise ValueError("the sweeps of the two chop states have different grids")
+
+    step = read_measure(log, "step_end") - read_measure(log, "step_start")
+    c_farad = integrating_capacitance(float(np.interp(STEP_INPUT_V, vid, i_low)), step)
+    core = Core(vid=vid, i_low=i_low, i_high=i_high, state=state,
+                leak_low=leak_curve(state, out_low), leak_high=leak_curve(state, out_high), c_farad=c_farad)
+
+    # lat_a falls, and comp rises, when pre_a is below pre_b
+    comparator_offset = -zero_crossing(state, preamp)
+    freq, (output_density, input_density) = read_columns(folder / "noise_comparator.txt", 2)
+    comparator = Comparator(offset_v=comparator_offset, noise_v_rms=sampled_noise(freq, output_density, input_density))
+    noise_freq, (noise_density,) = read_columns(folder / "noise_ota.txt", 1)
+    check_spectrum(noise_freq, noise_density)
+    return core, comparator, step / STEP_INPUT_V, (noise_freq, noise_density)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vin_mv = os.environ.get("SIGNOFF_VIN_MV")
+
+    sweeps, step = block_decks(header, netlist)
+    runs = [test_short.start(sweeps, "sweeps.sp", folder), test_short.start(step, "step.sp", folder)]
+    if vin_mv is not None:
+        conversion = test_short.conversion_deck(header, netlist, test=False, vin_mv=float(vin_mv))
+        runs.append(test_short.start(conversion, "conversion.sp", folder))
+    logs = []
+    try:
+        for run in runs:
+            logs.append(test_short.finish(run, folder))
+    except BaseException:
+        for _, process in runs:
+            process.kill()
+        raise
+
+    core, comparator, k, (noise_freq, noise_density) = blocks(folder)
+    inl, _ = endpoint_inl_lsb(transitions(core, comparator, INL_BITS), INL_BITS)
+    noise = transition_noise_lsb(noise_freq, noise_density, INL_BITS, comparator.noise_v_rms, k)
+
+    print(f"k = {k:.4f}")
+    print(f"c_pf = {core.c_farad * 1e12:.4f}")
+    print(f"vnull_low_mv = {1000 * zero_crossing(core.vid, core.i_low):.4f}")
+    print(f"vnull_high_mv = {1000 * zero_crossing(core.vid, core.i_high):.4f}")
+    print(f"comparator_offset_mv = {1000 * comparator.offset_v:.4f}")
+    print(f"comparator_noise_uv = {1e6 * comparator.noise_v_rms:.3f}")
+    print(f"inl_lsb = {inl:.4f}")
+    print(f"noise_lsb = {noise:.5f}")
+
+    if vin_mv is not None:
+        code = test_short.read_code(logs[2])
+        if read_measure(logs[2], "code_error_lsb") == 64:
+            raise RuntimeError("the transistor conversion did not finish")
+        model_code = int(convert(core, comparator, np.array([float(vin_mv) / 1000]), 6)[0])
+        print(f"vin_mv = {float(vin_mv):g}")
+        print(f"model_code = {model_code}")
+        print(f"transistor_code = {code}")
+        print(f"agreement_lsb = {abs(model_code - code)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, RuntimeError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

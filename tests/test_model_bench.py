@@ -1,0 +1,255 @@
+"""Known answers of the model bench's measurements on typed-in sweeps and logs."""
+import importlib.util
+import math
+import sys
+
+import numpy as np
+import pytest
+
+from decks import ROOT
+
+sys.path.append(str(ROOT / "benches"))
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+GM = 3e-6
+VID = np.round(np.arange(-25, 26) * 0.01, 10)
+STATE = np.round(np.arange(-50, 51) * 0.02, 10)
+OFFSET_CURRENT = 10e-9
+STEP_START = 1.0e-4
+STEP_END = 0.1301
+COMPARATOR_FREQ = np.geomspace(1e3, 1e10, 71)
+OTA_FREQ = np.geomspace(1, 1e8, 81)
+
+
+def write_wrdata(path, sweep, *vectors):
+    """Rows as wrdata writes them: the sweep value ahead of every vector."""
+    lines = []
+    for index, x in enumerate(sweep):
+        lines.append(" ".join(f"{x: .10e} {vector[index]: .10e}" for vector in vectors) + " ")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# zero_crossing
+
+def test_zero_crossing_of_a_rising_line():
+    x = np.linspace(-1, 1, 21)
+    assert bench.zero_crossing(x, 2 * (x - 0.33)) == pytest.approx(0.33, abs=1e-12)
+
+
+def test_zero_crossing_of_a_falling_line():
+    x = np.linspace(-1, 1, 21)
+    assert bench.zero_crossing(x, -5 * (x + 0.47)) == pytest.approx(-0.47, abs=1e-12)
+
+
+def test_zero_crossing_on_a_grid_point_counts_once():
+    x = np.linspace(-1, 1, 21)
+    assert bench.zero_crossing(x, x - x[13]) == pytest.approx(x[13], abs=1e-12)
+    assert bench.zero_crossing(x, x - x[-1]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("curve", [lambda x: x ** 2 - 0.25, lambda x: x ** 2 + 0.1, lambda x: 0 * x + 1])
+def test_zero_crossing_not_once_fails(curve):
+    x = np.linspace(-1, 1, 21)
+    with pytest.raises(ValueError):
+        bench.zero_crossing(x, curve(x))
+
+
+# sampled_noise and check_spectrum
+
+def test_sampled_noise_of_a_flat_density():
+    output = np.full(COMPARATOR_FREQ.size, 4e-7)
+    band = COMPARATOR_FREQ[-1] - COMPARATOR_FREQ[0]
+    rms = bench.sampled_noise(COMPARATOR_FREQ, output, output)
+    assert rms == pytest.approx(4e-7 * math.sqrt(band), rel=1e-9)
+
+
+def test_sampled_noise_divides_by_the_gain():
+    output = np.full(COMPARATOR_FREQ.size, 4e-7)
+    band = COMPARATOR_FREQ[-1] - COMPARATOR_FREQ[0]
+    rms = bench.sampled_noise(COMPARATOR_FREQ, output, output / 2)
+    assert rms == pytest.approx(2e-7 * math.sqrt(band), rel=1e-9)
+
+
+def test_sampled_noise_takes_the_gain_at_the_lowest_frequency():
+    # the input-referred density rises where the gain falls, which must not change the gain
+    output = np.full(COMPARATOR_FREQ.size, 4e-7)
+    input_density = output / 4 * (1 + (COMPARATOR_FREQ - COMPARATOR_FREQ[0]) / 1e6)
+    band = COMPARATOR_FREQ[-1] - COMPARATOR_FREQ[0]
+    rms = bench.sampled_noise(COMPARATOR_FREQ, output, input_density)
+    assert rms == pytest.approx(1e-7 * math.sqrt(band), rel=1e-9)
+
+
+@pytest.mark.parametrize("fault", ["unordered", "short", "zero", "nan"])
+def test_spectrum_faults_fail(fault):
+    freq = COMPARATOR_FREQ.copy()
+    density = np.full(freq.size, 4e-7)
+    if fault == "unordered":
+        freq[[10, 11]] = freq[[11, 10]]
+    elif fault == "short":
+        freq, density = freq[:3], density[:3]
+    elif fault == "zero":
+        density[5] = 0
+    else:
+        density[5] = np.nan
+    with pytest.raises(ValueError):
+        bench.sampled_noise(freq, density, density)
+
+
+# integrating_capacitance
+
+def test_integrating_capacitance_known_numbers():
+    assert bench.integrating_capacitance(0.6e-6, 0.12) == pytest.approx(2.5e-12, rel=1e-12, abs=0)
+    assert bench.integrating_capacitance(0.6e-6, 0.12, window_s=250e-9) == pytest.approx(1.25e-12, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("current, change", [(0.6e-6, -0.12), (0.6e-6, 0.0), (-0.6e-6, 0.12), (0.0, 0.12)])
+def test_integrating_capacitance_without_an_upward_step_fails(current, change):
+    with pytest.raises(ValueError):
+        bench.integrating_capacitance(current, change)
+
+
+# leak_curve
+
+@pytest.mark.parametrize("state", [STATE, np.linspace(-1, 1, 20)])
+def test_leak_curve_is_zero_at_zero_state_and_keeps_the_slope(state):
+    idiff = 5e-9 - state / 600e6
+    leak = bench.leak_curve(state, idiff)
+    assert np.interp(0.0, state, leak) == pytest.approx(0.0, abs=1e-22)
+    np.testing.assert_allclose(np.diff(leak) / np.diff(state), -1 / 600e6, rtol=1e-9)
+    assert leak[-1] == pytest.approx(-state[-1] / 600e6, rel=1e-9, abs=0)
+
+
+# read_columns and read_measure
+
+def test_read_columns_of_a_good_file(tmp_path):
+    sweep = np.linspace(-1, 1, 5)
+    write_wrdata(tmp_path / "good.txt", sweep, 3 * sweep, -7 * sweep + 1)
+    x, (first, second) = bench.read_columns(tmp_path / "good.txt", 2)
+    np.testing.assert_allclose(x, sweep)
+    np.testing.assert_allclose(first, 3 * sweep)
+    np.testing.assert_allclose(second, -7 * sweep + 1)
+
+
+def test_read_columns_skips_blank_lines(tmp_path):
+    (tmp_path / "blank.txt").write_text("\n0 1\n\n1 2\n2 3\n3 4\n\n")
+    x, (y,) = bench.read_columns(tmp_path / "blank.txt", 1)
+    np.testing.assert_allclose(y, x + 1)
+
+
+@pytest.mark.parametrize("text", [
+    "0 1 0 5\n1 2 1 6\n2 3 2 7\n3 4 3 8\n",
+    "0 1\n1 2\n2 3\n3 4 3\n",
+    "0 1\n1 2\n2 3x\n3 4\n",
+    "0 1\n1 2\n2 nonsense\n3 4\n",
+    "",
+    "\n\n",
+    "0 1\n1 2\n2 3\n",
+])
+def test_read_columns_faults_fail(tmp_path, text):
+    (tmp_path / "bad.txt").write_text(text)
+    with pytest.raises(ValueError):
+        bench.read_columns(tmp_path / "bad.txt", 1)
+
+
+def test_read_columns_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench.read_columns(tmp_path / "absent.txt", 1)
+
+
+def test_read_measure_once():
+    log = "No. of Data Rows : 3034\nstep_start          =  -9.547918e-15\nstep_end            =  1.298856e-01\n"
+    assert bench.read_measure(log, "step_start") == pytest.approx(-9.547918e-15, rel=1e-9, abs=0)
+    assert bench.read_measure(log, "step_end") == pytest.approx(0.1298856, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("log", ["step_end = 0.13\n", "step_start = 0.01\nstep_start = 0.01\n",
+                                 "step_start = 0.01\nstep_start = 0.02\n", "step_start = failed\n"])
+def test_read_measure_not_once_fails(log):
+    with pytest.raises(ValueError):
+        bench.read_measure(log, "step_start")
+
+
+# blocks
+
+def write_blocks(folder, crossing=0.0123):
+    """Block files of a 3 uS transconductor, leaks of -s/600 Mohm and -s/400 Mohm, a preamp
+    that falls through zero at the given state, and flat noise."""
+    write_wrdata(folder / "iv_low.txt", VID, GM * VID + OFFSET_CURRENT)
+    write_wrdata(folder / "iv_high.txt", VID, GM * VID - OFFSET_CURRENT)
+    write_wrdata(folder / "state_low.txt", STATE, 2e-9 - STATE / 600e6, -0.8 * (STATE - crossing))
+    write_wrdata(folder / "state_high.txt", STATE, -1e-9 - STATE / 400e6)
+    write_wrdata(folder / "noise_comparator.txt", COMPARATOR_FREQ,
+                 np.full(COMPARATOR_FREQ.size, 4e-7), np.full(COMPARATOR_FREQ.size, 1e-7))
+    write_wrdata(folder / "noise_ota.txt", OTA_FREQ, np.full(OTA_FREQ.size, 20e-9))
+    (folder / "step.log").write_text("Circuit: Monitor ADC model bench: integrator step\n\n"
+                                     f"step_start          =  {STEP_START:e}\n"
+                                     f"step_end            =  {STEP_END:e}\n")
+
+
+def test_blocks_core(tmp_path):
+    write_blocks(tmp_path)
+    core, _, k, _ = bench.blocks(tmp_path)
+    np.testing.assert_allclose(core.vid, VID)
+    np.testing.assert_allclose(core.i_low, GM * VID + OFFSET_CURRENT)
+    np.testing.assert_allclose(core.i_high, GM * VID - OFFSET_CURRENT)
+    np.testing.assert_allclose(core.state, STATE)
+    np.testing.assert_allclose(core.leak_low, -STATE / 600e6, atol=1e-20)
+    np.testing.assert_allclose(core.leak_high, -STATE / 400e6, atol=1e-20)
+
+    # C from the chop-low current at +200 mV
+    change = STEP_END - STEP_START
+    assert core.c_farad == pytest.approx((GM * 0.2 + OFFSET_CURRENT) * 500e-9 / change, rel=1e-9, abs=0)
+    assert k == pytest.approx(change / 0.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("crossing", [0.0123, -0.031])
+def test_blocks_comparator(tmp_path, crossing):
+    write_blocks(tmp_path, crossing)
+    _, comparator, _, (freq, density) = bench.blocks(tmp_path)
+    assert comparator.offset_v == pytest.approx(-crossing, abs=1e-12)
+    band = COMPARATOR_FREQ[-1] - COMPARATOR_FREQ[0]
+    assert comparator.noise_v_rms == pytest.approx(4e-7 * math.sqrt(band) / 4, rel=1e-9)
+    np.testing.assert_allclose(freq, OTA_FREQ)
+    np.testing.assert_allclose(density, 20e-9)
+
+
+@pytest.mark.parametrize("name", ["iv_low.txt", "iv_high.txt", "state_low.txt", "state_high.txt",
+                                  "noise_comparator.txt", "noise_ota.txt", "step.log"])
+def test_blocks_missing_file_fails(tmp_path, name):
+    write_blocks(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(FileNotFoundError):
+        bench.blocks(tmp_path)
+
+
+def test_blocks_different_input_grids_fail(tmp_path):
+    write_blocks(tmp_path)
+    shifted = VID + 0.001
+    write_wrdata(tmp_path / "iv_high.txt", shifted, GM * shifted)
+    with pytest.raises(ValueError, match="grids"):
+        bench.blocks(tmp_path)
+
+
+def test_blocks_different_state_grids_fail(tmp_path):
+    write_blocks(tmp_path)
+    coarse = np.linspace(-1, 1, 81)
+    write_wrdata(tmp_path / "state_high.txt", coarse, -coarse / 400e6)
+    with pytest.raises(ValueError, match="grids"):
+        bench.blocks(tmp_path)
+
+
+def test_blocks_step_measured_twice_fails(tmp_path):
+    write_blocks(tmp_path)
+    with (tmp_path / "step.log").open("a") as log:
+        log.write(f"step_end            =  {STEP_END:e}\n")
+    with pytest.raises(ValueError, match="step_end"):
+        bench.blocks(tmp_path)
+
+
+def test_blocks_falling_step_fails(tmp_path):
+    write_blocks(tmp_path)
+    (tmp_path / "step.log").write_text(f"step_start = {STEP_END:e}\nstep_end = {STEP_START:e}\n")
+    with pytest.raises(ValueError):
+        bench.blocks(tmp_path)

@@ -4,6 +4,20 @@ The monitor ADC is a duty-cycled first-order incremental converter for the diagn
 
 Figures are simulated in ngspice 45 on sky130_fd_pr. The integrator core (transconductor, CMFB, both chop crossings and the capacitors) is drawn and simulated from its Magic extraction with wiring capacitance; the mux, comparator and bias are simulated from their schematics. Each table names the run that made it.
 
+## Operation
+
+With rst_n released the analog is off (pd high) and the OTA inputs are held at vcm. When enable rises, or a start arrives, pd falls and the controller holds int_reset and sel_zero for 80 clocks (10 us) before ready rises. While the analog is on and no conversion runs, the integrator stays in reset with zero input. A start is remembered together with its n and test, also when it arrives during wake-up, and the conversion then begins when ready rises. A start while busy is ignored.
+
+Every conversion begins with one whole period of reset, so a residue, an idle drift or an over-range input never carries into the next code. In each of the 2^n periods, clocks 0 to 3 select the input, strobe is high during clock 3 and the decision is sampled at the end of it, and clocks 4 to 7 select the reference crossed when the decision is 1 and direct when it is 0. One zero-input clock and a strobed clock then give the residue sign, and done pulses as code is written. If enable is low at that point, the analog powers down again.
+
+## Offset chop
+
+The transconductor's random offset is several millivolts, because every current error at its fold nodes is divided by a Gm of only about 3 uS, and it counts in both halves of every period. The core therefore crosses the transconductor's inputs and outputs together halfway through each conversion. chop is low for the first 2^(n-1) periods and high for the rest, and it switches once, at the boundary between clock 7 and clock 0, inside the mux's break-before-make gap. The two crossings leave the signal's sign unchanged, so the mux, the reference selection and the decisions work as before, while the offset current reaches the capacitors with the opposite sign in the second half and cancels in the count. The even part of the Gm curve cancels in the same way. The charge on the capacitors is continuous across the swap, so the residue still gives the exact floor.
+
+Both crossings are break-before-make, because an overlap of the output crossing would short intp to intn. The input crossing is a regular transmission gate at 0.3 to 0.5 V, the output crossing uses low-Vt devices as the reset switch does, because a regular nfet is off at the 0.85 V output common mode at ss_cold.
+
+The chop cancels the offset in the code but not in the input range. While abs(Vin) + 2 abs(Vos) exceeds 200 mV in one half of a conversion, every decision of that half is the same and the state grows. At n=6 the seven inputs of the conversion row tolerate an offset of about 17 mV. At n=10 the usable range is ±(200 mV - 2 abs(Vos)), given below from the mismatch record.
+
 ## Pins
 
 | Pin | Dir | Level | Function |
@@ -22,22 +36,17 @@ Figures are simulated in ngspice 45 on sky130_fd_pr. The integrator core (transc
 | code[11:0] | out | logic | Result, held until the next conversion ends |
 | ready | out | logic | High once the analog has been awake for 10 us |
 | busy | out | logic | From the accepted start until done |
-| done | out | logic | One-clock pulse when code is updated |
-| sdo | out | logic | Test-mode serial stream (held low, see Test mode) |
+| done | out | logic | One-clock pulse at the end of a conversion, or of the whole test mode |
+| sdo | out | logic | Test-mode serial stream, one bit per clock (see Test mode), low otherwise |
 
-## Operation
+## Timing
 
-With rst_n released the analog is off (pd high) and the OTA inputs are held at vcm. When enable rises, or a start arrives, pd falls and the controller holds int_reset and sel_zero for 80 clocks (10 us) before ready rises. While the analog is on and no conversion runs, the integrator stays in reset with zero input. A start is remembered together with its n and test, also when it arrives during wake-up, and the conversion then begins when ready rises. A start while busy is ignored.
+clk runs at 8 MHz, eight clocks a period. start, enable, n, test and chop_en are sampled on the rising clock edge, and start must be high across one edge. The decision is taken one clock before the input window ends, which gives the latch a whole clock. The second table gives the time from the accepted start to done. With the analog off it includes the 10 us wake-up, and each conversion adds one period of reset.
 
-Every conversion begins with one whole period of reset, so a residue, an idle drift or an over-range input never carries into the next code. In each of the 2^n periods, clocks 0 to 3 select the input, strobe is high during clock 3 and the decision is sampled at the end of it, and clocks 4 to 7 select the reference crossed when the decision is 1 and direct when it is 0. One zero-input clock and a strobed clock then give the residue sign, and done pulses as code is written. If enable is low at that point, the analog powers down again.
-
-## Offset chop
-
-The transconductor's random offset is several millivolts, because every current error at its fold nodes is divided by a Gm of only about 3 uS, and it counts in both halves of every period. The core therefore crosses the transconductor's inputs and outputs together halfway through each conversion. chop is low for the first 2^(n-1) periods and high for the rest, and it switches once, at the boundary between clock 7 and clock 0, inside the mux's break-before-make gap. The two crossings leave the signal's sign unchanged, so the mux, the reference selection and the decisions work as before, while the offset current reaches the capacitors with the opposite sign in the second half and cancels in the count. The even part of the Gm curve cancels in the same way. The charge on the capacitors is continuous across the swap, so the residue still gives the exact floor.
-
-Both crossings are break-before-make, because an overlap of the output crossing would short intp to intn. The input crossing is a regular transmission gate at 0.3 to 0.5 V, the output crossing uses low-Vt devices as the reset switch does, because a regular nfet is off at the 0.85 V output common mode at ss_cold.
-
-The chop cancels the offset in the code but not in the input range. While abs(Vin) + 2 abs(Vos) exceeds 200 mV in one half of a conversion, every decision of that half is the same and the state grows. At n=6 the seven inputs of the conversion row tolerate an offset of about 17 mV. At n=10 the usable range is ±(200 mV - 2 abs(Vos)), given below from the mismatch record.
+| Clock in a period | 0 to 2 | 3 | 4 to 7 |
+|---|---|---|---|
+| Input window (sel_in, or sel_zero in test mode) | yes | yes, strobe high | |
+| Reference window (sel_refx after a decision of 1, sel_refd after 0) | | | yes |
 
 | Conversion | Periods | Time from start, analog on | Time from start, analog off |
 |---|---|---|---|
@@ -47,9 +56,21 @@ The chop cancels the offset in the code but not in the input range. While abs(Vi
 
 ## Test mode
 
-With test high at the start, the conversion integrates vcm in every input window, so the code measures the converter's own offset. It runs with the chop as chop_en sets it. The transconductor's offset enters both halves of each period, and a shorted-input code at n=6 is floor((200 mV - (Vnull_low + Vnull_high))/LSB), where Vnull_low and Vnull_high are the differential inputs that null the core's output current on its DC bench with chop low and high. With chop_en low both terms are the raw Vnull, so a production test with chop_en low reads the raw offset and one with chop_en high reads what the chop leaves. A perfect part sits exactly on the edge between codes 31 and 32, so the fraction of the code (from the final state) is the better measure of the residual. code is updated and done pulses after this conversion.
+With test high at the start, the conversion integrates vcm in every input window, so the code measures the converter's own offset. It runs with the chop as chop_en sets it. The transconductor's offset enters both halves of each period, and a shorted-input code at n=6 is floor((200 mV - (Vnull_low + Vnull_high))/LSB), where Vnull_low and Vnull_high are the differential inputs that null the core's output current on its DC bench with chop low and high. With chop_en low both terms are the raw Vnull, so a production test with chop_en low reads the raw offset and one with chop_en high reads what the chop leaves. A perfect part sits exactly on the edge between codes 31 and 32, so the fraction of the code (from the final state) is the better measure of the residual. code is updated after this conversion, so a tester can read it there, but done does not pulse yet.
 
-The reference conversion and the serial stream are not built yet, and sdo is held low. When they are, the controller will follow the shorted conversion with one period of reset and a conversion of the reference. Each period's decision appears on sdo during the following period. The last decision is held for eight clocks, then the four 13-bit counts (up and down of the shorted conversion, then of the reference conversion) follow, one bit per clock and MSB first. busy stays high throughout, and done pulses once, in the clock after the last count bit.
+After the shorted conversion the controller resets the integrator for one period and converts the reference (sel_refd in every input window), always with chop low, because with the chop either sign of offset would overrange one half of this full-scale conversion. A healthy part gives up = 2^n and down = 0 for an offset of zero or above, and about 2^n x 2 abs(Vos)/400 mV downs for a negative one. sdo carries the decisions of both conversions and then the four 13-bit counts. busy stays high throughout and done pulses once, in the clock after the last count bit. Outside test mode sdo is low.
+
+| Clocks, from the first input window (P = 2^n) | Controller | sdo |
+|---|---|---|
+| 0 to 8P - 1 | Shorted conversion | low in period 0, then each period's decision during the following period |
+| 8P, 8P + 1 | Residue clocks, code written (no done) | last decision of the shorted conversion |
+| 8P + 2 to 8P + 9 | One period of int_reset and sel_zero | that decision for six more clocks, then low for two |
+| 8P + 10 to 16P + 9 | Reference conversion, chop low | low in its period 0, then each decision during the following period |
+| 16P + 10 to 16P + 17 | Residue clocks, code written, then a hold | last decision of the reference conversion, eight clocks |
+| 16P + 18 to 16P + 69 | Shift-out | up and down of the shorted conversion, then up and down of the reference conversion, 13 bits each, MSB first |
+| 16P + 70 | done, busy falls | low |
+
+At n = 6 the whole test mode takes 1094 clocks (136.75 us) from the first input window. One run on the converter at tt (`make test-mode`, doc/notes/test-mode-stream.md) read back 32 and 32 for the shorted conversion and 64 and 0 for the reference conversion from sdo, with code 32 after the shorted and 63 after the reference conversion, and one done pulse.
 
 ## Converter figures
 

@@ -1,0 +1,39 @@
+# Model bench
+
+The model (model/adc.py) follows the converter clock by clock: per clock the state moves by (I(v) + I_leak(s)) x 125 ns / C, with I(v) the transconductor's own I-V curve in the chop state of that period, I_leak(s) its output current against the state at zero input, and C the integrating capacitance per side. The comparator decides at the start of clock 3 with its offset and noise, the reference window takes -Vref or +Vref from that decision, the residue sign follows one zero-input clock, and code = up - (residue negative), saturated. benches/model.py takes every curve from the converter netlist at the corner it is given, core extracted and the rest as schematic, through the real bias block:
+
+| Quantity | Where it comes from |
+|---|---|
+| I(v), chop low and high | DC sweep of the differential input over ±250 mV in 10 mV steps, the state held at zero by a source between intp and intn (the CMFB keeps the common mode) |
+| I_leak(s) | DC sweep of that source over ±1 V in 50 mV steps at zero input, less its value at zero state |
+| C | the step of the state over 500 ns of a 200 mV input after a clamp opens, C = I(200 mV) x 500 ns / step |
+| Comparator offset | minus the state at which the preamp's output crosses zero on the same state sweep (the latch's own offset, divided by the preamp's gain, is left out) |
+| Comparator noise | .noise of the preamp output, integrated over 1 kHz to 10 GHz and divided by the gain at 1 kHz |
+| Transconductor noise | .noise of Iop - Ion referred to the input, 1 Hz to 100 MHz, weighted by the conversion's filter (both halves of every period, sign flipped at the chop) |
+
+With vin_mv set, a transistor conversion at n = 6 from the same netlist runs beside the sweeps, and agreement_lsb is the difference of the two codes.
+
+## Results
+
+`signoff sim signoff/adc.toml model --corner tt,ss_cold,ff_hot` (2026-12-23, before the state grid went from 20 to 50 mV, which moved no figure):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| INL at n = 10 (LSB) | 0.687 | 2.988 | 0.692 |
+| Transition noise at n = 10, .noise estimate (LSB rms) | 0.177 | 0.160 | 0.189 |
+| K from the step | 0.649 | 0.553 | 0.771 |
+| Model against transistor codes at the seven inputs (LSB) | all 0 | 1 at -180 and +180 mV, else 0 | 1 at 0 mV, else 0 |
+
+At ss_cold the transistors give codes 2 and 61 at -180 and +180 mV, 1 LSB off the ideal, from fractions 0.26 and 0.29 LSB across a code edge, which the model does not reproduce; at ff_hot 0 mV sits on the 31/32 edge.
+
+## INL at ss_cold
+
+The odd part of the Gm curve, read from the model bench's own sweep, is 0.134 % at tt, 0.591 % at ss_cold and 0.135 % at ff_hot, and the INL follows it by the 512-times rule. core_dc had read 0.198 % at ss_cold, because it feeds the core an ideal 2 uA. Through the bias block the transconductor gets 1.45 uA at ss_cold (bias_startup), its overdrive drops, and the main cell compresses sooner than the opposing cell's cancellation was set for. The INL row is met by 0.01 LSB and the stretch row is missed. The fix belongs to the core and bias together (a bias current that holds at ss_cold, or the opposing cell set at the lower current); it stays on the open list with no attempt recorded yet.
+
+## Failures on the way
+
+- An ideal switch reads as open in ngspice's .ac and .noise, so the clamp that opens for the step made the transconductor's noise read 2.6 nV/sqrt(Hz) and the comparator's nothing useful. The step now has its own deck, and the sweep deck holds the state with a plain source.
+- The comparator's input-referred density was first integrated to 10 GHz, where the preamp has no gain left, which gave 1.4 mV rms. The output noise is now integrated and divided by the low-frequency gain (0.59 mV rms at tt).
+- .noise takes the gain from the input source's ac value, and the state source had ac 0: the comparator noise read 1e14 V. The deck sets ac 1 on the state source for that run only.
+- Every DC point of the converter needs gmin stepping in HSPICE compatibility mode, which the runs use, about 0.4 to 0.6 s a point; 304 points took about 125 s a run with two runs side by side. The grids were made coarser (10 mV and 50 mV).
+- The first planted model fault, the opposing cell's drains left uncrossed, doubled K; the state then left the ±0.6 V state sweep and the bench stopped with an error, which is no catch. The state sweep now spans ±1 V, and the fault is now the opposing cell's tails wired to pdb (tests/faults/ota_opposing_tails_on_pdb.patch), which reads 10.2 LSB at tt.
