@@ -26,33 +26,8 @@ STEP_WINDOW_S = 500e-9
 STEP_INPUT_V = 0.2
 INL_BITS = 10
 
-CIRCUIT = """{title}
-.include "{header}"
-.include "{netlist}"
-.include "{root}/cells/adc.spice"
-
-* the converter first, as in the conversion deck, so that both draw the same mismatch
-xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop strobe comp adc
-
-.param chop_state = 0
-vchop chop 0 {{chop_state*vdd}}
-
-vdd vdd 0 {{vdd}}
-vcm_input cm 0 0.4
-vdiff vd 0 dc 0 ac 1 pwl(0 0 2u 0 2.001u {step_input})
-ediffp vinp cm vd 0 0.5
-ediffn vinn cm vd 0 -0.5
-vrefp refp 0 0.5
-vrefn refn 0 0.3
-vvcm vcm 0 0.4
-vpd pd 0 0
-vsel_in sel_in 0 {{vdd}}
-vsel_refd sel_refd 0 0
-vsel_refx sel_refx 0 0
-vsel_zero sel_zero 0 0
-vint_reset int_reset 0 0
-vstrobe strobe 0 0
-.options abstol=1e-15 reltol=1e-5
+CIRCUIT = "{title}\n" + test_short.CONVERTER_AT_DC.replace(
+    "{vdiff}", "vdiff vd 0 dc 0 ac 1 pwl(0 0 2u 0 2.001u {step_input})") + """.options abstol=1e-15 reltol=1e-5
 {clamp}
 .control
 set num_threads=1
@@ -152,20 +127,7 @@ def read_measure(log, name):
     return float(found[0])
 
 
-def zero_crossing(x, y):
-    """The one x at which y changes sign, by linear interpolation."""
-    crossings = []
-    for index in range(len(x) - 1):
-        first, second = y[index], y[index + 1]
-        if first == 0:
-            crossings.append(x[index])
-        elif first * second < 0:
-            crossings.append(x[index] - first * (x[index + 1] - x[index]) / (second - first))
-    if y[-1] == 0:
-        crossings.append(x[-1])
-    if len(crossings) != 1:
-        raise ValueError(f"the curve crosses zero {len(crossings)} times, not once")
-    return crossings[0]
+zero_crossing = test_short.zero_crossing
 
 
 def check_spectrum(freq, *densities):

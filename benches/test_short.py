@@ -13,8 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LSB_MV = 400 / 64
 VID_STEP = 0.0025
 
-DC_DECK = """* OTA null input with both outputs held at the common mode
-.include "{header}"
+# The converter with its controls held for a DC or small-signal run; {vdiff} is the
+# differential input source, vd, which the two halves of the input follow.
+CONVERTER_AT_DC = """.include "{header}"
 .include "{netlist}"
 .include "{root}/cells/adc.spice"
 
@@ -26,7 +27,7 @@ vchop chop 0 {{chop_state*vdd}}
 
 vdd vdd 0 {{vdd}}
 vcm_input cm 0 0.4
-vdiff vd 0 0
+{vdiff}
 ediffp vinp cm vd 0 0.5
 ediffn vinn cm vd 0 -0.5
 vrefp refp 0 0.5
@@ -39,7 +40,10 @@ vsel_refx sel_refx 0 0
 vsel_zero sel_zero 0 0
 vint_reset int_reset 0 0
 vstrobe strobe 0 0
+"""
 
+DC_DECK = """* OTA null input with both outputs held at the common mode
+""" + CONVERTER_AT_DC.replace("{vdiff}", "vdiff vd 0 0") + """
 * outputs held at the common-mode reference; i(vhold_p) is the current into intp
 ehold_p hold_p 0 xadc.vcmo 0 1
 ehold_n hold_n 0 xadc.vcmo 0 1
@@ -63,22 +67,27 @@ wrdata null_high.txt idiff
 """
 
 
-def null_input_mv(vid, idiff):
-    """Differential input (mV) at which Iop - Ion crosses zero, by linear interpolation."""
-    if len(vid) != len(idiff) or len(vid) < 2:
-        raise ValueError("the sweep needs two or more points of input and current")
+def zero_crossing(x, y):
+    """The one x at which y changes sign, by linear interpolation."""
+    if len(x) != len(y) or len(x) < 2:
+        raise ValueError("the curve needs two or more points of x and y")
     crossings = []
-    for index in range(len(vid) - 1):
-        first, second = idiff[index], idiff[index + 1]
+    for index in range(len(x) - 1):
+        first, second = y[index], y[index + 1]
         if first == 0:
-            crossings.append(vid[index])
+            crossings.append(x[index])
         elif first * second < 0:
-            crossings.append(vid[index] - first * (vid[index + 1] - vid[index]) / (second - first))
-    if idiff[-1] == 0:
-        crossings.append(vid[-1])
+            crossings.append(x[index] - first * (x[index + 1] - x[index]) / (second - first))
+    if y[-1] == 0:
+        crossings.append(x[-1])
     if len(crossings) != 1:
-        raise ValueError(f"Iop - Ion crosses zero {len(crossings)} times in the sweep, not once")
-    return 1000 * crossings[0]
+        raise ValueError(f"the curve crosses zero {len(crossings)} times, not once")
+    return crossings[0]
+
+
+def null_input_mv(vid, idiff):
+    """Differential input (mV) at which Iop - Ion crosses zero."""
+    return 1000 * zero_crossing(vid, idiff)
 
 
 def predicted_code(vnull_low_mv, vnull_high_mv, lsb_mv=LSB_MV):

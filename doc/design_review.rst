@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was reviewed twice, by reading and by arithmetic, without simulating a circuit. Each fault below was shown with a failing case, and the plan was fixed. The last column says which test or run covers the case, and whether it exists now or comes with a later part.
+The plan of the converter was reviewed twice, by reading and by arithmetic, without simulating a circuit. Each fault below was shown with a failing case, and the plan was fixed. The last column says which test or run covers the case.
 
 First review
 ------------
@@ -19,17 +19,17 @@ First review
      - high
      - With Rout·C of 200 us the integrator leaks 0.5 % a period. Near full scale the state stays on one side for long runs, so the leak bends both ends of the transfer and gives about 1.5 LSB of INL at n=10, over 3 LSB together with 1 % of Gm nonlinearity.
      - Rout·C at least 1 ms at ff_hot (600 Mohm per side), counting the reset switch, the CMFB sensing and any power-down pull-down.
-     - Now: core_dc prints rout_c_us and rout_c_min_us at any corner. Later: the model bench (inl_lsb from the core's own curve) and the model's known-answer tests.
+     - Now: core_dc prints rout_c_us and rout_c_min_us at any corner. The model bench takes the core's output current over ±1 V of state in place of one Rout and prints inl_lsb at every corner (0.69, 2.99 and 0.69 LSB at tt, ss_cold and ff_hot). The model's known-answer tests: a leak of 200 periods gives 1.48 LSB at n=10, and a chord 1 % off at 200 mV gives 1.94 to 1.98 LSB.
    * - 2
      - high
      - A conversion that starts from a non-zero state (after an idle gap, back to back, after an overrange input, or the second test-mode conversion) is 2 to 3 LSB off at n=6.
      - int_reset and sel_zero whenever no conversion runs and the analog is on, and one whole period of them before every conversion.
-     - Now: the controller does this, and ``make back-to-back`` runs +220 mV then 0 mV with enable held high (result in doc/notes/back-to-back.md). Later: the logic bench checks eight clocks of reset before every first input window.
+     - Now: the controller does this, and ``make back-to-back`` runs +220 mV then 0 mV with enable held high (result in doc/notes/back-to-back.md). The logic bench checks eight clocks of int_reset and sel_zero before every first input window, with enable held high, after an idle gap and between the two test-mode conversions.
    * - 3
      - high
      - A Gm profile tuned flat at 0 and 200 mV can still hide a 1 % hump at 141 mV, which gives 3.8 LSB INL at n=10. The linear range also shrinks at -40 C.
      - Linearity figure max over abs(v) ≤ 200 mV of abs((v/200 mV)(G(v)/G(200 mV) - 1)), at most 0.2 % at every corner.
-     - Now: core_dc prints gm_lin_pct. Later: the model bench prints it beside inl_lsb at every corner.
+     - Now: core_dc prints gm_lin_pct. The model bench reads the whole I-V curve at every corner, so a hump anywhere in the profile reaches inl_lsb, and gm_curve.png shows the odd-part profile at the three corners.
    * - 4
      - medium
      - A 1.8 V transmission gate is off at the 0.85 V output common mode at ss_cold 1.62 V, so the reset leaves the last residue on the integrator.
@@ -39,7 +39,7 @@ First review
      - medium
      - With the offset read as the nulling input but used with the sign of Vos, a part with Vnull = 3.2 mV is predicted at 33 against a real 30.
      - ota_offset_mv is Vnull, and the prediction is floor((200 mV - 2 Vnull)/LSB).
-     - Now: pytest known answers for the prediction (Vnull of +5 mV gives 30, -5 mV gives 33). Later: the same with a known series source on a mismatch-free core, converted on transistors.
+     - Now: pytest known answers for the prediction (Vnull of +5 mV gives 30, -5 mV gives 33). The model's tests: a Vnull of +5 mV moves the unchopped shorted-input code at n=6 from 32 to 30. A known series source on a mismatch-free core, converted on transistors, was not run; test_short checks the same prediction on transistors over three mismatch seeds.
    * - 6
      - medium
      - Gm read per output doubles K, and the state then reaches 540 to 870 mV, past the output swing at ff_hot.
@@ -49,12 +49,12 @@ First review
      - medium
      - With 1.5 mV systematic and 2 mV random offset, 14 to 21 % of untrimmed parts miss the conversion row, and CI runs that row without mismatch.
      - Systematic OTA offset under 0.75 mV, random sigma under 1 mV.
-     - Later: a make target that runs the conversion bench over 30 mismatch seeds at tt and records the result.
+     - Now: ``make mismatch`` runs the conversion at -180, 0 and +180 mV over 30 fixed seeds at tt with the chop on and records the result (doc/notes/mismatch-record.md): 90 of 90 within 1 LSB. The chop, not the offset budget, is what holds the row.
    * - 8
      - medium
      - Counting only the conversions, the CPU budget missed test_short, power and a circuit fault on a long row, which would take CI past 30 minutes.
      - Every run counted, two minutes at most for one n=6 conversion, circuit faults only on short rows.
-     - Now: the bias fault sits on bias_startup. The first cut's conversion at ss_cold took 63 s on one core. With the chop and the extracted core a conversion took 440 to 590 s with eight in parallel and the whole CI run 35 minutes, over the budget; making the clock on the logic side halved the time points (doc/notes/cpu-time.md), and test_short runs its DC sweeps beside its conversion. The whole CI run on a clean clone then took 10.1 minutes on eight cores, each conversion 124 to 158 s with eight in parallel. Later: the model bench's 21 transistor conversions, counted in the same timed run.
+     - Now: the circuit faults sit on bias_startup and on inl, which runs without vin_mv, so each reruns block sweeps only. The first cut's conversion at ss_cold took 63 s on one core. With the chop and the extracted core a conversion took 440 to 590 s with eight in parallel and the whole CI run 35 minutes, over the budget; making the clock on the logic side halved the time points (doc/notes/cpu-time.md), and test_short runs its DC sweeps beside its conversion. The whole CI run on a clean clone then took 10.1 minutes on eight cores, each conversion 124 to 158 s with eight in parallel. With the model bench's 21 transistor conversions and the flow, the whole CI run on a clean clone took 26.7 minutes, 1327 s of it the rows and 216 s the four faults (README, Results).
 
 Second review
 -------------
@@ -77,17 +77,17 @@ Second review
      - medium
      - One Rout at balance can hide an output resistance that collapses beyond 150 mV per side, which the n=6 rows cannot see and which would cost up to 3 LSB at n=10.
      - The core bench sweeps the differential output over ±250 mV with the CMFB closed. The model will take that current curve in place of one Rout.
-     - Now: core_dc prints rout_c_min_us over the sweep. Later: the model bench.
+     - Now: core_dc prints rout_c_min_us over the sweep, and the model bench takes the output current over ±1 V of state into inl_lsb (doc/notes/model-bench.md).
    * - 3
      - medium
      - The position of the counts in the test-mode serial stream, and the clock of done, are undefined, so a tester and the logic can disagree.
      - The last decision is held for eight clocks, then the 52 count bits follow one per clock, MSB first. busy stays high throughout and done pulses once, in the clock after the last bit.
-     - Later: the test-mode stream and its logic bench case.
+     - Now: the stream in rtl/controller.sv, checked clock by clock by the logic bench at n=6, 8 and 12 with model offsets of both signs, and one transistor run of the whole test mode at tt (``make test-mode``, doc/notes/test-mode-stream.md).
    * - 4
      - medium
      - A start pulse during wake-up could be dropped, remembered, or converted at once with an unsettled bias.
      - A start during wake-up is remembered with its n and test, and the conversion begins when ready rises.
-     - Now: the controller does this, and the conversion bench raises start during wake-up. Later: the logic bench case.
+     - Now: the controller does this, the conversion bench raises start during wake-up, and the logic bench checks that such a start converts with its own n and test.
 
 Review of the offset chop
 -------------------------
@@ -107,7 +107,7 @@ After the first cut the transconductor's random offset (8.5 mV sigma over eight 
      - high
      - The chop cancels the offset in the code but not in the range. At n=10 with +190 mV in and an offset of +8.5 mV, the first half of the conversion sees 207 mV, every decision is 1 and the state grows by 5 mV a period, so the code ends 8 LSB low. At n=6 the ±180 mV inputs go 2 LSB off from an offset of 23.7 mV.
      - The raw offset keeps a budget of its own (Vnull sigma under 7.5 mV over 30 seeds at tt, aim 4 mV), and the n=10 range is stated as ±(200 mV - 2 abs(Vos)). Chopping every period was rejected, because the gate load then no longer settles from window to window and leaves a gain error near 2.6 %. Dynamic element matching of the fold sinks and output sources is later work.
-     - Now: ``make mismatch`` (30 seeds at -180, 0 and +180 mV with the chop on, and Vnull of each seed) and the test_short_unchopped bench, which converts the same parts with the chop off (doc/notes/chop-on-and-off.md). Later: a model run at n=10, ±190 mV, with the offset at ±3 sigma.
+     - Now: ``make mismatch`` (30 seeds at -180, 0 and +180 mV with the chop on, and Vnull of each seed) and the test_short_unchopped bench, which converts the same parts with the chop off (doc/notes/chop-on-and-off.md). ``make model-range`` (doc/notes/model-range.md) converts ±190 mV at n=10 in the model with Vnull at ±3 sigma of the mismatch record: both overrange, and the range that converts within 1 LSB is ±146 mV.
    * - 2
      - medium
      - The residual offset read from the final state was divided by K·Vref, but one code is 2·K·Vref of final state, so a true 0.6 mV reads 1.2 mV and fails its budget.
@@ -117,9 +117,9 @@ After the first cut the transconductor's random offset (8.5 mV sigma over eight 
      - low
      - With the chop on, the full-scale reference conversion of the test mode overranges one half for either sign of offset (n=10 and +8.5 mV give 21 downs instead of none).
      - The reference conversion always runs with chop low.
-     - Later: the reference conversion and its logic bench case, and a transistor run of the whole test mode.
+     - Now: the reference conversion runs with chop low. The logic bench checks chop low through it and the counts in the stream with model offsets of both signs, and ``make test-mode`` read 64 ups and no downs for the reference conversion at tt.
    * - 4
      - low
      - The first cut's linearity figure of 0.58 % at ss_cold is mismatch-free, so it is odd, and the chop does not reduce it. It is worth 2.97 LSB at n=10 and leaves nothing of the 3 LSB row for the leak.
      - The transconductor itself must reach 0.39 % on the odd part of its curve at every corner, without counting on the chop.
-     - Now: core_dc prints gm_odd_lin_pct at every corner (doc/notes/core-linearity.md). Later: the model's inl_lsb.
+     - Now: core_dc prints gm_odd_lin_pct at every corner (doc/notes/core-linearity.md), and the model bench's inl_lsb reads 0.69, 2.99 and 0.69 LSB. At ss_cold the bias block gives the transconductor 1.45 uA, and its odd part is then 0.59 %, over the budget; the row is met by 0.01 LSB and the budget stays open (doc/notes/model-bench.md).

@@ -3,11 +3,17 @@
 set -euo pipefail
 
 missing=()
-for tool in ngspice iverilog signoff magic; do
+for tool in ngspice iverilog vvp signoff magic openroad yosys; do
     command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
     echo "setup: not on PATH: ${missing[*]}" >&2
+    exit 1
+fi
+
+# the controller's flow runs the stock OpenROAD flow scripts
+if [ ! -f "${FLOW_HOME:-}/Makefile" ]; then
+    echo "setup: FLOW_HOME does not hold the OpenROAD flow scripts" >&2
     exit 1
 fi
 

@@ -2,7 +2,7 @@
 
 A duty-cycled 10-bit first-order incremental ADC with a continuous-time gm-C integrator, for the diagnostics monitor of an optical transceiver in SKY130. It reads laser bias, received power, temperature and supply from a ±200 mV differential input at 0.4 V common mode against a 200 mV reference, with a resolution of 6 to 12 bits set by pin n, and it wakes from power-down ready to convert in 10 us. A Krummenacher linearized PMOS-input transconductor drives two grounded MIM capacitors. Each 1 us period integrates the input in its first half and the reference in its second half, with the reference sign chosen by the comparison made one clock before the input window ends, so one reference and a set of inversion switches serve both signs. After 2^n periods the code is the number of positive decisions less one if the residue is negative. Halfway through each conversion the core crosses the transconductor's inputs and outputs together (the offset chop), so its offset cancels in the count.
 
-The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion controller is SystemVerilog that runs inside ngspice through d_cosim and Icarus. The integrator core is drawn (layout/core.py), passes DRC and LVS, and every converter row simulates its extraction; the mux, comparator and bias are simulated from their schematics. The model, the logic bench, the test-mode stream and the flow are still to come (see signoff/pending).
+The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion controller is SystemVerilog that runs inside ngspice through d_cosim and Icarus. The integrator core is drawn (layout/core.py), passes DRC and LVS, and every converter row simulates its extraction; the mux, comparator and bias are simulated from their schematics. A Python model of the converter (model/) takes the core's I-V curves, output current and noise from block sweeps of the same netlist at each corner and gives the INL and transition noise at n=10. The controller has a self-checking testbench and a reset test in Icarus and goes through the stock OpenROAD flow on sky130hd. What is still open is in signoff/pending.
 
 ```
   vinp vinn refp refn vcm                   enable start n[3:0] test chop_en clk rst_n
@@ -29,7 +29,7 @@ The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion con
 
 ## Results
 
-Figures from the last whole run, `make test` on a clean clone of the commit "test_short: DC null sweeps and shorted conversion side by side" with an empty HOME (2026-12-23), which runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml`. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Netlist: "extracted core" means the core from the Magic extraction of its layout with wiring capacitance, and the mux, comparator and bias from their schematics (signoff's own table calls a row with any schematic block "met on the schematic"). No row is from the model yet.
+Figures from the last whole run, `make test` on a clean clone of the commit "Model of the converter and its bench, test-mode stream, controller bench and reset test, OpenROAD flow, the model and logic faults" with an empty HOME (2026-12-23), which runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml`; both ended SIGNOFF PASS. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Netlist: "extracted core" means the core from the Magic extraction of its layout with wiring capacitance, and the mux, comparator and bias from their schematics (signoff's own table calls a row with any schematic block "met on the schematic"); "model" means model/adc.py on block sweeps of that netlist at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -43,16 +43,16 @@ Figures from the last whole run, `make test` on a clean clone of the commit "tes
 | CMFB phase margin (deg) | at least 50 | 78.9 | 82.8 | 74.5 | extracted core | met |
 | CMFB phase margin of the drawn core alone, signoff/core.toml (deg) | at least 50 | 78.9 | 82.8 | 74.5 | extracted | met, SIGNOFF PASS |
 | Bias start-up, supply ramp and power-down release (us) | at most 10 | 0.42 | 0.55 | 0.36 | schematic | met |
-| INL at n=10 | at most 3 LSB | | | | model | not built (model bench) |
-| INL at n=10, stretch | at most 1.5 LSB | | | | model | not built |
-| Transition noise at n=10, stretch | at most 0.5 LSB rms | | | | .noise estimate | not built |
-| Model against transistors at n=6 | at most 1 LSB | | | | model | not built |
-| Controller bench and reset test | 0 failures, 0 unknowns | | | | Icarus | not built |
-| Controller through OpenROAD: violations, setup and hold slack | 0, at least 0 ns | | | | flow | not built |
+| INL at n=10 (LSB) | at most 3 | 0.69 | 2.99 | 0.69 | model | met |
+| INL at n=10, stretch (LSB) | at most 1.5 | 0.69 | 2.99 | 0.69 | model | missed at ss_cold (stretch, gates nothing) |
+| Transition noise at n=10 (LSB rms) | under 0.5, stretch | 0.18 | 0.16 | 0.19 | .noise estimate | met |
+| Model against transistor codes at n=6, seven inputs (LSB) | at most 1 | 0 | 1 | 1 | model, extracted core | met |
+| Controller bench, failed checks, and outputs unknown after reset | 0 and 0 | 0 of 461, 0 | | | Icarus | met |
+| Controller through OpenROAD on sky130hd: violations, worst setup and hold slack at slow and fast with 5 % derate (ns) | 0, at least 0 | 0, 90.4, 0.153 | | | flow | met |
 
-The conversion's fractional error is the code read from the final integrator state less (Vin + 200 mV)/LSB (benches/conversion_fraction.py); the two codes 1 LSB off at ss_cold (61 for 60 at +180 mV, 2 for 3 at -180 mV) are fractions of +0.29 and -0.26 LSB that land across a code edge. The three test-mode seeds had raw offsets Vnull of -7.33, +10.14 and +1.02 mV; with the chop each read code 32, and the residual offset from the final state was +0.53, +0.72 and +0.60 mV. A perfect part sits exactly on the edge between 31 and 32, so an error of 1 LSB there says nothing about the part (doc/notes/chop-on-and-off.md). The peak integrator state stayed under 353 mV (limit 500 mV), and none of the comparator decisions checked in the 21 conversions went against the sign of the state. The planted faults were caught: the bias start-up fault (tests/faults/bias_no_startup.patch) by bias_startup, and a dropped via in the core's layout (tests/faults/core_layout_dropped_via.patch) by lvs.
+The conversion's fractional error is the code read from the final integrator state less (Vin + 200 mV)/LSB (benches/conversion_fraction.py); the two codes 1 LSB off at ss_cold (61 for 60 at +180 mV, 2 for 3 at -180 mV) are fractions of +0.29 and -0.26 LSB that land across a code edge. The three test-mode seeds had raw offsets Vnull of -7.33, +10.14 and +1.02 mV; with the chop each read code 32, and the residual offset from the final state was +0.53, +0.72 and +0.60 mV. A perfect part sits exactly on the edge between 31 and 32, so an error of 1 LSB there says nothing about the part (doc/notes/chop-on-and-off.md). The peak integrator state stayed under 353 mV (limit 500 mV), and none of the comparator decisions checked in the 21 conversions went against the sign of the state. The INL at ss_cold meets its row by only 0.01 LSB: there the bias block gives the transconductor 1.45 uA in place of 2 uA, and the odd part of its Gm curve grows to 0.59 % against a budget of 0.39 % (doc/notes/model-bench.md, on the open list). The four planted faults were caught: the bias start-up fault (tests/faults/bias_no_startup.patch) by bias_startup, a dropped via in the core's layout (tests/faults/core_layout_dropped_via.patch) by lvs, the opposing cell's tails wired to pdb (tests/faults/ota_opposing_tails_on_pdb.patch, INL 10.2 LSB at tt) by inl, and the chop switched one period late (tests/faults/controller_chop_late.patch) by logic_bench.
 
-Time: the whole CI run took 603 s (10.1 min) on eight cores, of which 549 s were the rows of signoff/adc.toml: each conversion took 124 to 158 s with eight in parallel, each power run 145 to 154 s and each test_short run 130 to 140 s (file times of the runs in build/signoff/adc/spec). The run before took 2388 s with the same conversion and power decks, each conversion then 530 to 640 s, so the machine was about four times slower or busier then; doc/notes/cpu-time.md keeps both.
+Time: the whole CI run took 1604 s (26.7 min) on eight cores, of which 1327 s were the rows of signoff/adc.toml and 216 s its planted faults. With eight runs in parallel each conversion took 93 to 114 s, each model run 131 to 425 s (the longer ones carry a transistor conversion beside the block sweeps), each power run 126 to 136 s, each test_short run about 157 s and the flow 224 s (file times of the runs in build/signoff/adc/spec).
 
 ### Offset and mismatch
 
@@ -83,16 +83,16 @@ Block figures (K, Gm, odd-part linearity, Rout·C, switch Ron, gaps, comparator 
 
 ## Getting started
 
-The machine needs ngspice (45, with d_cosim and the Icarus shim), Icarus Verilog, Magic, Netgen and KLayout, Python 3 with pip, the SKY130 kit under `PDK_ROOT` (sky130A), and `signoff`, the project's sign-off command. `make setup` checks that these are on the path and installs the Python packages (numpy, pytest, gdstk, matplotlib). Both commands below run it first.
+The machine needs ngspice (45, with d_cosim and the Icarus shim), Icarus Verilog, Magic, Netgen and KLayout, OpenROAD and Yosys with the OpenROAD flow scripts under `FLOW_HOME`, Python 3 with pip, the SKY130 kit under `PDK_ROOT` (sky130A), and `signoff`, the project's sign-off command. `make setup` checks that these are on the path and installs the Python packages (numpy, pytest, gdstk, matplotlib). Both commands below run it first.
 
 | Command | What it does |
 |---|---|
 | `make conversion` | Builds the controller and the core's layout, and converts the seven inputs of the conversion row at tt on the whole converter with the extracted core (`signoff sim`), printing each code, its error and its fractional error |
 | `make test` | Builds the controller, the gm/ID tables and the core's layout, runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml` whole, then the project's own tests with pytest, then prints signoff/pending. CI (`.ci/run`) calls this |
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which is where the converter stands; the drawn core alone (signoff/core.toml) is SIGNOFF PASS.
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending. Both the converter (signoff/adc.toml) and the drawn core alone (signoff/core.toml) are SIGNOFF PASS in the last run; signoff/pending still lists budgets of the design that are missed, which signoff does not judge.
 
-Other targets: `make layout` (build/layout/core.gds and doc/plots/core_layout.png), `make tables` (gm/ID and delay tables in build/sizing), `make back-to-back` (two conversions with enable held high, see doc/notes/back-to-back.md), `make mismatch` (the conversion at n=6 at -180, 0 and +180 mV and the raw offset over 30 mismatch seeds at tt, recorded in doc/notes/mismatch-record.md, with SEEDS and CORES to change the count and the cores), `make crossings` (each block's testbench at the crossings of the specification's ranges that the three corners leave out, configured in benches/crossings.toml and recorded in doc/notes/crossings-record.md), `make plots` (the datasheet plots from the last run), and `signoff sim signoff/adc.toml BENCH --corner tt` for one testbench at one corner while designing (core_dc, cmfb, chop_gap, mux_dc, comparator_tran, bias_startup, power, conversion, test_short, test_short_unchopped, back_to_back).
+Other targets: `make layout` (build/layout/core.gds and doc/plots/core_layout.png), `make tables` (gm/ID and delay tables in build/sizing), `make back-to-back` (two conversions with enable held high, see doc/notes/back-to-back.md), `make mismatch` (the conversion at n=6 at -180, 0 and +180 mV and the raw offset over 30 mismatch seeds at tt, recorded in doc/notes/mismatch-record.md, with SEEDS and CORES to change the count and the cores), `make crossings` (each block's testbench at the crossings of the specification's ranges that the three corners leave out, configured in benches/crossings.toml and recorded in doc/notes/crossings-record.md), `make test-mode` (the whole test mode with its serial stream on the converter at tt, doc/notes/test-mode-stream.md), `make model-range` (the input range at n=10 with the raw offset at ±3 sigma, from the model, doc/notes/model-range.md), `make plots` (the datasheet plots from the last run), and `signoff sim signoff/adc.toml BENCH --corner tt` for one testbench at one corner while designing (core_dc, cmfb, chop_gap, mux_dc, comparator_tran, bias_startup, power, conversion, test_short, test_short_unchopped, model, logic, flow, test_mode, back_to_back).
 
 ## Layout of the repository
 
@@ -100,10 +100,12 @@ Other targets: `make layout` (build/layout/core.gds and doc/plots/core_layout.pn
 |---|---|
 | cells/ | One block a file: core (ota, chop, cmfb), mux, comparator, bias, and the top level adc |
 | rtl/ | controller.sv and the d_cosim wrapper |
-| benches/ | ngspice testbenches, the controller bridges and clock, the command benches (test_short, cmfb) and the crossings configuration |
+| model/ | adc.py, the model of the converter |
+| flow/ | config.mk, constraint.sdc and run.py for the stock OpenROAD flow on sky130hd |
+| benches/ | ngspice testbenches, the controller bridges and clock, the command benches (test_short, cmfb, model, logic), the controller's testbenches in benches/logic/ and the crossings configuration |
 | layout/ | core.py, the gdstk script that draws the core |
 | sizing/ | gm/ID and delay tables from ngspice sweeps |
 | signoff/ | adc.toml and core.toml, the locked limits adc.limits.toml and core.limits.toml, and pending |
-| tools/ | setup, and the writers of the mismatch and crossings records |
+| tools/ | setup, and the writers of the mismatch, crossings and model-range records |
 | tests/ | pytest for the project's own measurements, ideal stand-in cells in tests/cases/, the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes and plots |

@@ -72,23 +72,31 @@ After the shorted conversion the controller resets the integrator for one period
 
 At n = 6 the whole test mode takes 1094 clocks (136.75 us) from the first input window. One run on the converter at tt (`make test-mode`, doc/notes/test-mode-stream.md) read back 32 and 32 for the shorted conversion and 64 and 0 for the reference conversion from sdo, with code 32 after the shorted and 63 after the reference conversion, and one done pulse.
 
-## Converter figures
+## Specification
 
-From the clean-clone CI run of 2026-12-23 (`make test`, which runs `signoff run signoff/adc.toml`), core extracted and the mux, comparator and bias as schematic. The rows still waiting for the model, the logic bench and the flow are listed in the README.
+Every row of the specification, from the clean-clone CI run of 2026-12-23 (`make test` on the commit "Model of the converter and its bench, test-mode stream, controller bench and reset test, OpenROAD flow, the model and logic faults", which runs `signoff run signoff/adc.toml`; both configurations SIGNOFF PASS). "Extracted core" means the core from the Magic extraction of its layout with the mux, comparator and bias as schematic; "model" means model/adc.py on block sweeps of that same netlist at the same corner.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Wake-up to bias within 2 % and common mode within 5 mV (us) | at most 10 | 4.65 | 5.98 | 4.16 |
-| Power-down current (uA) | at most 1 at ff_hot | 0.0046 | 0.0018 | 0.123 |
-| Active current (uA) | at most 80 at tt | 31.3 | 22.4 | 42.4 |
-| Conversion at n=6, seven inputs, worst code error (LSB) | at most 1 | 0 | 1 | 0 |
-| Conversion at n=6, worst fractional error (LSB) | | 0.29 | 0.54 | 0.20 |
-| Peak integrator state (mV) | under 500 | 298 | 256 | 352 |
-| Test-mode shorted input, three seeds, error against prediction (LSB) | at most 1 | 1, 0, 1 | | |
-| CMFB phase margin (deg) | at least 50 | 78.9 | 82.8 | 74.5 |
-| Bias start-up (us) | at most 10 | 0.42 | 0.55 | 0.36 |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Wake-up to bias within 2 % and common mode within 5 mV (us) | at most 10 | 4.65 | 5.98 | 4.16 | extracted core |
+| Power-down current (uA) | at most 1 at ff_hot | 0.0046 | 0.0018 | 0.123 | extracted core |
+| Active current (uA) | at most 80 at tt | 31.3 | 22.4 | 42.4 | extracted core |
+| Conversion at n=6, seven inputs, worst code error (LSB) | at most 1 | 0 | 1 | 0 | extracted core |
+| Conversion at n=6, worst fractional error (LSB) | | 0.29 | 0.54 | 0.20 | extracted core |
+| Peak integrator state (mV) | under 500 | 298 | 256 | 352 | extracted core |
+| Test-mode shorted input, three seeds, error against prediction (LSB) | at most 1 | 1, 0, 1 | | | extracted core |
+| INL at n=10 (LSB) | at most 3 | 0.69 | 2.99 | 0.69 | model |
+| INL at n=10, stretch (LSB) | at most 1.5 | 0.69 | 2.99, missed | 0.69 | model |
+| Transition noise at n=10 (LSB rms) | under 0.5, stretch | 0.18 | 0.16 | 0.19 | .noise estimate with the model's filter |
+| Model against transistor codes at n=6, seven inputs (LSB) | at most 1 | 0 | 1 | 1 | model and extracted core |
+| CMFB phase margin (deg) | at least 50 | 78.9 | 82.8 | 74.5 | extracted core |
+| Bias start-up (us) | at most 10 | 0.42 | 0.55 | 0.36 | schematic |
+| Controller bench, failed checks | 0 | 0 of 461 | | | Icarus |
+| Controller outputs unknown after reset | 0 | 0 | | | Icarus |
+| Controller through OpenROAD on sky130hd: routing violations | 0 | 0 | | | flow |
+| Worst setup and hold slack at the slow and fast corners, 5 % derate (ns) | at least 0 | 90.4, 0.153 | | | flow |
 
-The power-down and active currents at the corners where the specification sets no limit are from `signoff sim signoff/adc.toml power --corner tt,ss_cold,ff_hot` on the same commit.
+The power-down and active currents at the corners where the specification sets no limit are from `signoff sim signoff/adc.toml power --corner tt,ss_cold,ff_hot`. The flow times the controller with sky130_fd_sc_hd at ss, 1.60 V, -40 C and ff, 1.95 V, -40 C; the worst setup slack is at the slow corner and the worst hold slack at the fast one. The INL at ss_cold meets its row by 0.01 LSB: there the bias block gives the transconductor 1.45 uA instead of 2 uA, and the odd part of its Gm curve grows to 0.59 % (doc/notes/model-bench.md). Where model and transistors differ by 1 LSB, the transistor code sits 1 LSB off the ideal from a fraction of about 0.3 LSB across a code edge (ss_cold at ±180 mV), or the input sits on a code edge (ff_hot at 0 mV).
 
 ## Offset and mismatch
 
@@ -98,6 +106,7 @@ The power-down and active currents at the corners where the specification sets n
 | Residual offset with the chop, sigma (mV) | 0.51 | same |
 | Conversions at -180, 0 and +180 mV within 1 LSB | 90 of 90 | same |
 | Input range at n=10, ±(200 mV - 2 x 3 sigma of Vnull) | ±145 mV | same |
+| Input range at n=10 from the model with Vnull at ±3 sigma, inputs within 1 LSB | ±146 mV (±190 mV overranges) | `make model-range`, doc/notes/model-range.md |
 | Largest peak state (mV) | 748, where an offset of -20.7 mV overranges one half at -180 mV (limit 500) | same |
 | Shorted-input codes at n=6 with the chop off and on, three seeds | 35, 31, 30 off; 32, 32, 31 on (a perfect part: 32) | test_short_unchopped and test_short, doc/notes/chop-on-and-off.md |
 
@@ -120,7 +129,8 @@ Block figures at the three corners, each from its own testbench, core extracted 
 | Integrator step K | 0.75 at tt, 0.6 to 1.0 | 0.661 | 0.677 | 0.670 | core_dc |
 | Gm (uS) | about 3 | 3.37 | 3.79 | 3.10 | core_dc |
 | Integrating capacitance a side, MIM and wiring (pF) | | 2.04 | 2.30 | 1.79 | core_dc |
-| Gm linearity, odd part of the curve (%) | at most 0.39, aim 0.29 | 0.134 | 0.198 | 0.117 | core_dc |
+| Gm linearity, odd part of the curve, ideal 2 uA bias (%) | at most 0.39, aim 0.29 | 0.134 | 0.198 | 0.117 | core_dc |
+| The same through the bias block, from the model bench's sweep (%) | at most 0.39, aim 0.29 | 0.134 | 0.591, missed | 0.135 | model |
 | Rout·C at balance (ms) | at least 1 | 4.5 | 4.6 | 3.5 | core_dc |
 | Rout·C, lowest over ±250 mV per side (ms) | at least 1 | 2.6 | 1.5 | 2.8 | core_dc |
 | Output common mode (V) | 0.8 to 0.9 | 0.864 | 0.856 | 0.871 | core_dc |
@@ -157,8 +167,12 @@ The integrator core is drawn by layout/core.py (gdstk, with Magic's sky130 devic
 
 ## Plots
 
-![Codes at n = 6 against the ideal staircase](plots/transfer_n6.png)
+![Endpoint INL at n = 10 from the model at the three corners](plots/inl_n10.png)
 
-![Integrator state and decisions during one conversion](plots/state_tt.png)
+![Chord Gm and the deviation of its odd part at the three corners](plots/gm_curve.png)
 
-Both plots are made by `make plots` (doc/plots/make_plots.py) from the conversion runs of the last `signoff run signoff/adc.toml`, with the core extracted; the committed ones are from the clean-clone CI run of 2026-12-23 named in the README.
+![Codes at n = 6 against the ideal staircase, transistors](plots/transfer_n6.png)
+
+![Integrator state and decisions during one conversion, transistors](plots/state_tt.png)
+
+The plots are made by `make plots` (doc/plots/make_plots.py) from the runs of the last `signoff run signoff/adc.toml`: the INL and the Gm curve from the model bench's sweeps (model, on the converter netlist with the core extracted), the codes and the state from the conversion runs (transistors, core extracted). The committed ones are from the clean-clone CI run of 2026-12-23 named in the README. The layout of the core is under Layout of the core.

@@ -15,7 +15,7 @@ With vin_mv set, a transistor conversion at n = 6 from the same netlist runs bes
 
 ## Results
 
-`signoff sim signoff/adc.toml model --corner tt,ss_cold,ff_hot` (2026-12-23, before the state grid went from 20 to 50 mV, which moved no figure):
+The clean-clone CI run of 2026-12-23 named in the README gave (the same figures as an earlier `signoff sim signoff/adc.toml model --corner tt,ss_cold,ff_hot` with a 20 mV state grid):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
