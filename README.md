@@ -52,7 +52,7 @@ Figures from the last whole run, `make test` on a clean clone of the commit "Mod
 
 The conversion's fractional error is the code read from the final integrator state less (Vin + 200 mV)/LSB (benches/conversion_fraction.py); the two codes 1 LSB off at ss_cold (61 for 60 at +180 mV, 2 for 3 at -180 mV) are fractions of +0.29 and -0.26 LSB that land across a code edge. The three test-mode seeds had raw offsets Vnull of -7.33, +10.14 and +1.02 mV; with the chop each read code 32, and the residual offset from the final state was +0.53, +0.72 and +0.60 mV. A perfect part sits exactly on the edge between 31 and 32, so an error of 1 LSB there says nothing about the part (doc/notes/chop-on-and-off.md). The peak integrator state stayed under 353 mV (limit 500 mV), and none of the comparator decisions checked in the 21 conversions went against the sign of the state. The INL at ss_cold meets its row by only 0.01 LSB: there the bias block gives the transconductor 1.45 uA in place of 2 uA, and the odd part of its Gm curve grows to 0.59 % against a budget of 0.39 % (doc/notes/model-bench.md, on the open list). The four planted faults were caught: the bias start-up fault (tests/faults/bias_no_startup.patch) by bias_startup, a dropped via in the core's layout (tests/faults/core_layout_dropped_via.patch) by lvs, the opposing cell's tails wired to pdb (tests/faults/ota_opposing_tails_on_pdb.patch, INL 10.2 LSB at tt) by inl, and the chop switched one period late (tests/faults/controller_chop_late.patch) by logic_bench.
 
-Time: the whole CI run took 1604 s (26.7 min) on eight cores, of which 1327 s were the rows of signoff/adc.toml and 216 s its planted faults. With eight runs in parallel each conversion took 93 to 114 s, each model run 131 to 425 s (the longer ones carry a transistor conversion beside the block sweeps), each power run 126 to 136 s, each test_short run about 157 s and the flow 224 s (file times of the runs in build/signoff/adc/spec).
+Time: the whole CI run took 1604 s (26.7 min) on eight cores, of which 1327 s were the rows of signoff/adc.toml and 216 s its planted faults. With eight runs in parallel each conversion took 93 to 114 s, each model run 131 to 425 s (the longer ones carry a transistor conversion beside the block sweeps), each power run 126 to 136 s, each test_short run about 157 s and the flow 224 s (file times of the runs in build/signoff/adc/spec). A second run on the next commit, with the same benches and figures, took 1749 s (29.2 min); both are under the 30 minutes, with little room (doc/notes/cpu-time.md).
 
 ### Offset and mismatch
 

@@ -37,4 +37,4 @@ The CI service's run of commit cea40ca, the last before this change, passed in 1
 
 The whole CI run on a clean clone after that change (commit "test_short: DC null sweeps and shorted conversion side by side", empty HOME, 2026-12-23) took 603 s (10.1 min), the rows of signoff/adc.toml 549 s. Each conversion took 124 to 158 s with eight in parallel, each power run 145 to 154 s and each test_short run 130 to 140 s, with the same figures as before to the last digit printed. The conversion and power decks were the same as in the 2388 s run, where each conversion took 530 to 640 s, so the machine ran about four times slower then; we do not know what else ran on it. The time is inside the 30 minutes, with room for the model bench's 21 transistor conversions.
 
-With the model bench (24 runs, 21 of them with a transistor conversion beside the block sweeps), the controller's bench and the flow, the whole CI run on a clean clone took 1604 s (26.7 min): 1327 s for the rows of signoff/adc.toml and 216 s for its four planted faults. Each conversion took 93 to 114 s with eight runs in parallel, each model run 131 to 425 s and the flow 224 s. Every DC point of the converter needs gmin stepping in ngspice's HSPICE compatibility mode, so the model bench's sweeps were made as coarse as the INL allows (doc/notes/model-bench.md). signoff/adc.toml now lists the flow first, because it is the longest single run.
+With the model bench (24 runs, 21 of them with a transistor conversion beside the block sweeps), the controller's bench and the flow, the whole CI run on a clean clone took 1604 s (26.7 min): 1327 s for the rows of signoff/adc.toml and 216 s for its four planted faults. Each conversion took 93 to 114 s with eight runs in parallel, each model run 131 to 425 s and the flow 224 s. Every DC point of the converter needs gmin stepping in ngspice's HSPICE compatibility mode, so the model bench's sweeps were made as coarse as the INL allows (doc/notes/model-bench.md). A second run of the same benches, with the flow listed first among the benches of signoff/adc.toml, took 1749 s (29.2 min, rows 1470 s): signoff still started the flow only after the model runs, 1260 s into the run, next to the rows of the logic, which come last in the locked limits as the flow's rows do. The order of the bench list does not set the order of the runs, so it went back to what it was, and the spread between the two runs is the machine's. The flow's 224 s on two cores at the end, and the model bench's 21 transistor conversions, which repeat those of the conversion row, are where the next minutes are.
