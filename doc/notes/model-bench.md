@@ -28,7 +28,15 @@ At ss_cold the transistors give codes 2 and 61 at -180 and +180 mV, 1 LSB off th
 
 ## INL at ss_cold
 
-The odd part of the Gm curve, read from the model bench's own sweep, is 0.134 % at tt, 0.591 % at ss_cold and 0.135 % at ff_hot, and the INL follows it by the 512-times rule. core_dc had read 0.198 % at ss_cold, because it feeds the core an ideal 2 uA. Through the bias block the transconductor gets 1.45 uA at ss_cold (bias_startup), its overdrive drops, and the main cell compresses sooner than the opposing cell's cancellation was set for. The INL row is met by 0.01 LSB and the stretch row is missed. The fix belongs to the core and bias together (a bias current that holds at ss_cold, or the opposing cell set at the lower current); it stays on the open list with no attempt recorded yet.
+The odd part of the Gm curve, read from the model bench's own sweep, is 0.134 % at tt, 0.591 % at ss_cold and 0.135 % at ff_hot, and the INL follows it by the 512-times rule. core_dc had read 0.198 % at ss_cold, because it feeds the core an ideal 2 uA. Through the bias block the transconductor gets 1.45 uA at ss_cold (bias_startup), its overdrive drops, and the main cell compresses sooner than the opposing cell's cancellation was set for. The INL row is met by 0.01 LSB and the stretch row is missed. To check the cause, core_dc was run with ideal bias currents of 1.45, 2.0 and 2.65 uA for ib_ota (half as much for ib_cmfb), the currents that the bias block gives at ss_cold, tt and ff_hot (core extracted, 2026-12-24):
+
+| ib_ota | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1.45 uA | 0.234 % | 0.592 % | 0.107 % |
+| 2.0 uA | 0.134 % | 0.198 % | 0.117 % |
+| 2.65 uA | 0.182 % | 0.353 % | 0.135 % |
+
+At 1.45 uA core_dc reads 0.592 % at ss_cold, as the model bench did through the bias block, so the current alone explains the miss. The cancellation of the cubic term is tuned at 2 uA and is sharpest at ss_cold. The bias is a weak-inversion constant-gm cell, so its current is PTAT over R (n VT ln 8 / R1): VT falls by 22 % from 27 C to -40 C and res_high_po is high at ss_cold, which gives 1.45 uA. With 2 uA at every corner, the odd part would be 0.13 to 0.20 %, about 1 LSB of INL at n=10. The fix belongs to the bias, a current for the transconductor that holds near 2 uA over the corners (for example a reference whose temperature coefficient offsets that of VT, or a resistor whose corner runs the other way), or to the core, a cancellation that holds from 1.45 to 2.65 uA. This measurement is the analysis, not an attempt; no attempt is recorded yet, and the item stays on the open list.
 
 ## Failures on the way
 
