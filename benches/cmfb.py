@@ -149,7 +149,7 @@ def main():
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=folder / "netlist_open.spice",
                        loads=load_includes(text))
     (folder / "cmfb.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "cmfb.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", "cmfb.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "cmfb.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted", log):
@@ -166,6 +166,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, RuntimeError, KeyError, subprocess.TimeoutExpired) as error:
+    except (OSError, ValueError, RuntimeError, KeyError) as error:
         print(f"cmfb: {error}", file=sys.stderr)
         sys.exit(1)

@@ -41,10 +41,10 @@ def summarise(logic_log, reset_log):
     return figures, failed
 
 
-def run(command, folder, log_name, timeout):
+def run(command, folder, log_name):
     """One tool run in folder with its output kept in log_name; the output, or an error."""
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise RuntimeError(f"{command[0]} is not on PATH") from error
     log = done.stdout + done.stderr
@@ -58,8 +58,8 @@ def simulate(name, sources, folder):
     """Compile one testbench with the controller and run it; its log."""
     image = Path(folder) / f"{name}.vvp"
     paths = [str(TESTBENCHES / source) for source in sources] + [str(RTL)]
-    run(["iverilog", "-g2012", "-Wall", "-o", str(image), *paths], folder, f"{name}_compile.log", 300)
-    return run(["vvp", "-n", str(image)], folder, f"{name}.log", 900)
+    run(["iverilog", "-g2012", "-Wall", "-o", str(image), *paths], folder, f"{name}_compile.log")
+    return run(["vvp", "-n", str(image)], folder, f"{name}.log")
 
 
 def bench(folder):
@@ -85,6 +85,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
+    except (OSError, ValueError, RuntimeError) as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)

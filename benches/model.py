@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-import test_short  # noqa: E402
+import converter_runs  # noqa: E402
 from model.adc import Comparator, Core, convert, endpoint_inl_lsb, transition_noise_lsb, transitions  # noqa: E402
 
 # In ngspice's HSPICE compatibility mode (ngbehavior=hsa, as the runs are set up) every
@@ -26,7 +26,7 @@ STEP_WINDOW_S = 500e-9
 STEP_INPUT_V = 0.2
 INL_BITS = 10
 
-CIRCUIT = "{title}\n" + test_short.CONVERTER_AT_DC.replace(
+CIRCUIT = "{title}\n" + converter_runs.CONVERTER_AT_DC.replace(
     "{vdiff}", "vdiff vd 0 dc 0 ac 1 pwl(0 0 2u 0 2.001u {step_input})") + """.options abstol=1e-15 reltol=1e-5
 {clamp}
 .control
@@ -127,9 +127,6 @@ def read_measure(log, name):
     return float(found[0])
 
 
-zero_crossing = test_short.zero_crossing
-
-
 def check_spectrum(freq, *densities):
     if len(freq) < 4 or np.any(np.diff(freq) <= 0):
         raise ValueError("noise spectrum missing or unordered")
@@ -174,7 +171,7 @@ def blocks(folder):
                 leak_low=leak_curve(state, out_low), leak_high=leak_curve(state, out_high), c_farad=c_farad)
 
     # lat_a falls, and comp rises, when pre_a is below pre_b
-    comparator_offset = -zero_crossing(state, preamp)
+    comparator_offset = -converter_runs.zero_crossing(state, preamp)
     freq, (output_density, input_density) = read_columns(folder / "noise_comparator.txt", 2)
     comparator = Comparator(offset_v=comparator_offset, noise_v_rms=sampled_noise(freq, output_density, input_density))
     noise_freq, (noise_density,) = read_columns(folder / "noise_ota.txt", 1)
@@ -189,14 +186,14 @@ def main():
     vin_mv = os.environ.get("SIGNOFF_VIN_MV")
 
     sweeps, step = block_decks(header, netlist)
-    runs = [test_short.start(sweeps, "sweeps.sp", folder), test_short.start(step, "step.sp", folder)]
+    runs = [converter_runs.start(sweeps, "sweeps.sp", folder), converter_runs.start(step, "step.sp", folder)]
     if vin_mv is not None:
-        conversion = test_short.conversion_deck(header, netlist, test=False, vin_mv=float(vin_mv))
-        runs.append(test_short.start(conversion, "conversion.sp", folder))
+        conversion = converter_runs.conversion_deck(header, netlist, test=False, vin_mv=float(vin_mv))
+        runs.append(converter_runs.start(conversion, "conversion.sp", folder))
     logs = []
     try:
         for run in runs:
-            logs.append(test_short.finish(run, folder))
+            logs.append(converter_runs.finish(run, folder))
     except BaseException:
         for _, process in runs:
             process.kill()
@@ -208,15 +205,15 @@ def main():
 
     print(f"k = {k:.4f}")
     print(f"c_pf = {core.c_farad * 1e12:.4f}")
-    print(f"vnull_low_mv = {1000 * zero_crossing(core.vid, core.i_low):.4f}")
-    print(f"vnull_high_mv = {1000 * zero_crossing(core.vid, core.i_high):.4f}")
+    print(f"vnull_low_mv = {1000 * converter_runs.zero_crossing(core.vid, core.i_low):.4f}")
+    print(f"vnull_high_mv = {1000 * converter_runs.zero_crossing(core.vid, core.i_high):.4f}")
     print(f"comparator_offset_mv = {1000 * comparator.offset_v:.4f}")
     print(f"comparator_noise_uv = {1e6 * comparator.noise_v_rms:.3f}")
     print(f"inl_lsb = {inl:.4f}")
     print(f"noise_lsb = {noise:.5f}")
 
     if vin_mv is not None:
-        code = test_short.read_code(logs[2])
+        code = converter_runs.read_code(logs[2])
         if read_measure(logs[2], "code_error_lsb") == 64:
             raise RuntimeError("the transistor conversion did not finish")
         model_code = int(convert(core, comparator, np.array([float(vin_mv) / 1000]), 6)[0])

@@ -2,48 +2,18 @@
 """Test-mode shorted-input code against the code predicted from the OTA's null input in both chop states."""
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import conversion_fraction
+import converter_runs
 
 ROOT = Path(__file__).resolve().parent.parent
 LSB_MV = 400 / 64
 VID_STEP = 0.0025
 
-# The converter with its controls held for a DC or small-signal run; {vdiff} is the
-# differential input source, vd, which the two halves of the input follow.
-CONVERTER_AT_DC = """.include "{header}"
-.include "{netlist}"
-.include "{root}/cells/adc.spice"
-
-* the converter comes first, as in the conversion deck, so that both draw the same mismatch
-xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop strobe comp adc
-
-.param chop_state = 0
-vchop chop 0 {{chop_state*vdd}}
-
-vdd vdd 0 {{vdd}}
-vcm_input cm 0 0.4
-{vdiff}
-ediffp vinp cm vd 0 0.5
-ediffn vinn cm vd 0 -0.5
-vrefp refp 0 0.5
-vrefn refn 0 0.3
-vvcm vcm 0 0.4
-vpd pd 0 0
-vsel_in sel_in 0 {{vdd}}
-vsel_refd sel_refd 0 0
-vsel_refx sel_refx 0 0
-vsel_zero sel_zero 0 0
-vint_reset int_reset 0 0
-vstrobe strobe 0 0
-"""
-
 DC_DECK = """* OTA null input with both outputs held at the common mode
-""" + CONVERTER_AT_DC.replace("{vdiff}", "vdiff vd 0 0") + """
+""" + converter_runs.CONVERTER_AT_DC.replace("{vdiff}", "vdiff vd 0 0") + """
 * outputs held at the common-mode reference; i(vhold_p) is the current into intp
 ehold_p hold_p 0 xadc.vcmo 0 1
 ehold_n hold_n 0 xadc.vcmo 0 1
@@ -67,27 +37,9 @@ wrdata null_high.txt idiff
 """
 
 
-def zero_crossing(x, y):
-    """The one x at which y changes sign, by linear interpolation."""
-    if len(x) != len(y) or len(x) < 2:
-        raise ValueError("the curve needs two or more points of x and y")
-    crossings = []
-    for index in range(len(x) - 1):
-        first, second = y[index], y[index + 1]
-        if first == 0:
-            crossings.append(x[index])
-        elif first * second < 0:
-            crossings.append(x[index] - first * (x[index + 1] - x[index]) / (second - first))
-    if y[-1] == 0:
-        crossings.append(x[-1])
-    if len(crossings) != 1:
-        raise ValueError(f"the curve crosses zero {len(crossings)} times, not once")
-    return crossings[0]
-
-
 def null_input_mv(vid, idiff):
     """Differential input (mV) at which Iop - Ion crosses zero."""
-    return 1000 * zero_crossing(vid, idiff)
+    return 1000 * converter_runs.zero_crossing(vid, idiff)
 
 
 def predicted_code(vnull_low_mv, vnull_high_mv, lsb_mv=LSB_MV):
@@ -111,81 +63,26 @@ def read_sweep(path):
     return vid, idiff
 
 
-def read_code(log):
-    """The one code that the conversion deck printed."""
-    codes = re.findall(r"(?m)^code = (\d+)\s*$", log)
-    if len(codes) != 1:
-        raise ValueError(f"the conversion printed {len(codes)} codes, not one")
-    return int(codes[0])
-
-
-def conversion_deck(header, netlist, chop_enable=True, test=True, vin_mv=None):
-    """The conversion deck at n = 6, made from the conversion bench, test input set by default."""
-    text = (ROOT / "benches/conversion.sp").read_text()
-    controller = (ROOT / "benches/controller.inc").read_text().replace("$ROOT", str(ROOT))
-    edits = [
-        (".include ../cells/adc.spice\n", f'.include "{header}"\n.include "{netlist}"\n.include "{ROOT}/cells/adc.spice"\n'),
-        (".include controller.inc\n", controller),
-        (".control\n", ".control\nset num_threads=1\n"),
-    ]
-    if test:
-        edits.append(("vtest test 0 0\n", "vtest test 0 {vdd}\n"))
-    if not chop_enable:
-        edits.append(("vchop_en chop_en 0 {vdd}\n", "vchop_en chop_en 0 0\n"))
-    if vin_mv is not None:
-        edits.append((".param vin_mv = 0\n", f".param vin_mv = {float(vin_mv):g}\n"))
-    lines = text.split("\n", 1)
-    body = lines[1]
-    for old, new in edits:
-        if body.count(old) != 1:
-            raise ValueError(f"the conversion bench has {body.count(old)} lines {old.strip()!r}, not one")
-        body = body.replace(old, new)
-    if test:
-        return "Monitor ADC test-mode shorted-input conversion at n = 6\n" + body
-    return lines[0] + "\n" + body
-
-
-def start(deck, name, folder):
-    """One ngspice run in the background, one thread, its log captured."""
-    path = folder / name
-    path.write_text(deck)
-    return name, subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
-                                  stderr=subprocess.STDOUT, text=True)
-
-
-def finish(run, folder, timeout=900):
-    """Wait for a run from start(); its log, or an error if it failed."""
-    name, process = run
-    try:
-        log, _ = process.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        process.communicate()
-        raise
-    (folder / (Path(name).stem + ".log")).write_text(log)
-    if process.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log):
-        raise RuntimeError(f"{name} failed, see {Path(name).stem}.log")
-    return log
-
-
 def main(chop_enable):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
 
     # the DC null sweeps and the shorted conversion are independent: two runs side by side
-    null_run = start(DC_DECK.format(header=header, netlist=netlist, root=ROOT, step=VID_STEP), "null.sp", folder)
+    null_deck = DC_DECK.format(header=header, netlist=netlist, root=ROOT, step=VID_STEP)
+    null_run = converter_runs.start(null_deck, "null.sp", folder)
     try:
-        shorted_run = start(conversion_deck(header, netlist, chop_enable), "shorted.sp", folder)
+        shorted_deck = converter_runs.conversion_deck(header, netlist, chop_enable)
+        shorted_run = converter_runs.start(shorted_deck, "shorted.sp", folder)
     except BaseException:
         null_run[1].kill()
         raise
     try:
-        finish(null_run, folder)
+        converter_runs.finish(null_run, folder)
     except BaseException:
         shorted_run[1].kill()
         raise
-    code = read_code(finish(shorted_run, folder))
+    code = converter_runs.read_code(converter_runs.finish(shorted_run, folder))
     vnull_low_mv = null_input_mv(*read_sweep(folder / "null_low.txt"))
     vnull_high_mv = null_input_mv(*read_sweep(folder / "null_high.txt"))
     if chop_enable:
@@ -208,6 +105,6 @@ def main(chop_enable):
 if __name__ == "__main__":
     try:
         main(chop_enable="--chop-off" not in sys.argv[1:])
-    except (OSError, ValueError, RuntimeError, KeyError, subprocess.TimeoutExpired) as error:
+    except (OSError, ValueError, RuntimeError, KeyError) as error:
         print(f"test_short: {error}", file=sys.stderr)
         sys.exit(1)

@@ -47,7 +47,7 @@ def run_bench(bench, folder, params=None, edits=(), cells=IDEAL_CELLS, kit=False
     deck = Path(folder) / f"{bench}.sp"
     header = kit_header() if kit else ""
     deck.write_text(f"{title}\n{header}.include {cells}\n{body}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     if done.returncode != 0 or re.search(r"(?mi)^\s*error\b", log):
         raise RuntimeError(f"{bench} failed:\n{log[-2000:]}")

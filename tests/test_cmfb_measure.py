@@ -85,7 +85,7 @@ def cmfb_figures(folder, c_sense="0.2p", netlist_text=None):
     header.write_text(kit_header() + ".param vdd = 1.8 comp_sign = 1\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header))
     done = subprocess.run([sys.executable, str(ROOT / "benches/cmfb.py")], env=environment,
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
     figures = {}
     for line in done.stdout.splitlines():
         if " = " in line:

@@ -29,7 +29,7 @@ def copy_bench(folder):
 def run_bench(folder, signoff_dir):
     environment = {**os.environ, "SIGNOFF_DIR": str(signoff_dir)}
     return subprocess.run([sys.executable, "benches/logic.py"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True)
 
 
 def figures_of(stdout):

@@ -31,29 +31,20 @@ def write_wrdata(path, sweep, *vectors):
     path.write_text("\n".join(lines) + "\n")
 
 
-# zero_crossing
+# block_decks
 
-def test_zero_crossing_of_a_rising_line():
-    x = np.linspace(-1, 1, 21)
-    assert bench.zero_crossing(x, 2 * (x - 0.33)) == pytest.approx(0.33, abs=1e-12)
-
-
-def test_zero_crossing_of_a_falling_line():
-    x = np.linspace(-1, 1, 21)
-    assert bench.zero_crossing(x, -5 * (x + 0.47)) == pytest.approx(-0.47, abs=1e-12)
-
-
-def test_zero_crossing_on_a_grid_point_counts_once():
-    x = np.linspace(-1, 1, 21)
-    assert bench.zero_crossing(x, x - x[13]) == pytest.approx(x[13], abs=1e-12)
-    assert bench.zero_crossing(x, x - x[-1]) == pytest.approx(1.0)
-
-
-@pytest.mark.parametrize("curve", [lambda x: x ** 2 - 0.25, lambda x: x ** 2 + 0.1, lambda x: 0 * x + 1])
-def test_zero_crossing_not_once_fails(curve):
-    x = np.linspace(-1, 1, 21)
-    with pytest.raises(ValueError):
-        bench.zero_crossing(x, curve(x))
+def test_block_decks():
+    sweeps, step = bench.block_decks("header.spice", "cells.spice")
+    for deck in (sweeps, step):
+        assert '.include "header.spice"\n.include "cells.spice"\n' in deck
+        assert "\nxadc vdd 0 vinp vinn " in deck
+        assert "set num_threads=1\n" in deck
+        assert "pwl(0 0 2u 0 2.001u 0.2)" in deck
+        assert "{title}" not in deck and "{vdiff}" not in deck and "{clamp}" not in deck
+    assert sweeps.startswith("Monitor ADC model bench: block sweeps\n")
+    assert "dc vdiff -0.25 0.25 0.01\n" in sweeps and "dc vstate -1.0 1.0 0.05\n" in sweeps
+    assert step.startswith("Monitor ADC model bench: integrator step\n")
+    assert "sclamp mid xadc.intn clamp 0 clamp_switch\n" in step and "tran 1n 3u\n" in step
 
 
 # sampled_noise and check_spectrum

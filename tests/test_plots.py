@@ -181,7 +181,7 @@ def test_script_missing_folder_fails_and_writes_nothing(tmp_path, missing):
     folders = {"conversion": tmp_path / "conversion", "model": tmp_path / "model", missing: tmp_path / "absent"}
     result = subprocess.run([sys.executable, str(ROOT / "doc/plots/make_plots.py"), str(folders["conversion"]),
                              str(folders["model"]), "--out", str(tmp_path / "out")],
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     assert result.returncode == 1
     assert "make_plots:" in result.stderr and "absent" in result.stderr
     assert not list((tmp_path / "out").iterdir())

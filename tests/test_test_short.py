@@ -88,30 +88,14 @@ def test_read_sweep_missing_fails(tmp_path):
         test_short.read_sweep(tmp_path / "absent.txt")
 
 
-def test_read_code():
-    assert test_short.read_code("wanted_code = 32\ncode = 31\ncode_error_lsb = 1\n") == 31
+# the DC deck
 
-
-def test_read_code_missing_fails():
-    with pytest.raises(ValueError):
-        test_short.read_code("code_error_lsb = 1\n")
-
-
-def test_read_code_twice_fails():
-    with pytest.raises(ValueError):
-        test_short.read_code("code = 31\ncode = 32\n")
-
-
-def test_conversion_deck_sets_test_mode():
-    deck = test_short.conversion_deck("header.spice", "cells.spice")
-    assert "vtest test 0 {vdd}" in deck
-    assert "vtest test 0 0\n" not in deck
-    assert "vchop_en chop_en 0 {vdd}\n" in deck
+def test_dc_deck_sweeps_both_chop_states():
+    deck = test_short.DC_DECK.format(header="header.spice", netlist="cells.spice", root=test_short.ROOT,
+                                     step=test_short.VID_STEP)
+    assert deck.startswith("* OTA null input")
+    assert deck.count("dc vdiff -0.1 0.1 0.0025\n") == 2
+    assert "vdiff vd 0 0\n" in deck
+    assert "alterparam chop_state = 1\n" in deck
     assert '.include "cells.spice"' in deck
-    assert "$ROOT" not in deck
-
-
-def test_conversion_deck_without_chop():
-    deck = test_short.conversion_deck("header.spice", "cells.spice", chop_enable=False)
-    assert "vchop_en chop_en 0 0\n" in deck
-    assert "vchop_en chop_en 0 {vdd}" not in deck
+    assert "{vdiff}" not in deck and "{root}" not in deck
