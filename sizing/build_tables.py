@@ -21,7 +21,7 @@ def run_corner(corner, output, pdk_root):
         (work / stale).unlink(missing_ok=True)
     deck = tables.deck_text(corner, pdk_root, work.resolve())
     (work / "sweeps.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "sweeps.sp"], cwd=work, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["ngspice", "-b", "sweeps.sp"], cwd=work, capture_output=True, text=True)
     (work / "sweeps.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise tables.SweepError(f"{corner}: ngspice exited with {result.returncode}, see {work / 'sweeps.log'}")
