@@ -4,6 +4,7 @@ vin_mv set one transistor conversion at n = 6 against the model's code."""
 import os
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -11,8 +12,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import conversion_fraction  # noqa: E402
 import converter_runs  # noqa: E402
-from model.adc import Comparator, Core, convert, endpoint_inl_lsb, transition_noise_lsb, transitions  # noqa: E402
+import period  # noqa: E402
+from model.adc import (EDGE_KINDS, Comparator, Core, Edges, convert, endpoint_inl_lsb,  # noqa: E402
+                       transition_noise_lsb, transitions)
 
 # In ngspice's HSPICE compatibility mode (ngbehavior=hsa, as the runs are set up) every
 # DC point of the converter needs gmin stepping, about 0.4 to 0.6 s, so the grids are coarse:
@@ -155,8 +159,28 @@ def leak_curve(state, idiff):
     return idiff - np.interp(0.0, state, idiff)
 
 
-def blocks(folder):
-    """Core and comparator of the model from the block deck's files and log."""
+def period_levels(vin_mv=None):
+    """Levels (mV) of the period deck: the whole grid for the INL, and for one input that
+    input, its opposite and zero, which the residue clock follows."""
+    if vin_mv is None:
+        return period.grid_levels()
+    vin_mv = float(vin_mv)
+    return [0.0] if vin_mv == 0 else [-vin_mv, vin_mv, 0.0]
+
+
+def edges_from_table(table, c_farad):
+    """The model's edge charges (C) from the period bench's excess state changes (V)."""
+    levels = sorted(table[False])
+    if sorted(table[True]) != levels:
+        raise ValueError("the period deck measured different levels in the two chop states")
+    charge = np.array([[[table[chop][level][kind] * c_farad for level in levels] for kind in EDGE_KINDS]
+                       for chop in (False, True)])
+    return Edges(level=np.array(levels) / 1000, charge=charge)
+
+
+def blocks(folder, levels_mv=None):
+    """Core and comparator of the model from the block deck's files and log, with the
+    window edges of the period deck at levels_mv (the INL grid when None)."""
     log = (folder / "step.log").read_text()
     vid, (i_low,) = read_columns(folder / "iv_low.txt", 1)
     vid_high, (i_high,) = read_columns(folder / "iv_high.txt", 1)
@@ -167,8 +191,11 @@ def blocks(folder):
 
     step = read_measure(log, "step_end") - read_measure(log, "step_start")
     c_farad = integrating_capacitance(float(np.interp(STEP_INPUT_V, vid, i_low)), step)
+    levels_mv = period.grid_levels() if levels_mv is None else levels_mv
+    table = period.read_edges(folder, levels_mv, period.window_dc_step(vid, i_low, i_high, c_farad))
     core = Core(vid=vid, i_low=i_low, i_high=i_high, state=state,
-                leak_low=leak_curve(state, out_low), leak_high=leak_curve(state, out_high), c_farad=c_farad)
+                leak_low=leak_curve(state, out_low), leak_high=leak_curve(state, out_high), c_farad=c_farad,
+                edges=edges_from_table(table, c_farad))
 
     # lat_a falls, and comp rises, when pre_a is below pre_b
     comparator_offset = -converter_runs.zero_crossing(state, preamp)
@@ -185,8 +212,14 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vin_mv = os.environ.get("SIGNOFF_VIN_MV")
 
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    levels_mv = period_levels(vin_mv)
+
+    # the period deck's own DC and step decks repeat the sweeps and step below
     sweeps, step = block_decks(header, netlist)
-    runs = [converter_runs.start(sweeps, "sweeps.sp", folder), converter_runs.start(step, "step.sp", folder)]
+    periods = dict(period.decks(header, netlist, vdd, levels_mv))["periods.sp"]
+    runs = [converter_runs.start(sweeps, "sweeps.sp", folder), converter_runs.start(step, "step.sp", folder),
+            converter_runs.start(periods, "periods.sp", folder)]
     if vin_mv is not None:
         conversion = converter_runs.conversion_deck(header, netlist, test=False, vin_mv=float(vin_mv))
         runs.append(converter_runs.start(conversion, "conversion.sp", folder))
@@ -199,8 +232,10 @@ def main():
             process.kill()
         raise
 
-    core, comparator, k, (noise_freq, noise_density) = blocks(folder)
+    core, comparator, k, (noise_freq, noise_density) = blocks(folder, levels_mv)
     inl, _ = endpoint_inl_lsb(transitions(core, comparator, INL_BITS), INL_BITS)
+    dc_core = replace(core, edges=None)
+    dc_inl, _ = endpoint_inl_lsb(transitions(dc_core, comparator, INL_BITS), INL_BITS)
     noise = transition_noise_lsb(noise_freq, noise_density, INL_BITS, comparator.noise_v_rms, k)
 
     print(f"k = {k:.4f}")
@@ -210,17 +245,29 @@ def main():
     print(f"comparator_offset_mv = {1000 * comparator.offset_v:.4f}")
     print(f"comparator_noise_uv = {1e6 * comparator.noise_v_rms:.3f}")
     print(f"inl_lsb = {inl:.4f}")
+    print(f"inl_dc_lsb = {dc_inl:.4f}")
     print(f"noise_lsb = {noise:.5f}")
 
     if vin_mv is not None:
-        code = converter_runs.read_code(logs[2])
-        if read_measure(logs[2], "code_error_lsb") == 64:
+        log = logs[3]
+        code = converter_runs.read_code(log)
+        if read_measure(log, "code_error_lsb") == 64:
             raise RuntimeError("the transistor conversion did not finish")
-        model_code = int(convert(core, comparator, np.array([float(vin_mv) / 1000]), 6)[0])
+        vin = np.array([float(vin_mv) / 1000])
+        model_code, model_fraction = (float(value[0]) for value in convert(core, comparator, vin, 6, return_fraction=True))
+        _, dc_fraction = (float(value[0]) for value in convert(dc_core, comparator, vin, 6, return_fraction=True))
+        fraction = conversion_fraction.fractional_code(conversion_fraction.read_state(folder / "state.txt"),
+                                                       float(vin_mv))[0]
+        if not np.isfinite(model_fraction):
+            raise ValueError("the model's conversion has no code step, so it has no fractional code")
         print(f"vin_mv = {float(vin_mv):g}")
-        print(f"model_code = {model_code}")
+        print(f"model_code = {int(model_code)}")
         print(f"transistor_code = {code}")
-        print(f"agreement_lsb = {abs(model_code - code)}")
+        print(f"agreement_lsb = {abs(int(model_code) - code)}")
+        print(f"model_fraction = {model_fraction:.4f}")
+        print(f"model_dc_fraction = {dc_fraction:.4f}")
+        print(f"transistor_fraction = {fraction:.4f}")
+        print(f"fraction_agreement_lsb = {abs(model_fraction - fraction):.4f}")
 
 
 if __name__ == "__main__":

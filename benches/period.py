@@ -70,7 +70,7 @@ rvcm vcm_s vcm 1k
 set num_threads=1
 save v(xadc.intp) v(xadc.intn) v(strobe) v(chop) v(sel_in)
 tran 5n {stop:.9g} 0 10n
-wrdata state.txt v(xadc.intp) v(xadc.intn) v(sel_in) v(strobe) v(chop)
+wrdata period_state.txt v(xadc.intp) v(xadc.intn) v(sel_in) v(strobe) v(chop)
 .endc
 .end
 """
@@ -268,35 +268,57 @@ def edge_table(periods, input_steps, reference_steps, dc_step):
     return table
 
 
-def run(folder, header, netlist, vdd, levels_mv):
-    """The three decks side by side; returns the edge table, C (F) and the DC currents."""
-    periods = sequence(levels_mv)
-    inputs_v = sorted({level / 1000 for level in levels_mv} | {0.0, VREF_V, -VREF_V})
+def decks(header, netlist, vdd, levels_mv):
+    """The DC, step and period decks, as (file name, text)."""
     common = dict(header=header, netlist=netlist, root=ROOT, step_input=STEP_INPUT_V)
-    runs = [converter_runs.start(DC_DECK.format(points=dc_points(inputs_v), **common), "period_dc.sp", folder),
-            converter_runs.start(STEP_DECK.format(**common), "period_step.sp", folder),
-            converter_runs.start(period_deck(header, netlist, periods, vdd), "periods.sp", folder)]
-    logs = []
+    return [("period_dc.sp", DC_DECK.format(points=dc_points(dc_inputs(levels_mv)), **common)),
+            ("period_step.sp", STEP_DECK.format(**common)),
+            ("periods.sp", period_deck(header, netlist, sequence(levels_mv), vdd))]
+
+
+def dc_inputs(levels_mv):
+    return sorted({level / 1000 for level in levels_mv} | {0.0, VREF_V, -VREF_V})
+
+
+def window_dc_step(vid, i_low, i_high, c_farad):
+    """The state change (V) that the DC current gives over one window, at a level (mV)
+    and chop state, from Iop - Ion on a grid of inputs vid (V)."""
+    def dc_step(level_mv, chop):
+        return float(np.interp(level_mv / 1000, vid, i_high if chop else i_low)) * PERIOD_S / 2 / c_farad
+    return dc_step
+
+
+def step_capacitance(step_log, current_at_step):
+    """C per side (F) from the integrator step deck."""
+    step = read_measure(step_log, "step_end") - read_measure(step_log, "step_start")
+    if step <= 0 or current_at_step <= 0:
+        raise ValueError(f"the integrator step moved by {step} V on {current_at_step} A, not up")
+    return current_at_step * STEP_WINDOW_S / step
+
+
+def read_edges(folder, levels_mv, dc_step):
+    """The edge table from the waveform of the period deck."""
+    periods = sequence(levels_mv)
+    input_steps, reference_steps = window_steps(read_wave(folder / "period_state.txt"), len(periods))
+    return edge_table(periods, input_steps, reference_steps, dc_step)
+
+
+def run(folder, header, netlist, vdd, levels_mv):
+    """The three decks side by side; the edge table, C (F) and the window's DC step."""
+    runs = []
     try:
-        for item in runs:
-            logs.append(converter_runs.finish(item, folder))
+        for name, text in decks(header, netlist, vdd, levels_mv):
+            runs.append(converter_runs.start(text, name, folder))
+        logs = [converter_runs.finish(item, folder) for item in runs]
     except BaseException:
         for _, process in runs:
             process.kill()
         raise
-
+    inputs_v = dc_inputs(levels_mv)
     low, high = read_dc_currents(logs[0], len(inputs_v))
-    step = read_measure(logs[1], "step_end") - read_measure(logs[1], "step_start")
-    reference = float(np.interp(STEP_INPUT_V, inputs_v, low))
-    if step <= 0 or reference <= 0:
-        raise ValueError(f"the integrator step moved by {step} V on {reference} A, not up")
-    c_farad = reference * STEP_WINDOW_S / step
-
-    def dc_step(level_mv, chop):
-        return float(np.interp(level_mv / 1000, inputs_v, high if chop else low)) * PERIOD_S / 2 / c_farad
-
-    input_steps, reference_steps = window_steps(read_wave(folder / "state.txt"), len(periods))
-    return edge_table(periods, input_steps, reference_steps, dc_step), c_farad, dc_step
+    c_farad = step_capacitance(logs[1], float(np.interp(STEP_INPUT_V, inputs_v, low)))
+    dc_step = window_dc_step(inputs_v, low, high, c_farad)
+    return read_edges(folder, levels_mv, dc_step), c_farad, dc_step
 
 
 def fraction_error_lsb(table, dc_step, vin_mv, chop, periods=64):

@@ -64,6 +64,40 @@ def _periods(n):
     return 2 ** int(n)
 
 
+EDGE_KINDS = ("input_after_direct", "input_after_crossed", "direct", "crossed")
+
+
+@dataclass
+class Edges:
+    """Charge (C) that a window receives beyond its DC current over T/2, because the
+    transconductor's inner nodes settle after each window edge. It depends on the
+    window's input level and on the window before it: an input window after the direct
+    or the crossed reference, and a reference window, direct or crossed, after an input
+    window at that level. charge has the shape (chop state, kind, level)."""
+    level: np.ndarray
+    charge: np.ndarray
+
+    def __post_init__(self):
+        self.level = np.asarray(self.level, dtype=float)
+        if self.level.ndim != 1 or self.level.size == 0 or not np.all(np.isfinite(self.level)):
+            raise ValueError("edge level: expected a finite grid of one dimension")
+        if np.any(np.diff(self.level) <= 0):
+            raise ValueError("edge level: grid not strictly increasing")
+        try:
+            self.charge = np.asarray(self.charge, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"edge charge: not numeric ({error})") from None
+        if self.charge.shape != (2, len(EDGE_KINDS), self.level.size):
+            raise ValueError(f"edge charge: shape {self.charge.shape}, expected "
+                             f"(2, {len(EDGE_KINDS)}, {self.level.size})")
+        if not np.all(np.isfinite(self.charge)):
+            raise ValueError("edge charge: values that are not finite")
+
+    def at(self, chop_state, kind, level):
+        """Charge at the input levels, linear between the grid points and held beyond."""
+        return np.interp(level, self.level, self.charge[chop_state, EDGE_KINDS.index(kind)])
+
+
 @dataclass
 class Core:
     vid: np.ndarray
@@ -73,6 +107,7 @@ class Core:
     leak_low: np.ndarray
     leak_high: np.ndarray
     c_farad: float
+    edges: Edges = None
 
     def __post_init__(self):
         self.vid = _grid("vid", self.vid)
@@ -82,6 +117,8 @@ class Core:
         self.leak_low = _array("leak_low", self.leak_low, self.state.size)
         self.leak_high = _array("leak_high", self.leak_high, self.state.size)
         self.c_farad = _scalar("c_farad", self.c_farad, 0.0, strict=True)
+        if self.edges is not None and not isinstance(self.edges, Edges):
+            raise ValueError("edges: expected an Edges table")
 
         if self.vid[0] > -VREF_V or self.vid[-1] < VREF_V:
             raise ValueError(f"vid: sweep {self.vid[0]:g} to {self.vid[-1]:g} V does not cover ±{VREF_V} V")
@@ -145,13 +182,24 @@ class _Leak:
 
 
 class _Half:
-    """Currents of one chop state: input window, both reference signs, zero input."""
+    """Currents of one chop state (input window, both reference signs, zero input), and
+    the state steps of the window edges, zero without an edge table."""
 
-    def __init__(self, core, current, leak, drive):
+    def __init__(self, core, current, leak, drive, chop_state):
         self.input = np.interp(drive, core.vid, current)
         self.direct = float(np.interp(VREF_V, core.vid, current))
         self.crossed = float(np.interp(-VREF_V, core.vid, current))
         self.zero = float(np.interp(0.0, core.vid, current))
+
+        kick = {}
+        for kind in EDGE_KINDS:
+            if core.edges is None:
+                kick[kind] = np.zeros_like(drive)
+                kick["zero_" + kind] = 0.0
+            else:
+                kick[kind] = core.edges.at(chop_state, kind, drive) / core.c_farad
+                kick["zero_" + kind] = float(core.edges.at(chop_state, kind, 0.0)) / core.c_farad
+        self.kick = kick
 
         # substeps keep each step short against the leak's fastest time constant
         slope = np.diff(leak) / np.diff(core.state)
@@ -167,6 +215,11 @@ class _Integrator:
         self.lowest = np.zeros(size)
         self.highest = np.zeros(size)
 
+    def step(self, change):
+        self.s = self.s + change
+        np.minimum(self.lowest, self.s, out=self.lowest)
+        np.maximum(self.highest, self.s, out=self.highest)
+
     def run(self, half, current, clocks):
         if half.leak is None:
             self.s += clocks * half.substeps * half.step * current
@@ -180,9 +233,17 @@ class _Integrator:
         np.maximum(self.highest, self.s, out=self.highest)
 
 
-def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_state=False):
-    """Codes for each input of vin (V), and with return_state also the state at the
-    residue strobe (V). The comparator's noise is drawn with default_rng(seed)."""
+def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_state=False,
+            return_fraction=False):
+    """Codes for each input of vin (V), with return_state also the state at the residue
+    strobe (V), and with return_fraction also the fractional code. The comparator's noise
+    is drawn with default_rng(seed).
+
+    The fractional code is read as benches/conversion_fraction.py reads it from a
+    transistor run: the up count plus the residue state over one code of state, which is
+    the mean step of a period after a low decision less that after a high one, within
+    each chop state, weighted by nh nl/(nh + nl). It is nan where no chop state has
+    decisions of both signs."""
     core = replace(core)
     comparator = replace(comparator)
     periods = _periods(n)
@@ -199,8 +260,8 @@ def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_s
                          f"{core.vid[0]:g} to {core.vid[-1]:g} V")
 
     drive = np.zeros_like(vin) if shorted else vin
-    low = _Half(core, core.i_low, core.leak_low, drive)
-    high = _Half(core, core.i_high, core.leak_high, drive) if chop else low
+    low = _Half(core, core.i_low, core.leak_low, drive, 0)
+    high = _Half(core, core.i_high, core.leak_high, drive, 1) if chop else low
     rng = np.random.default_rng(seed)
 
     def noise():
@@ -208,18 +269,36 @@ def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_s
             return 0.0
         return comparator.noise_v_rms * rng.standard_normal(vin.size)
 
-    # conversion periods
+    # conversion periods, with the steps of each period by chop state and decision
     integrator = _Integrator(vin.size)
     up = np.zeros(vin.size, dtype=np.int64)
+    step_sum = np.zeros((2, 2, vin.size))
+    step_count = np.zeros((2, 2, vin.size), dtype=np.int64)
+    # The first input window follows the reset period, whose edge the table does not
+    # hold; its charge is left out.
+    previous = None
     for period in range(periods):
         half = high if period >= periods // 2 else low
+        start = integrator.s.copy() if return_fraction else None
+        if previous is not None:
+            integrator.step(np.where(previous, half.kick["input_after_crossed"], half.kick["input_after_direct"]))
         integrator.run(half, half.input, 3)
         decision = integrator.s + comparator.offset_v + noise() > 0
         up += decision
         integrator.run(half, half.input, 1)
+        integrator.step(np.where(decision, half.kick["crossed"], half.kick["direct"]))
         integrator.run(half, np.where(decision, half.crossed, half.direct), 4)
+        previous = decision
+        if return_fraction:
+            group = int(chop and period >= periods // 2)
+            step = integrator.s - start
+            step_sum[group, 1] += np.where(decision, step, 0.0)
+            step_sum[group, 0] += np.where(decision, 0.0, step)
+            step_count[group, 1] += decision
+            step_count[group, 0] += ~decision
 
     # zero-input clock and residue
+    integrator.step(np.where(previous, high.kick["zero_input_after_crossed"], high.kick["zero_input_after_direct"]))
     integrator.run(high, high.zero, 1)
     negative = integrator.s + comparator.offset_v + noise() < 0
 
@@ -230,9 +309,28 @@ def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_s
                          f"outside the swept {core.state[0]:g} to {core.state[-1]:g} V")
 
     codes = np.clip(up - negative, 0, periods - 1).reshape(shape)
+    if not (return_state or return_fraction):
+        return codes
+    results = [codes]
     if return_state:
-        return codes, integrator.s.reshape(shape)
-    return codes
+        results.append(integrator.s.reshape(shape))
+    if return_fraction:
+        code_step = _code_step(step_sum, step_count)
+        with np.errstate(invalid="ignore", divide="ignore"):
+            fraction = np.where(code_step > 0, up + integrator.s / code_step, np.nan)
+        results.append(fraction.reshape(shape))
+    return tuple(results)
+
+
+def _code_step(step_sum, step_count):
+    """One code of state for each input, from the period steps of convert."""
+    high_count, low_count = step_count[:, 1], step_count[:, 0]
+    both = (high_count > 0) & (low_count > 0)
+    with np.errstate(invalid="ignore", divide="ignore"):
+        estimate = step_sum[:, 0] / low_count - step_sum[:, 1] / high_count
+        weight = np.where(both, high_count * low_count / (high_count + low_count), 0.0)
+        total = weight.sum(axis=0)
+        return np.where(total > 0, np.where(both, weight * estimate, 0.0).sum(axis=0) / total, np.nan)
 
 
 def transitions(core, comparator, n, chop=True):
