@@ -6,7 +6,7 @@ SEEDS ?= 30
 CORES ?= 8
 NETLIST ?= extracted
 
-.PHONY: all setup rtl tables layout conversion test signoff pytest pending back-to-back test-mode mismatch crossings model-range plots clean
+.PHONY: all setup rtl tables layout conversion test signoff pytest pending back-to-back test-mode mismatch crossings model-range inl-transistors plots clean
 
 all: rtl
 
@@ -61,6 +61,29 @@ crossings: setup rtl layout
 SIGMA_MV ?= 9.11
 model-range:
 	$(PYTHON) tools/model_range.py build/signoff/adc/spec/model/tt --sigma-mv $(SIGMA_MV) --command "make model-range"
+
+# transistor conversions at n = 8 and 10 and one model run at each corner, every run in its
+# own folder, all side by side on CORES cores, recorded in doc/notes/inl-transistors.md.
+# The n = 10 runs are the longest, so they come first.
+INL_OUT = build/inl-transistors
+INL_CORNERS = tt ss_cold
+INL_CONVERSIONS = 10:120 8:-120 8:-60 8:120 8:137.3
+INL_RUNS = $(foreach conversion,$(INL_CONVERSIONS),$(foreach corner,$(INL_CORNERS),inl-run/$(corner)/$(subst :,/,$(conversion))))
+INL_MODELS = $(foreach corner,$(INL_CORNERS),inl-model/$(corner))
+inl_field = $(word $(1),$(subst /, ,$*))
+
+# Runs start from an empty folder, so that the record never reads a run of an earlier
+# call. A failed run leaves make going, and the record writes it as failed.
+inl-transistors: setup rtl layout
+	rm -rf $(INL_OUT)
+	$(MAKE) -j $(CORES) $(INL_RUNS) $(INL_MODELS)
+	$(PYTHON) tools/inl_transistors_record.py $(INL_OUT) --corners "$(INL_CORNERS)" --conversions "$(INL_CONVERSIONS)" --command "make inl-transistors"
+
+inl-run/%:
+	-$(SIGNOFF) sim signoff/adc.toml conversion_long --corner $(call inl_field,1) --at bits=$(call inl_field,2) --at vin_mv=$(call inl_field,3) -j 1 --out $(INL_OUT)/$(call inl_field,1)_n$(call inl_field,2)_$(call inl_field,3)
+
+inl-model/%:
+	-$(SIGNOFF) sim signoff/adc.toml model_blocks --corner $* -j 1 --out $(INL_OUT)/model_$*
 
 # datasheet plots from the conversion runs of the last signoff run
 plots: setup

@@ -180,9 +180,17 @@ class _Integrator:
         np.maximum(self.highest, self.s, out=self.highest)
 
 
-def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_state=False):
-    """Codes for each input of vin (V), and with return_state also the state at the
-    residue strobe (V). The comparator's noise is drawn with default_rng(seed)."""
+def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_state=False,
+            return_fraction=False):
+    """Codes for each input of vin (V), with return_state also the state at the residue
+    strobe (V), and with return_fraction also the fractional code. The comparator's noise
+    is drawn with default_rng(seed).
+
+    The fractional code is read as benches/conversion_fraction.py reads it from a
+    transistor run: the up count plus the residue state over one code of state, which is
+    the mean step of a period after a low decision less that after a high one, within
+    each chop state, weighted by nh nl/(nh + nl). It is nan where no chop state has
+    decisions of both signs."""
     core = replace(core)
     comparator = replace(comparator)
     periods = _periods(n)
@@ -208,16 +216,26 @@ def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_s
             return 0.0
         return comparator.noise_v_rms * rng.standard_normal(vin.size)
 
-    # conversion periods
+    # conversion periods, with the steps of each period by chop state and decision
     integrator = _Integrator(vin.size)
     up = np.zeros(vin.size, dtype=np.int64)
+    step_sum = np.zeros((2, 2, vin.size))
+    step_count = np.zeros((2, 2, vin.size), dtype=np.int64)
     for period in range(periods):
         half = high if period >= periods // 2 else low
+        start = integrator.s.copy() if return_fraction else None
         integrator.run(half, half.input, 3)
         decision = integrator.s + comparator.offset_v + noise() > 0
         up += decision
         integrator.run(half, half.input, 1)
         integrator.run(half, np.where(decision, half.crossed, half.direct), 4)
+        if return_fraction:
+            group = int(chop and period >= periods // 2)
+            step = integrator.s - start
+            step_sum[group, 1] += np.where(decision, step, 0.0)
+            step_sum[group, 0] += np.where(decision, 0.0, step)
+            step_count[group, 1] += decision
+            step_count[group, 0] += ~decision
 
     # zero-input clock and residue
     integrator.run(high, high.zero, 1)
@@ -230,9 +248,28 @@ def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_s
                          f"outside the swept {core.state[0]:g} to {core.state[-1]:g} V")
 
     codes = np.clip(up - negative, 0, periods - 1).reshape(shape)
+    if not (return_state or return_fraction):
+        return codes
+    results = [codes]
     if return_state:
-        return codes, integrator.s.reshape(shape)
-    return codes
+        results.append(integrator.s.reshape(shape))
+    if return_fraction:
+        code_step = _code_step(step_sum, step_count)
+        with np.errstate(invalid="ignore", divide="ignore"):
+            fraction = np.where(code_step > 0, up + integrator.s / code_step, np.nan)
+        results.append(fraction.reshape(shape))
+    return tuple(results)
+
+
+def _code_step(step_sum, step_count):
+    """One code of state for each input, from the period steps of convert."""
+    high_count, low_count = step_count[:, 1], step_count[:, 0]
+    both = (high_count > 0) & (low_count > 0)
+    with np.errstate(invalid="ignore", divide="ignore"):
+        estimate = step_sum[:, 0] / low_count - step_sum[:, 1] / high_count
+        weight = np.where(both, high_count * low_count / (high_count + low_count), 0.0)
+        total = weight.sum(axis=0)
+        return np.where(total > 0, np.where(both, weight * estimate, 0.0).sum(axis=0) / total, np.nan)
 
 
 def transitions(core, comparator, n, chop=True):

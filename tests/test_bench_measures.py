@@ -38,6 +38,21 @@ def test_conversion_without_clock_reports_full_error(tmp_path):
     assert figures["wrong_decisions"] == 65
 
 
+
+def test_conversion_at_8_bits(tmp_path):
+    figures = run_bench("conversion", tmp_path, {"vin_mv": 120, "bits": 8})
+    assert figures["wanted_code"] == 204
+    assert figures["code"] == 204
+    assert figures["wrong_decisions"] == 0
+    assert figures["decisions_checked"] > 160
+
+
+def test_conversion_at_8_bits_without_clock_reports_full_error(tmp_path):
+    figures = run_bench("conversion", tmp_path, {"vin_mv": 60, "bits": 8},
+                        edits=[("aclk clk_rate clk_d clock_8mhz", "aclk clk_d clock_stuck\n.model clock_stuck d_pulldown")])
+    assert figures["code_error_lsb"] == 256
+    assert figures["wrong_decisions"] == 257
+
 def test_power_figures_of_known_loads(tmp_path):
     figures = run_bench("power", tmp_path)
     # 1.8 V across 1.8 Mohm in power-down

@@ -75,6 +75,31 @@ def test_final_state_follows_k():
     assert state_2c == pytest.approx(state / 2, abs=1e-12)
 
 
+
+def test_fractional_code_of_an_ideal_core():
+    """Up count plus final state over 2 K Vref is (Vin + Vref)/LSB whatever the decisions,
+    so C, the comparator's offset and n change nothing."""
+    vin = np.array([-0.12, -0.06, 0.12, 0.1373])
+    for n in (6, 8, 10):
+        codes, fraction = convert(make_core(), Comparator(), vin, n, return_fraction=True)
+        assert fraction == pytest.approx((vin + 0.2) / lsb(n), abs=1e-9)
+        assert np.array_equal(codes, np.floor(fraction))
+    _, state, fraction = convert(make_core(c=2 * C), Comparator(offset_v=4e-3), vin, 8,
+                                 return_state=True, return_fraction=True)
+    assert fraction == pytest.approx((vin + 0.2) / lsb(8), abs=1e-9)
+    assert state.shape == vin.shape
+
+
+def test_fractional_code_without_decisions_of_both_signs():
+    _, fraction = convert(make_core(), Comparator(), [-0.2, 0.0], 6, return_fraction=True)
+    assert np.isnan(fraction[0]) and fraction[1] == pytest.approx(32.0, abs=1e-9)
+
+
+def test_codes_alone_by_default():
+    codes = convert(make_core(), Comparator(), [0.01], 6)
+    assert isinstance(codes, np.ndarray) and codes.shape == (1,)
+
+
 # leak and Gm linearity, endpoint INL at n=10
 
 def test_leak_of_200_periods():

@@ -92,7 +92,7 @@ The machine needs ngspice (45, with d_cosim and the Icarus shim), Icarus Verilog
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending. Both the converter (signoff/adc.toml) and the drawn core alone (signoff/core.toml) are SIGNOFF PASS in the last run; signoff/pending still lists budgets of the design that are missed, which signoff does not judge.
 
-Other targets: `make layout` (build/layout/core.gds and doc/plots/core_layout.png), `make tables` (gm/ID and delay tables in build/sizing), `make back-to-back` (two conversions with enable held high, see doc/notes/back-to-back.md), `make mismatch` (the conversion at n=6 at -180, 0 and +180 mV and the raw offset over 30 mismatch seeds at tt, recorded in doc/notes/mismatch-record.md, with SEEDS and CORES to change the count and the cores), `make crossings` (each block's testbench at the crossings of the specification's ranges that the three corners leave out, configured in benches/crossings.toml and recorded in doc/notes/crossings-record.md), `make test-mode` (the whole test mode with its serial stream on the converter at tt, doc/notes/test-mode-stream.md), `make model-range` (the input range at n=10 with the raw offset at ±3 sigma, from the model, doc/notes/model-range.md), `make plots` (the datasheet plots from the last run), and `signoff sim signoff/adc.toml BENCH --corner tt` for one testbench at one corner while designing (core_dc, cmfb, chop_gap, mux_dc, comparator_tran, bias_startup, power, conversion, test_short, test_short_unchopped, model, logic, flow, test_mode, back_to_back).
+Other targets: `make layout` (build/layout/core.gds and doc/plots/core_layout.png), `make tables` (gm/ID and delay tables in build/sizing), `make back-to-back` (two conversions with enable held high, see doc/notes/back-to-back.md), `make mismatch` (the conversion at n=6 at -180, 0 and +180 mV and the raw offset over 30 mismatch seeds at tt, recorded in doc/notes/mismatch-record.md, with SEEDS and CORES to change the count and the cores), `make crossings` (each block's testbench at the crossings of the specification's ranges that the three corners leave out, configured in benches/crossings.toml and recorded in doc/notes/crossings-record.md), `make test-mode` (the whole test mode with its serial stream on the converter at tt, doc/notes/test-mode-stream.md), `make model-range` (the input range at n=10 with the raw offset at ±3 sigma, from the model, doc/notes/model-range.md), `make inl-transistors` (whole transistor conversions at n = 8 at -120, -60, +120 and +137.3 mV and at n = 10 at +120 mV, at tt and ss_cold, against the model's codes from a model run of the same corner, recorded in doc/notes/inl-transistors.md; all runs side by side on CORES cores, where the two runs at n = 10 set the time), `make plots` (the datasheet plots from the last run), and `signoff sim signoff/adc.toml BENCH --corner tt` for one testbench at one corner while designing (core_dc, cmfb, chop_gap, mux_dc, comparator_tran, bias_startup, power, conversion, test_short, test_short_unchopped, model, logic, flow, test_mode, back_to_back, and conversion_long and model_blocks for `make inl-transistors`). The conversion deck takes its resolution from the parameter bits (6 unless set, for example `--at bits=8`).
 
 ## Layout of the repository
 
@@ -106,6 +106,6 @@ Other targets: `make layout` (build/layout/core.gds and doc/plots/core_layout.pn
 | layout/ | core.py, the gdstk script that draws the core |
 | sizing/ | gm/ID and delay tables from ngspice sweeps |
 | signoff/ | adc.toml and core.toml, the locked limits adc.limits.toml and core.limits.toml, and pending |
-| tools/ | setup, and the writers of the mismatch, crossings and model-range records |
+| tools/ | setup, and the writers of the mismatch, crossings, model-range and inl-transistors records |
 | tests/ | pytest for the project's own measurements, ideal stand-in cells in tests/cases/, the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes and plots |

@@ -13,6 +13,8 @@ The model (model/adc.py) follows the converter clock by clock: per clock the sta
 
 With vin_mv set, a transistor conversion at n = 6 from the same netlist runs beside the sweeps, and agreement_lsb is the difference of the two codes.
 
+Whole transistor conversions at n = 8 and 10 at tt and ss_cold are set against the model's codes by `make inl-transistors`, outside CI, in doc/notes/inl-transistors.md.
+
 ## Results
 
 The clean-clone CI run of 2026-12-23 named in the README gave (the same figures as an earlier `signoff sim signoff/adc.toml model --corner tt,ss_cold,ff_hot` with a 20 mV state grid):
