@@ -168,14 +168,17 @@ def period_levels(vin_mv=None):
     return [0.0] if vin_mv == 0 else [-vin_mv, vin_mv, 0.0]
 
 
-def edges_from_table(table, c_farad):
-    """The model's edge charges (C) from the period bench's excess state changes (V)."""
+def edges_from_table(table, swap, c_farad):
+    """The model's edge charges (C) from the period bench's excess state changes (V).
+    The swap's own charge is what the first window after it carries beyond the edge of
+    the transconductor's own frame (see Edges)."""
     levels = sorted(table[False])
-    if sorted(table[True]) != levels:
-        raise ValueError("the period deck measured different levels in the two chop states")
+    if sorted(table[True]) != levels or 0.0 not in levels:
+        raise ValueError("the period deck measured different levels in the two chop states, or no 0 mV")
     charge = np.array([[[table[chop][level][kind] * c_farad for level in levels] for kind in EDGE_KINDS]
                        for chop in (False, True)])
-    return Edges(level=np.array(levels) / 1000, charge=charge)
+    swap_charge = (swap + table[False][0.0]["input_after_crossed"]) * c_farad
+    return Edges(level=np.array(levels) / 1000, charge=charge, swap=swap_charge)
 
 
 def blocks(folder, levels_mv=None):
@@ -192,10 +195,10 @@ def blocks(folder, levels_mv=None):
     step = read_measure(log, "step_end") - read_measure(log, "step_start")
     c_farad = integrating_capacitance(float(np.interp(STEP_INPUT_V, vid, i_low)), step)
     levels_mv = period.grid_levels() if levels_mv is None else levels_mv
-    table = period.read_edges(folder, levels_mv, period.window_dc_step(vid, i_low, i_high, c_farad))
+    table, swap = period.read_edges(folder, levels_mv, period.window_dc_step(vid, i_low, i_high, c_farad))
     core = Core(vid=vid, i_low=i_low, i_high=i_high, state=state,
                 leak_low=leak_curve(state, out_low), leak_high=leak_curve(state, out_high), c_farad=c_farad,
-                edges=edges_from_table(table, c_farad))
+                edges=edges_from_table(table, swap, c_farad))
 
     # lat_a falls, and comp rises, when pre_a is below pre_b
     comparator_offset = -converter_runs.zero_crossing(state, preamp)
@@ -233,20 +236,22 @@ def main():
         raise
 
     core, comparator, k, (noise_freq, noise_density) = blocks(folder, levels_mv)
-    inl, _ = endpoint_inl_lsb(transitions(core, comparator, INL_BITS), INL_BITS)
     dc_core = replace(core, edges=None)
-    dc_inl, _ = endpoint_inl_lsb(transitions(dc_core, comparator, INL_BITS), INL_BITS)
-    noise = transition_noise_lsb(noise_freq, noise_density, INL_BITS, comparator.noise_v_rms, k)
-
     print(f"k = {k:.4f}")
     print(f"c_pf = {core.c_farad * 1e12:.4f}")
     print(f"vnull_low_mv = {1000 * converter_runs.zero_crossing(core.vid, core.i_low):.4f}")
     print(f"vnull_high_mv = {1000 * converter_runs.zero_crossing(core.vid, core.i_high):.4f}")
     print(f"comparator_offset_mv = {1000 * comparator.offset_v:.4f}")
     print(f"comparator_noise_uv = {1e6 * comparator.noise_v_rms:.3f}")
-    print(f"inl_lsb = {inl:.4f}")
-    print(f"inl_dc_lsb = {dc_inl:.4f}")
-    print(f"noise_lsb = {noise:.5f}")
+
+    # The INL needs the edges over the whole grid, which only the run without an input has.
+    if vin_mv is None:
+        inl, _ = endpoint_inl_lsb(transitions(core, comparator, INL_BITS), INL_BITS)
+        dc_inl, _ = endpoint_inl_lsb(transitions(dc_core, comparator, INL_BITS), INL_BITS)
+        noise = transition_noise_lsb(noise_freq, noise_density, INL_BITS, comparator.noise_v_rms, k)
+        print(f"inl_lsb = {inl:.4f}")
+        print(f"inl_dc_lsb = {dc_inl:.4f}")
+        print(f"noise_lsb = {noise:.5f}")
 
     if vin_mv is not None:
         log = logs[3]

@@ -268,6 +268,16 @@ def edge_table(periods, input_steps, reference_steps, dc_step):
     return table
 
 
+def swap_excess(periods, input_steps, dc_step):
+    """Excess state change (V) of the first input window after the chop swap, which the
+    sequence places at 0 mV after the crossed reference of a period at 0 mV."""
+    index = next(index for index, period in enumerate(periods) if period[2])
+    level, _, _, measured = periods[index]
+    if measured or level != 0 or periods[index - 1][0] != 0 or not periods[index - 1][1]:
+        raise ValueError("the chop swap must open with a dummy period at 0 mV after the crossed reference")
+    return input_steps[index] - dc_step(level, True)
+
+
 def decks(header, netlist, vdd, levels_mv):
     """The DC, step and period decks, as (file name, text)."""
     common = dict(header=header, netlist=netlist, root=ROOT, step_input=STEP_INPUT_V)
@@ -297,10 +307,10 @@ def step_capacitance(step_log, current_at_step):
 
 
 def read_edges(folder, levels_mv, dc_step):
-    """The edge table from the waveform of the period deck."""
+    """The edge table and the excess of the swap from the waveform of the period deck."""
     periods = sequence(levels_mv)
     input_steps, reference_steps = window_steps(read_wave(folder / "period_state.txt"), len(periods))
-    return edge_table(periods, input_steps, reference_steps, dc_step)
+    return edge_table(periods, input_steps, reference_steps, dc_step), swap_excess(periods, input_steps, dc_step)
 
 
 def run(folder, header, netlist, vdd, levels_mv):
@@ -318,7 +328,8 @@ def run(folder, header, netlist, vdd, levels_mv):
     low, high = read_dc_currents(logs[0], len(inputs_v))
     c_farad = step_capacitance(logs[1], float(np.interp(STEP_INPUT_V, inputs_v, low)))
     dc_step = window_dc_step(inputs_v, low, high, c_farad)
-    return read_edges(folder, levels_mv, dc_step), c_farad, dc_step
+    table, swap = read_edges(folder, levels_mv, dc_step)
+    return table, swap, c_farad, dc_step
 
 
 def fraction_error_lsb(table, dc_step, vin_mv, chop, periods=64):
@@ -342,10 +353,11 @@ def main():
     if vin_mv is None:
         levels = grid_levels()
     else:
-        levels = [float(vin_mv)] if float(vin_mv) == 0 else [-float(vin_mv), float(vin_mv)]
-    table, c_farad, dc_step = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+        levels = [0.0] if float(vin_mv) == 0 else [-float(vin_mv), float(vin_mv), 0.0]
+    table, swap, c_farad, dc_step = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                   float(os.environ["SIGNOFF_VDD"]), levels)
     print(f"c_pf = {1e12 * c_farad:.4f}")
+    print(f"swap_excess_mv = {1000 * swap:.4f}")
 
     rows = ["chop,level_mv,edge,excess_mv"]
     for chop, entries in table.items():

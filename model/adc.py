@@ -73,9 +73,15 @@ class Edges:
     transconductor's inner nodes settle after each window edge. It depends on the
     window's input level and on the window before it: an input window after the direct
     or the crossed reference, and a reference window, direct or crossed, after an input
-    window at that level. charge has the shape (chop state, kind, level)."""
+    window at that level. charge has the shape (chop state, kind, level).
+
+    At the chop swap the transconductor's inner nodes still hold the last reference in
+    its own frame, and it sees the input inverted: its edge is that of the input -v
+    after that reference in the chop-low state, and it reaches the capacitors with the
+    opposite sign. swap is the charge (C) of the swap itself beyond that."""
     level: np.ndarray
     charge: np.ndarray
+    swap: float = 0.0
 
     def __post_init__(self):
         self.level = np.asarray(self.level, dtype=float)
@@ -92,6 +98,7 @@ class Edges:
                              f"(2, {len(EDGE_KINDS)}, {self.level.size})")
         if not np.all(np.isfinite(self.charge)):
             raise ValueError("edge charge: values that are not finite")
+        self.swap = _scalar("edge swap", self.swap)
 
     def at(self, chop_state, kind, level):
         """Charge at the input levels, linear between the grid points and held beyond."""
@@ -201,6 +208,11 @@ class _Half:
                 kick["zero_" + kind] = float(core.edges.at(chop_state, kind, 0.0)) / core.c_farad
         self.kick = kick
 
+        # the swap into this state, from the other state's frame
+        if core.edges is not None and chop_state == 1:
+            for kind in ("input_after_direct", "input_after_crossed"):
+                kick["swap_" + kind] = (core.edges.swap - core.edges.at(0, kind, -drive)) / core.c_farad
+
         # substeps keep each step short against the leak's fastest time constant
         slope = np.diff(leak) / np.diff(core.state)
         fastest = np.max(np.abs(slope)) * CLOCK_S / core.c_farad
@@ -281,7 +293,10 @@ def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_s
         half = high if period >= periods // 2 else low
         start = integrator.s.copy() if return_fraction else None
         if previous is not None:
-            integrator.step(np.where(previous, half.kick["input_after_crossed"], half.kick["input_after_direct"]))
+            swapping = chop and period == periods // 2 and "swap_input_after_direct" in half.kick
+            prefix = "swap_" if swapping else ""
+            integrator.step(np.where(previous, half.kick[prefix + "input_after_crossed"],
+                                     half.kick[prefix + "input_after_direct"]))
         integrator.run(half, half.input, 3)
         decision = integrator.s + comparator.offset_v + noise() > 0
         up += decision

@@ -383,3 +383,61 @@ def test_garbled_inputs_of_the_figures_raise():
         transition_noise_lsb(FREQ[::-1], white, 10, 0.0, K)
     with pytest.raises(ValueError):
         transition_noise_lsb(FREQ, white, 10, 0.0, 0.0)
+
+
+# window edges
+
+def edge_core(charges, level=(-0.2, 0.2)):
+    """An ideal core whose window edges carry the charges given per kind (C), the same
+    at every level and in both chop states."""
+    from model.adc import EDGE_KINDS, Edges
+    table = np.array([[np.full(len(level), charges.get(kind, 0.0)) for kind in EDGE_KINDS]] * 2)
+    core = make_core()
+    core.edges = Edges(level=np.array(level), charge=table)
+    return core
+
+
+def test_charge_on_every_reference_window_moves_the_fraction_by_its_share():
+    # q on both references adds q/C to every period, N q / (Gm T/2 2 Vref) LSB of fraction
+    q = 1e-15
+    vin = np.array([-0.0913, 0.0417, 0.1234])
+    _, plain = convert(make_core(), Comparator(), vin, 6, return_fraction=True)
+    _, moved = convert(edge_core({"direct": q, "crossed": q}), Comparator(), vin, 6, return_fraction=True)
+    expected = 64 * q / (GM * 0.5e-6 * 0.4)
+    np.testing.assert_allclose(moved - plain, expected, rtol=0.02)
+
+
+def test_charge_on_the_input_after_a_reference_counts_the_same():
+    q = 1e-15
+    vin = np.array([-0.0913, 0.0417, 0.1234])
+    _, plain = convert(make_core(), Comparator(), vin, 6, return_fraction=True)
+    _, moved = convert(edge_core({"input_after_direct": q, "input_after_crossed": q}), Comparator(), vin, 6,
+                       return_fraction=True)
+    # every period but the first has an edge of this kind, and the residue clock has one more
+    expected = 64 * q / (GM * 0.5e-6 * 0.4)
+    np.testing.assert_allclose(moved - plain, expected, rtol=0.04)
+
+
+def test_opposite_charges_after_each_reference_move_the_transitions_by_the_crossed_share():
+    # +q after the direct and -q after the crossed reference: net q (1 - 2p) a period,
+    # with p = (v + Vref)/(2 Vref), which bends the transfer as a gain term
+    q = 0.5e-15
+    core = edge_core({"input_after_direct": q, "input_after_crossed": -q})
+    vin = np.array([-0.15, 0.0, 0.15])
+    _, plain = convert(make_core(), Comparator(), vin, 6, return_fraction=True)
+    _, moved = convert(core, Comparator(), vin, 6, return_fraction=True)
+    share = (vin + 0.2) / 0.4
+    # the residue clock follows the last reference, whose sign is that of the last decision
+    assert moved[1] - plain[1] == pytest.approx(0.0, abs=0.02)
+    assert np.sign(moved[0] - plain[0]) == 1 and np.sign(moved[2] - plain[2]) == -1
+    np.testing.assert_allclose(moved - plain, 64 * q * (1 - 2 * share) / (GM * 0.5e-6 * 0.4), atol=0.02)
+
+
+def test_edges_of_the_wrong_shape_or_grid_fail():
+    from model.adc import Edges
+    with pytest.raises(ValueError):
+        Edges(level=np.array([0.0, 0.1]), charge=np.zeros((2, 4, 3)))
+    with pytest.raises(ValueError):
+        Edges(level=np.array([0.1, 0.0]), charge=np.zeros((2, 4, 2)))
+    with pytest.raises(ValueError):
+        Edges(level=np.array([0.0, 0.1]), charge=np.full((2, 4, 2), np.nan))

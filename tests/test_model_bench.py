@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from decks import ROOT
+from period_wave import write_wave
 
 sys.path.append(str(ROOT / "benches"))
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
@@ -164,9 +165,12 @@ def test_read_measure_not_once_fails(log):
 
 # blocks
 
-def write_blocks(folder, crossing=0.0123):
+def write_blocks(folder, crossing=0.0123, levels=None, excess=None):
     """Block files of a 3 uS transconductor, leaks of -s/600 Mohm and -s/400 Mohm, a preamp
-    that falls through zero at the given state, and flat noise."""
+    that falls through zero at the given state, flat noise, and a period deck's waveform
+    with the edges of edge_excess at the levels (the INL grid when None)."""
+    levels = bench.period.grid_levels() if levels is None else levels
+    excess = edge_excess if excess is None else excess
     write_wrdata(folder / "iv_low.txt", VID, GM * VID + OFFSET_CURRENT)
     write_wrdata(folder / "iv_high.txt", VID, GM * VID - OFFSET_CURRENT)
     write_wrdata(folder / "state_low.txt", STATE, 2e-9 - STATE / 600e6, -0.8 * (STATE - crossing))
@@ -177,6 +181,18 @@ def write_blocks(folder, crossing=0.0123):
     (folder / "step.log").write_text("Circuit: Monitor ADC model bench: integrator step\n\n"
                                      f"step_start          =  {STEP_START:e}\n"
                                      f"step_end            =  {STEP_END:e}\n")
+    c_farad = (GM * 0.2 + OFFSET_CURRENT) * 500e-9 / (STEP_END - STEP_START)
+
+    def dc_step(level_mv, chop):
+        return (GM * level_mv / 1000 + (-OFFSET_CURRENT if chop else OFFSET_CURRENT)) * 0.5e-6 / c_farad
+
+    write_wave(folder / "period_state.txt", bench.period.sequence(levels), dc_step, excess)
+
+
+def edge_excess(kind, level_mv):
+    """Excess state change (V) of each edge kind, unequal and level-dependent."""
+    base = {"input_after_direct": 8e-3, "input_after_crossed": -7e-3, "direct": -1.5e-3, "crossed": 2.5e-3}[kind]
+    return base * (1 + level_mv / 1000)
 
 
 def test_blocks_core(tmp_path):
@@ -195,6 +211,32 @@ def test_blocks_core(tmp_path):
     assert k == pytest.approx(change / 0.2, rel=1e-9)
 
 
+def test_blocks_edges_are_the_excess_times_c(tmp_path):
+    write_blocks(tmp_path)
+    core, _, _, _ = bench.blocks(tmp_path)
+    levels = np.array(sorted(bench.period.grid_levels()))
+    np.testing.assert_allclose(core.edges.level, levels / 1000)
+    for chop in (0, 1):
+        for index, kind in enumerate(bench.EDGE_KINDS):
+            expected = [edge_excess(kind, level) * core.c_farad for level in levels]
+            np.testing.assert_allclose(core.edges.charge[chop, index], expected, rtol=1e-6, atol=1e-22)
+
+
+def test_blocks_edges_of_one_input(tmp_path):
+    levels = bench.period_levels(120)
+    assert levels == [-120.0, 120.0, 0.0]
+    write_blocks(tmp_path, levels=levels)
+    core, _, _, _ = bench.blocks(tmp_path, levels)
+    np.testing.assert_allclose(core.edges.level, [-0.12, 0.0, 0.12])
+    assert core.edges.at(1, "crossed", 0.12) == pytest.approx(2.5e-3 * 1.12 * core.c_farad, rel=1e-6)
+
+
+def test_blocks_edges_of_another_grid_fail(tmp_path):
+    write_blocks(tmp_path, levels=bench.period_levels(120))
+    with pytest.raises(ValueError):
+        bench.blocks(tmp_path)
+
+
 @pytest.mark.parametrize("crossing", [0.0123, -0.031])
 def test_blocks_comparator(tmp_path, crossing):
     write_blocks(tmp_path, crossing)
@@ -207,7 +249,7 @@ def test_blocks_comparator(tmp_path, crossing):
 
 
 @pytest.mark.parametrize("name", ["iv_low.txt", "iv_high.txt", "state_low.txt", "state_high.txt",
-                                  "noise_comparator.txt", "noise_ota.txt", "step.log"])
+                                  "noise_comparator.txt", "noise_ota.txt", "step.log", "period_state.txt"])
 def test_blocks_missing_file_fails(tmp_path, name):
     write_blocks(tmp_path)
     (tmp_path / name).unlink()

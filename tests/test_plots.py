@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from decks import ROOT
+from period_wave import no_excess
 from test_model_bench import write_blocks
 
 sys.path.insert(0, str(ROOT / "doc/plots"))
@@ -158,7 +159,7 @@ def test_main_writes_and_names_every_plot(tmp_path, monkeypatch, capsys):
     write_conversion_folder(tmp_path / "conversion")
     for corner in make_plots.CORNERS:
         (tmp_path / "model" / corner).mkdir(parents=True)
-        write_blocks(tmp_path / "model" / corner)
+        write_blocks(tmp_path / "model" / corner, excess=no_excess)
     (tmp_path / "out").mkdir()
 
     # a coarse resolution keeps the transitions quick
@@ -176,7 +177,7 @@ def test_script_missing_folder_fails_and_writes_nothing(tmp_path, missing):
     write_conversion_folder(tmp_path / "conversion")
     for corner in make_plots.CORNERS:
         (tmp_path / "model" / corner).mkdir(parents=True)
-        write_blocks(tmp_path / "model" / corner)
+        write_blocks(tmp_path / "model" / corner, excess=no_excess)
     (tmp_path / "out").mkdir()
     folders = {"conversion": tmp_path / "conversion", "model": tmp_path / "model", missing: tmp_path / "absent"}
     result = subprocess.run([sys.executable, str(ROOT / "doc/plots/make_plots.py"), str(folders["conversion"]),
