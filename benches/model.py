@@ -29,6 +29,8 @@ STATE_STEP = 0.05
 STEP_WINDOW_S = 500e-9
 STEP_INPUT_V = 0.2
 INL_BITS = 10
+# inputs of the conversions whose largest state is printed
+PEAK_INPUTS_V = np.linspace(-0.195, 0.195, 79)
 
 CIRCUIT = "{title}\n" + converter_runs.CONVERTER_AT_DC.replace(
     "{vdiff}", "vdiff vd 0 dc 0 ac 1 pwl(0 0 2u 0 2.001u {step_input})") + """.options abstol=1e-15 reltol=1e-5
@@ -249,9 +251,11 @@ def main():
         inl, _ = endpoint_inl_lsb(transitions(core, comparator, INL_BITS), INL_BITS)
         dc_inl, _ = endpoint_inl_lsb(transitions(dc_core, comparator, INL_BITS), INL_BITS)
         noise = transition_noise_lsb(noise_freq, noise_density, INL_BITS, comparator.noise_v_rms, k)
+        _, peak = convert(core, comparator, PEAK_INPUTS_V, INL_BITS, return_peak=True)
         print(f"inl_lsb = {inl:.4f}")
         print(f"inl_dc_lsb = {dc_inl:.4f}")
         print(f"noise_lsb = {noise:.5f}")
+        print(f"peak_state_mv = {1000 * peak.max():.2f}")
 
     if vin_mv is not None:
         log = logs[3]

@@ -246,10 +246,11 @@ class _Integrator:
 
 
 def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_state=False,
-            return_fraction=False):
+            return_fraction=False, return_peak=False):
     """Codes for each input of vin (V), with return_state also the state at the residue
-    strobe (V), and with return_fraction also the fractional code. The comparator's noise
-    is drawn with default_rng(seed).
+    strobe (V), with return_fraction also the fractional code, and with return_peak also
+    the largest abs(state) of the conversion (V). The comparator's noise is drawn with
+    default_rng(seed).
 
     The fractional code is read as benches/conversion_fraction.py reads it from a
     transistor run: the up count plus the residue state over one code of state, which is
@@ -324,7 +325,7 @@ def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_s
                          f"outside the swept {core.state[0]:g} to {core.state[-1]:g} V")
 
     codes = np.clip(up - negative, 0, periods - 1).reshape(shape)
-    if not (return_state or return_fraction):
+    if not (return_state or return_fraction or return_peak):
         return codes
     results = [codes]
     if return_state:
@@ -334,6 +335,8 @@ def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_s
         with np.errstate(invalid="ignore", divide="ignore"):
             fraction = np.where(code_step > 0, up + integrator.s / code_step, np.nan)
         results.append(fraction.reshape(shape))
+    if return_peak:
+        results.append(np.maximum(-integrator.lowest, integrator.highest).reshape(shape))
     return tuple(results)
 
 

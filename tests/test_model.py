@@ -441,3 +441,11 @@ def test_edges_of_the_wrong_shape_or_grid_fail():
         Edges(level=np.array([0.1, 0.0]), charge=np.zeros((2, 4, 2)))
     with pytest.raises(ValueError):
         Edges(level=np.array([0.0, 0.1]), charge=np.full((2, 4, 2), np.nan))
+
+
+def test_peak_state_of_the_ideal_loop():
+    # at 0 V the state steps by +-K Vref from zero, so the peak is K Vref; near full
+    # scale the early decision lets it reach 2.25 K Vref at most
+    _, peak = convert(make_core(), Comparator(), np.array([0.0, 0.19]), 8, return_peak=True)
+    assert peak[0] == pytest.approx(K * 0.2 * 1.0, rel=0.02)
+    assert K * 0.2 * 1.5 < peak[1] <= 2.25 * K * 0.2 + 1e-9

@@ -1,0 +1,47 @@
+# Window edges: the bow that the DC curves miss
+
+The conversion bench reads each conversion's fractional code from its final state, and at tt the fractional error bowed by about +0.29 LSB at +120 mV and -0.27 LSB at -120 mV at n = 6, going back toward zero at ±180 mV, while the model on DC curves gave -0.02 to +0.05 LSB there. At ss_cold the bow was twice as large. About 2 mV of input at ±120 mV is 5 LSB at n = 10, so the INL row stood on a model that missed most of what the transistors do.
+
+## The period bench
+
+benches/period.py drives the converter (mux, core, comparator and bias, the core extracted) with the controller's clocking, 1 ns edges through 500 ohm at the clock edges, but with the reference of every period forced. Each level of a grid (0, ±30, ±60, ±90, ±120, ±150, ±180 and ±200 mV) is converted for two periods, the direct reference and then the crossed one, so that its input windows follow both references and its reference windows follow its input. The levels come in pairs -v, +v, which keeps the state within the range of a conversion. Both chop states are measured, each opened by a dummy pair at 0 mV. For every window the state change is set against the DC current of the same netlist times T/2 over C, and the difference is the charge of that window edge. The same deck at one input (with its opposite and 0 mV) runs beside every transistor conversion of the model bench.
+
+`signoff sim signoff/adc.toml period --corner tt` (extracted core, 2026-12-24) gave, in mV of state with a window of the reference worth 130 mV:
+
+| Level (mV) | input after direct | input after crossed | direct after input | crossed after input |
+|---|---|---|---|---|
+| -200 | +8.31 | -7.67 | -8.45 | -8.07 |
+| -120 | +7.67 | -8.25 | -5.74 | -3.84 |
+| 0 | +7.98 | -7.89 | -1.40 | +1.21 |
+| +120 | +8.39 | -7.53 | +3.60 | +5.48 |
+| +200 | +7.65 | -8.09 | +7.72 | +8.32 |
+
+About 6 % of a window's charge arrives after its end, in the first 50 ns of the next window, whatever that window's level: the output current lags the gates by about 30 ns. A lag alone telescopes from window to window and costs nothing, but this one does not quite, because the charge lost at the start of a window is not the charge that the previous window spills into it. What is left over a period depends on the level in a way that is not linear, and that is the bow. With the decisions of an ideal loop the edges give fractional errors of +0.19 LSB at +120 mV and -0.18 LSB at -120 mV at tt, +0.52 and -0.51 LSB at ss_cold, +0.12 and -0.12 LSB at ff_hot, and under 0.01 LSB at 0 mV and ±200 mV (the same runs). The edges also set the INL: the model with these charges gives 2.94, 7.97 and 1.81 LSB at n = 10 at tt, ss_cold and ff_hot, against 0.69, 2.99 and 0.69 LSB on the DC curves alone (`signoff sim signoff/adc.toml model_blocks --corner tt,ss_cold,ff_hot`, same date).
+
+## Candidates, one at a time
+
+Each candidate was run with the period bench at +120 mV at tt, where the edges give +0.19 LSB on the extracted core and +0.14 LSB on the schematic core.
+
+| Candidate | Change to a copy of the converter | Fractional error at +120 mV (LSB) | Verdict |
+|---|---|---|---|
+| Source impedance | 10 ohm and 3 kohm in place of the 1 kohm sources (conversions) | +0.290 and +0.289, as with 1 kohm | not the cause |
+| Mux switches, their charge and the gate load settling through them | the mux replaced by ideal sources on otap and otan with 2 ns edges, an ideal reset switch | +0.292 against +0.319, forced conversion | not the cause |
+| Comparator kickback | the comparator removed as well | +0.293 | not the cause |
+| Gm that depends on the output state | DC sweep of Iop - Ion over the input and the state held at -0.3 to +0.3 V | I(v, s) - I(v, 0) - I(0, s) under 1 pA against 0.67 uA at 200 mV | not the cause |
+| The transconductor's inner nodes | node voltages after each edge of a forced conversion at +120 mV | the opposing cell's sources (sc1, sc2) settle with about 33 ns, the main pair's sources with about 20 ns and the degeneration midpoint of the opposing cell with about 80 ns | the cause |
+
+The forced conversions of the first rows read their windows with the decisions of an ideal loop through the controller, so their figures are not those of the grid; they were compared with each other. The node voltages were saved from a copy of the forced conversion, 2026-12-24.
+
+So the bow is made inside the transconductor. At microampere currents its long input devices (23/8 um and 14/8 um) have a transit time of tens of nanoseconds, and after every window edge their sources and the degeneration midpoints swing and settle for 30 to 80 ns, partly beyond the final value, because the gate step couples through Cgs before the current has moved.
+
+## The chop swap and the fraction at 0 mV
+
+The fraction near a code edge (doc/notes/fraction-near-code-edge.md) is the same effect at the one chop swap. There the transconductor's inner nodes still hold the last reference, while the input crossing turns its input around and the output crossing turns its output around, so the charge that the last reference window spills arrives with the opposite sign: about 16 mV of state, with 2.2 mV more from the swap itself (the period bench's swap window, 10.1 mV against the 7.9 mV of the spill). In a conversion at 0 mV at tt the state change of the first period after the swap was 18.4 mV above what the edges of a settled chop state give, which is +0.075 LSB of final state. Its sign follows the last reference before the swap, which is why the mismatch runs read +0.07 to +0.10 LSB at code 32 and the opposite at code 31.
+
+## The model
+
+model/adc.py now adds each window's edge charge at the start of the window, from the table of the period bench at the level of the input, in the chop state of the period. At the swap it takes the chop-low edge of the input -v after the last reference, with the opposite sign, plus the swap's own charge. With these terms the model's fractional code at n = 6 was within 0.02 LSB of the transistors' at -120, 0 and +120 mV at tt, where the model on DC curves was 0.28, 0.08 and 0.30 LSB off (`signoff sim signoff/adc.toml model --corner tt --at vin_mv=120,0,-120`, 2026-12-24). The row model_fraction_agreement holds this at the seven inputs and every corner.
+
+## Attempts at the circuit
+
+Each attempt was run on a copy of the converter with the schematic core, with the period bench at +120 mV at tt (+0.138 LSB before the change), and the promising ones with the model at n = 10.
