@@ -262,9 +262,11 @@ def main():
         code = converter_runs.read_code(log)
         if read_measure(log, "code_error_lsb") == 64:
             raise RuntimeError("the transistor conversion did not finish")
+        # ngspice's devices are silent in a transient, so the model converts without noise
         vin = np.array([float(vin_mv) / 1000])
-        model_code, model_fraction = (float(value[0]) for value in convert(core, comparator, vin, 6, return_fraction=True))
-        _, dc_fraction = (float(value[0]) for value in convert(dc_core, comparator, vin, 6, return_fraction=True))
+        quiet = replace(comparator, noise_v_rms=0.0)
+        model_code, model_fraction = (float(value[0]) for value in convert(core, quiet, vin, 6, return_fraction=True))
+        _, dc_fraction = (float(value[0]) for value in convert(dc_core, quiet, vin, 6, return_fraction=True))
         fraction = conversion_fraction.fractional_code(conversion_fraction.read_state(folder / "state.txt"),
                                                        float(vin_mv))[0]
         if not np.isfinite(model_fraction):

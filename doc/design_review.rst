@@ -123,3 +123,48 @@ After the first cut the transconductor's random offset (8.5 mV sigma over eight 
      - The first cut's linearity figure of 0.58 % at ss_cold is mismatch-free, so it is odd, and the chop does not reduce it. It is worth 2.97 LSB at n=10 and leaves nothing of the 3 LSB row for the leak.
      - The transconductor itself must reach 0.39 % on the odd part of its curve at every corner, without counting on the chop.
      - Now: core_dc prints gm_odd_lin_pct at every corner (doc/notes/core-linearity.md), and the model bench's inl_lsb reads 0.69, 2.99 and 0.69 LSB. At ss_cold the bias block gives the transconductor 1.45 uA, and its odd part is then 0.59 %, over the budget; the row is met by 0.01 LSB and the budget stays open (doc/notes/model-bench.md).
+
+Review of the margins
+---------------------
+
+When every row was met, two had no room: INL at n=10 was 2.99 LSB against 3 at ss_cold, and the raw offset of 9.11 mV sigma left ±145 mV of input range at n=10 for a part at 3 sigma. The plan then gained a transconductor current held over the corners, dynamic element matching of the fold sinks and output sources (dem), an output swing checked at the low supply and a CI time of 20 minutes. The change was reviewed in the same way, and one more fault came from setting the transistors' fractional codes beside the model's. Findings 1 to 5 below are numbered 13 to 17 in the plan's own review, and finding 6 is its number 18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 36 26 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - The transconductor's current held at 2 uA while the CMFB's stays PTAT (0.73 uA at ss_cold, 1.33 uA at ff_hot). The CMFB load sets the current of the controlled output units, so the loop has to steer about 0.3 uA through its degenerated pairs, and the output common mode goes to about 0.64 V at ss_cold and 1.08 V at ff_hot.
+     - ib_cmfb comes from the same held current as ib_ota, at the same ratio. The comparator's current may stay PTAT.
+     - Now: bias_startup prints ib_ota_ua and ib_cmfb_ua at every corner, and ``make crossings`` at every crossing; core_dc's output common mode and the cmfb bench at the three corners (doc/notes/bias-held-current.md).
+   * - 2
+     - high
+     - dem at ss_cold near the end of the swing. t1 - t2 follows the output, and a swap that shorts them moves about 0.5 pF times (t1 - t2) each period, about 2 Mohm beside a source ro of 10 to 15 Mohm, so Rout·C falls 3 to 8 times. A DC sweep at a fixed dem cannot see it.
+     - Rout·C is read from a transient with dem toggling and must stay inside its budget. The overlap, a gap, a gain-boosted cascode or the common-mode control moved to the swapped sinks are the designer's choice against it.
+     - Not built yet: dem is later work, and its transient leak bench comes with it.
+   * - 3
+     - medium
+     - With dem, the four pair halves and eight tail units stay unswapped at 1.2 to 2.2 mV each, about 4.2 to 4.6 mV sigma, over the 4 mV budget, and the worst of 30 seeds still overranges one half at ±180 mV.
+     - The tails grow (four times the area at the same W/L, with a wake-up boost for their gate load) or run at a lower gm/ID.
+     - Not built yet: comes with dem, checked by ``make mismatch`` over 30 seeds and ``make model-range``.
+   * - 4
+     - high
+     - At ff, 1.62 V, 85 C near full scale at n=10 the state reaches about ±175 mV a side, where Rout·C is 0.53 ms or less. Neither the held current, nor a lower K, nor a fixed lower output common mode holds it.
+     - The output common mode follows the corner, from replicas of both output stacks, in the middle of the window between their saturation edges.
+     - Now, partly: the model bench prints the peak state at n=10 (peak_state_mv) at every corner, and ``make crossings`` at every crossing with the model's INL. The replica reference is not built.
+   * - 5
+     - medium
+     - CI took 26.7 and 29.2 minutes on clean clones, against 20. The model bench's 24 runs take about 100 CPU-minutes, because each agreement run repeats the full block sweeps beside its transistor conversion and every DC point needs gmin stepping.
+     - An agreement run takes only what a code at n=6 needs beside its conversion, the DC sweeps converge from the previous point, and the dem states are counted in the time table. No row is dropped and no grid is coarsened past its accuracy.
+     - Now, partly: the agreement runs no longer compute the INL or the noise. The clean-clone time and the per-bench times are in the README; the 20 minutes are later work.
+   * - 6
+     - high
+     - At +120 mV the transistors' fractional error was +1.81, +3.34 and +1.27 mV at tt, ss_cold and ff_hot, where the model on DC curves gave -0.13, +0.95 and -0.22 mV. At n=8 the transistors read 205 and 50 at +120 and -120 mV at tt (ideal and model 204 and 51). About 2 mV at ±120 mV is about 5 LSB at n=10, so the INL row that the model met at 0.69 LSB was not met by the transistors.
+     - A period bench sets each window's state change in a conversion against the DC curve and finds the cause. The model takes the charge of every window edge from it, its fractional code must agree with the transistors' within 0.1 LSB at n=6, and the circuit is mended until that model meets the INL rows.
+     - Now: benches/period.py and the note doc/notes/window-edges.md (the cause is the transconductor's own settling after each window edge, about 30 ns); the model bench runs the period deck at every corner, and the row model_fraction_agreement of signoff/adc.toml holds the agreement; ``make inl-transistors`` sets conversions at n=8 and 10 against the model (doc/notes/inl-transistors.md). The INL row itself is missed at ss_cold with the corrected model and stands on signoff/pending with its figure.
