@@ -29,6 +29,12 @@ STATE_STEP = 0.05
 STEP_WINDOW_S = 500e-9
 STEP_INPUT_V = 0.2
 INL_BITS = 10
+
+# A conversion at one input takes the current only at that input, at 0 and at the
+# references, so the agreement runs sweep a grid of 20 mV that holds all seven inputs
+# of the row and both references exactly.
+AGREEMENT_VID_SPAN = 0.24
+AGREEMENT_VID_STEP = 0.02
 # inputs of the conversions whose largest state is printed
 PEAK_INPUTS_V = np.linspace(-0.195, 0.195, 79)
 
@@ -98,10 +104,10 @@ meas tran step_end find state at=2.5005u
 """
 
 
-def block_decks(header, netlist):
+def block_decks(header, netlist, vid_span=VID_SPAN, vid_step=VID_STEP):
     """The sweep deck and the step deck of the converter netlist."""
     common = dict(header=header, netlist=netlist, root=ROOT, step_input=STEP_INPUT_V)
-    sweeps = SWEEPS.format(vid_span=VID_SPAN, vid_step=VID_STEP, state_span=STATE_SPAN, state_step=STATE_STEP)
+    sweeps = SWEEPS.format(vid_span=vid_span, vid_step=vid_step, state_span=STATE_SPAN, state_step=STATE_STEP)
     return (CIRCUIT.format(title="Monitor ADC model bench: block sweeps", clamp=SWEEP_CLAMP, analyses=sweeps, **common),
             CIRCUIT.format(title="Monitor ADC model bench: integrator step", clamp=STEP_CLAMP, analyses=STEP, **common))
 
@@ -221,7 +227,13 @@ def main():
     levels_mv = period_levels(vin_mv)
 
     # the period deck's own DC and step decks repeat the sweeps and step below
-    sweeps, step = block_decks(header, netlist)
+    if vin_mv is None:
+        sweeps, step = block_decks(header, netlist)
+    else:
+        sweeps, step = block_decks(header, netlist, AGREEMENT_VID_SPAN, AGREEMENT_VID_STEP)
+        on_grid = float(vin_mv) / 1000 / AGREEMENT_VID_STEP
+        if abs(on_grid - round(on_grid)) > 1e-9:
+            raise ValueError(f"vin_mv = {vin_mv} is not on the agreement runs' {1000 * AGREEMENT_VID_STEP:g} mV grid")
     periods = dict(period.decks(header, netlist, vdd, levels_mv))["periods.sp"]
     runs = [converter_runs.start(sweeps, "sweeps.sp", folder), converter_runs.start(step, "step.sp", folder),
             converter_runs.start(periods, "periods.sp", folder)]

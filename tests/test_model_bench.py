@@ -48,6 +48,14 @@ def test_block_decks():
     assert "sclamp mid xadc.intn clamp 0 clamp_switch\n" in step and "tran 1n 3u\n" in step
 
 
+def test_agreement_grid_holds_the_inputs_and_the_references():
+    sweeps, _ = bench.block_decks("header.spice", "cells.spice", bench.AGREEMENT_VID_SPAN, bench.AGREEMENT_VID_STEP)
+    assert "dc vdiff -0.24 0.24 0.02\n" in sweeps
+    grid = np.round(np.arange(-12, 13) * bench.AGREEMENT_VID_STEP, 9)
+    for vin_mv in (-200, -180, -120, -60, 0, 60, 120, 180, 200):
+        assert np.min(np.abs(grid - vin_mv / 1000)) < 1e-9
+
+
 # sampled_noise and check_spectrum
 
 def test_sampled_noise_of_a_flat_density():
