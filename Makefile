@@ -51,10 +51,12 @@ mismatch: setup rtl layout
 	-$(SIGNOFF) sim signoff/adc.toml core_dc --corner tt --samples $(SEEDS) -j $(CORES) $(if $(filter schematic,$(NETLIST)),--schematic) --out build/mismatch/core_dc
 	$(PYTHON) tools/mismatch_record.py build/mismatch --seeds $(SEEDS) --command "make mismatch SEEDS=$(SEEDS) NETLIST=$(NETLIST)" $(if $(filter schematic,$(NETLIST)),--netlist "every block as schematic: the core's devices are those of the drawn core with their own mismatch draws and its wiring capacitance is left out")
 
-# block benches at the crossings of the specification's ranges, recorded in doc/notes
+# block benches and the model at the crossings of the specification's ranges, recorded in
+# doc/notes; IB_OTA_UA is ib_ota at tt (bias_startup, doc/datasheet.md), the centre of its budget
+IB_OTA_UA ?= 2.00
 crossings: setup rtl layout
-	-$(SIGNOFF) sim benches/crossings.toml core_dc cmfb mux_dc comparator_tran bias_startup -j $(CORES) --out build/crossings
-	$(PYTHON) tools/crossings_record.py build/crossings --command "make crossings"
+	-$(SIGNOFF) sim benches/crossings.toml core_dc cmfb mux_dc comparator_tran bias_startup model_blocks -j $(CORES) --out build/crossings
+	$(PYTHON) tools/crossings_record.py build/crossings --typical-ib-ua $(IB_OTA_UA) --command "make crossings IB_OTA_UA=$(IB_OTA_UA)"
 
 # input range at n=10 with the raw offset at +-3 sigma, from the model on the tt block
 # sweeps of the last signoff run; SIGMA_MV is Vnull's sigma in doc/notes/mismatch-record.md

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Block figures at the crossings of the specification's ranges: python3 tools/crossings_record.py OUT [--config FILE] [--record FILE]"""
+"""Block figures at the crossings of the specification's ranges: python3 tools/crossings_record.py OUT [--config FILE] [--record FILE] [--typical-ib-ua UA]"""
 import argparse
 import math
 import re
@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 FIGURE_LINE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-FAILED_RUN = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|^Traceback")
+FAILED_RUN = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|^Traceback|^model: ")
 
 
 @dataclass(frozen=True)
@@ -50,41 +50,65 @@ class Block:
     name: str
     bench: str
     figures: tuple
+    last: str = None
 
 
-BLOCKS = (
-    Block("Core", "core_dc", (
-        Figure("k", "Integrator step K", ".3f", Budget(0.6, 1.0, text="0.6 to 1.0")),
-        Figure("gm_us", "Gm (uS)", ".2f"),
-        Figure("gm_lin_pct", "Gm linearity, whole curve (%)", ".2f"),
-        Figure("gm_odd_lin_pct", "Gm linearity, odd part (%)", ".2f", Budget(high=0.39, text="at most 0.39")),
-        Figure("rout_c_min_us", "Rout·C, lowest over the swing (us)", ".0f", Budget(low=1000, text="at least 1000")),
-        Figure("vocm_v", "Output common mode (V)", ".3f", Budget(0.8, 0.9, text="0.8 to 0.9")),
-        Figure("idd_core_ua", "Core current (uA)", ".1f"),
-    )),
-    Block("CMFB", "cmfb", (
-        Figure("phase_margin_deg", "Phase margin (deg)", ".1f", Budget(low=50, text="at least 50")),
-    )),
-    Block("Mux", "mux_dc", (
-        Figure("ron_max_kohm", "Ron, 0.3 to 0.5 V (kohm)", ".2f", Budget(high=5, below=True, text="under 5")),
-        Figure("ron_reset_kohm", "Reset switch Ron, 0.75 to 0.95 V (kohm)", ".1f",
-               Budget(high=100, below=True, text="under 100")),
-        Figure("leak_reset_pa", "Reset switch leakage (pA)", ".2f", Budget(high=10, below=True, text="under 10")),
-        Figure("gap_min_ns", "Shortest break-before-make gap (ns)", ".2f", Budget(low=2, text="at least 2")),
-        Figure("gap_max_ns", "Longest break-before-make gap (ns)", ".2f", Budget(high=5, text="at most 5")),
-        Figure("routing_ok", "Routing", "g", Budget(low=1, text="1")),
-    )),
-    Block("Comparator", "comparator_tran", (
-        Figure("t_decide_ns", "Decision for 1 mV (ns)", ".2f", Budget(high=100, text="at most 100")),
-        Figure("decisions_ok", "Decisions of both signs held", "g", Budget(low=1, text="1")),
-        Figure("kick_mv", "Kickback (mV)", ".3f"),
-        Figure("idd_comp_ua", "Current (uA)", ".2f"),
-    )),
-    Block("Bias", "bias_startup", (
-        Figure("settle_us", "Settling from a supply ramp or power-down release (us)", ".2f",
-               Budget(high=10, text="at most 10")),
-    )),
-)
+TYPICAL_IB_UA = 2.00
+STEP = Budget(0.6, 1.0, text="0.6 to 1.0")
+
+
+def ib_budget(typical_ua):
+    return Budget(0.9 * typical_ua, 1.1 * typical_ua, text=f"{typical_ua:.2f} ± 10 %")
+
+
+def block_list(typical_ib_ua=TYPICAL_IB_UA):
+    return (
+        Block("Core", "core_dc", (
+            Figure("k", "Integrator step K", ".3f", STEP),
+            Figure("gm_us", "Gm (uS)", ".2f"),
+            Figure("gm_lin_pct", "Gm linearity, whole curve (%)", ".2f"),
+            Figure("gm_odd_lin_pct", "Gm linearity, odd part (%)", ".2f", Budget(high=0.39, text="at most 0.39")),
+            Figure("rout_c_min_us", "Rout·C, lowest over the swing (us)", ".0f", Budget(low=1000, text="at least 1000")),
+            Figure("vocm_v", "Output common mode (V)", ".3f", Budget(0.8, 0.9, text="0.8 to 0.9")),
+            Figure("idd_core_ua", "Core current (uA)", ".1f"),
+        )),
+        Block("CMFB", "cmfb", (
+            Figure("phase_margin_deg", "Phase margin (deg)", ".1f", Budget(low=50, text="at least 50")),
+        )),
+        Block("Mux", "mux_dc", (
+            Figure("ron_max_kohm", "Ron, 0.3 to 0.5 V (kohm)", ".2f", Budget(high=5, below=True, text="under 5")),
+            Figure("ron_reset_kohm", "Reset switch Ron, 0.75 to 0.95 V (kohm)", ".1f",
+                   Budget(high=100, below=True, text="under 100")),
+            Figure("leak_reset_pa", "Reset switch leakage (pA)", ".2f", Budget(high=10, below=True, text="under 10")),
+            Figure("gap_min_ns", "Shortest break-before-make gap (ns)", ".2f", Budget(low=2, text="at least 2")),
+            Figure("gap_max_ns", "Longest break-before-make gap (ns)", ".2f", Budget(high=5, text="at most 5")),
+            Figure("routing_ok", "Routing", "g", Budget(low=1, text="1")),
+        )),
+        Block("Comparator", "comparator_tran", (
+            Figure("t_decide_ns", "Decision for 1 mV (ns)", ".2f", Budget(high=100, text="at most 100")),
+            Figure("decisions_ok", "Decisions of both signs held", "g", Budget(low=1, text="1")),
+            Figure("kick_mv", "Kickback (mV)", ".3f"),
+            Figure("idd_comp_ua", "Current (uA)", ".2f"),
+        )),
+        Block("Bias", "bias_startup", (
+            Figure("settle_us", "Settling from a supply ramp or power-down release (us)", ".2f",
+                   Budget(high=10, text="at most 10")),
+            Figure("ib_ota_ua", "Transconductor current ib_ota (uA)", ".2f", ib_budget(typical_ib_ua)),
+        )),
+
+        # The model bench prints peak_state_mv last. A log without it is of a run that stopped
+        # early, so none of its figures count, whatever it printed before.
+        Block("Model", "model_blocks", (
+            Figure("inl_lsb", "INL at n = 10, with the window edges (LSB)", ".2f",
+                   Budget(high=1.5, text="at most 1.5")),
+            Figure("inl_dc_lsb", "INL at n = 10, DC curves alone (LSB)", ".2f"),
+            Figure("k", "Integrator step K", ".3f", STEP),
+            Figure("peak_state_mv", "Largest state at n = 10 (mV)", ".0f", Budget(high=500, text="at most 500")),
+        ), last="peak_state_mv"),
+    )
+
+
+BLOCKS = block_list()
 
 
 def float_or_none(text):
@@ -95,9 +119,10 @@ def float_or_none(text):
     return number if math.isfinite(number) else None
 
 
-def read_run(folder, names):
+def read_run(folder, names, last=None):
     """(figures, problem) of one run folder. A deck prints into run.log and a command bench into
-    command.log. A figure printed twice with two values, or not as a finite number, is missing."""
+    command.log. A figure printed twice with two values, or not as a finite number, is missing.
+    A run that never printed its last figure did not finish."""
     logs = [folder / name for name in ("run.log", "command.log", "post.log") if (folder / name).is_file()]
     if not any(log.name != "post.log" for log in logs):
         return {}, "no run log"
@@ -106,8 +131,10 @@ def read_run(folder, names):
         return {}, "the simulation failed"
     printed = {}
     for name, value in FIGURE_LINE.findall(text):
-        if name in names:
+        if name in names or name == last:
             printed.setdefault(name, set()).add(value)
+    if last and last not in printed:
+        return {}, "the run did not finish"
     figures = {}
     for name in names:
         values = printed.get(name, set())
@@ -131,14 +158,14 @@ def read_corners(config):
     return corners
 
 
-def collect(out, corners):
+def collect(out, corners, blocks=BLOCKS):
     """Block name -> figure name -> corner -> (value or None, problem)."""
     results = {}
-    for block in BLOCKS:
+    for block in blocks:
         names = [figure.name for figure in block.figures]
         table = {name: {} for name in names}
         for corner in corners:
-            figures, problem = read_run(Path(out) / "spec" / block.bench / corner, names)
+            figures, problem = read_run(Path(out) / "spec" / block.bench / corner, names, block.last)
             for name in names:
                 value = figures.get(name)
                 table[name][corner] = (value, problem or ("" if value is not None else f"no {name}"))
@@ -153,10 +180,10 @@ def worst(values, budget):
     return min(values, key=budget.margin)
 
 
-def misses(results, corners):
+def misses(results, corners, blocks=BLOCKS):
     """(block, figure label, corner, reason) of every value outside its budget or missing."""
     found = []
-    for block in BLOCKS:
+    for block in blocks:
         for figure in block.figures:
             for corner in corners:
                 value, problem = results[block.name][figure.name][corner]
@@ -170,15 +197,16 @@ def misses(results, corners):
 
 def shown(value, problem, figure):
     if value is None:
-        return "failed" if problem == "the simulation failed" else "missing"
+        return "missing" if problem.startswith("no ") else "failed"
     text = format(value, figure.form)
     if figure.budget and not figure.budget.holds(value):
         return f"**{text}** miss"
     return text
 
 
-def record(results, corners, command):
-    missed = misses(results, corners)
+def record(results, corners, command, blocks=BLOCKS,
+           typical_ib=f"{TYPICAL_IB_UA:.2f} uA (the writer's default)"):
+    missed = misses(results, corners, blocks)
     lines = [
         f"Written by tools/crossings_record.py from the runs of `{command}`.",
         "",
@@ -190,6 +218,10 @@ def record(results, corners, command):
         "benches/crossings.toml, with the core extracted from its layout as in signoff/adc.toml. "
         "A value outside the block budget is marked as a miss, and a run that failed or left a figure "
         "out counts as a miss too. Figures without a budget are shown for reference. "
+        "The model bench runs once at each crossing without an input, and its INL at n = 10 is held to "
+        "the stretch row of the specification (1.5 LSB, where the row that gates is 3 LSB). Its INL from "
+        "the DC curves alone is shown beside it for comparison. The transconductor current ib_ota must "
+        f"stay within 10 % of its typical value, taken here as {typical_ib}. "
         "The three corners of the specification are in doc/datasheet.md.",
         "",
         "| Crossing | Conditions |",
@@ -203,7 +235,7 @@ def record(results, corners, command):
     else:
         lines.append("None. Every block gave every figure within its budget at every crossing.")
 
-    for block in BLOCKS:
+    for block in blocks:
         lines += ["", f"## {block.name} ({block.bench})", "",
                   "| Figure | Budget | " + " | ".join(corners) + " | Worst |",
                   "|---" * (len(corners) + 3) + "|"]
@@ -226,15 +258,23 @@ def main(argv=None):
     parser.add_argument("--config", default="benches/crossings.toml")
     parser.add_argument("--record", default="doc/notes/crossings-record.md")
     parser.add_argument("--command", help="command that made the runs, for the first line")
+    parser.add_argument("--typical-ib-ua", type=float,
+                        help=f"ib_ota at tt in uA, the centre of its budget (default {TYPICAL_IB_UA:.2f})")
     arguments = parser.parse_args(argv)
     command = arguments.command or shlex.join(["python3", "tools/crossings_record.py", *(argv or sys.argv[1:])])
 
     if not Path(arguments.out).is_dir():
         raise FileNotFoundError(f"{arguments.out} is not a folder")
+    typical = TYPICAL_IB_UA if arguments.typical_ib_ua is None else arguments.typical_ib_ua
+    if not (math.isfinite(typical) and typical > 0):
+        raise ValueError(f"--typical-ib-ua {typical:g} is not a current")
+    source = "the writer's default" if arguments.typical_ib_ua is None else "from --typical-ib-ua"
+    chosen = block_list(typical)
+
     corners = read_corners(arguments.config)
-    results = collect(arguments.out, corners)
-    Path(arguments.record).write_text(record(results, corners, command))
-    print(f"{arguments.record}: {len(misses(results, corners))} misses over {len(corners)} crossings")
+    results = collect(arguments.out, corners, chosen)
+    Path(arguments.record).write_text(record(results, corners, command, chosen, f"{typical:.2f} uA ({source})"))
+    print(f"{arguments.record}: {len(misses(results, corners, chosen))} misses over {len(corners)} crossings")
 
 
 if __name__ == "__main__":
