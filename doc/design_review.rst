@@ -142,7 +142,7 @@ When every row was met, two had no room: INL at n=10 was 2.99 LSB against 3 at s
      - high
      - The transconductor's current held at 2 uA while the CMFB's stays PTAT (0.73 uA at ss_cold, 1.33 uA at ff_hot). The CMFB load sets the current of the controlled output units, so the loop has to steer about 0.3 uA through its degenerated pairs, and the output common mode goes to about 0.64 V at ss_cold and 1.08 V at ff_hot.
      - ib_cmfb comes from the same held current as ib_ota, at the same ratio. The comparator's current may stay PTAT.
-     - Now: bias_startup prints ib_ota_ua and ib_cmfb_ua at every corner, and ``make crossings`` at every crossing; core_dc's output common mode and the cmfb bench at the three corners (doc/notes/bias-held-current.md).
+     - Not built yet: a held-loop bias that gave both currents from the same units met ±10 % at every corner and crossing in transient runs, but gave false DC operating points in the model bench's sweeps at ss_cold, so the PTAT bias stays (doc/notes/bias-held-current.md). bias_startup prints ib_ota_ua and ib_cmfb_ua at every corner, and ``make crossings`` at every crossing.
    * - 2
      - high
      - dem at ss_cold near the end of the swing. t1 - t2 follows the output, and a swap that shorts them moves about 0.5 pF times (t1 - t2) each period, about 2 Mohm beside a source ro of 10 to 15 Mohm, so Rout·C falls 3 to 8 times. A DC sweep at a fixed dem cannot see it.

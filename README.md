@@ -22,8 +22,8 @@ The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion con
  +------------+---------------------+
               | pd
  +------------v---------------------+
- | bias: beta multiplier, held loop  |--> ib_ota, ib_cmfb (held), ib_comp
- | for the core, start-up, power-down|    (PTAT), vcmo
+ | bias: beta multiplier, start-up,  |--> ib_ota, ib_cmfb, ib_comp, vcmo
+ | power-down, output mirrors        |
  +-----------------------------------+
 ```
 

@@ -1,6 +1,6 @@
 # Held current for the transconductor
 
-The transconductor and its CMFB now take their current from a loop that holds it near 2 uA and 1 uA over process, supply, temperature and the resistor corner. The comparator keeps the PTAT current of the beta multiplier.
+This note records a bias that holds the transconductor's and the CMFB's currents near 2 uA and 1 uA over process, supply, temperature and the resistor corner, with the comparator on the PTAT current of the beta multiplier. It met its budget in every transient run, but it is not in cells/bias.spice, because it broke the DC sweeps of the model bench at ss_cold (see Failure below). cells/bias.spice keeps the PTAT bias of doc/notes/bias-design.md, and the held current stays on the open list.
 
 ## Design
 
@@ -42,7 +42,11 @@ From `signoff sim signoff/adc.toml bias_startup --corner tt,ss_cold,ff_hot -j 3`
 
 The spread is -3.0 to +5.1 %, against ±10 %. The largest parts are the resistor corner, which the PTAT voltage still follows by 1.4 % (ss_cold against ss_rc_low differ by 4.5 %), and the bowl of the temperature curve, with tt_cold 3.2 % and tt_hot 1.3 % above tt. The supply moves ib_ota by 1.3 % at most. ib_cmfb is half of ib_ota within 0.1 % everywhere, because both come from the same units.
 
-RESULTS_PLACEHOLDER
+With the held current, the converter's conversions at +120 mV at ss_cold and ff_hot read their ideal codes, the power bench read a wake-up of 5.5 to 5.7 us, 0.126 uA in power-down at ff_hot and 31.5 to 39.3 uA active, and the CMFB margin stayed at 74.5 to 82.8 deg (the same design, `signoff sim` of power, cmfb and conversion, 2026-12-24). The model with the window edges gave INL at n=10 of 2.95 LSB at tt and 2.53 LSB at ff_hot, where the PTAT bias gives 2.94 and 1.81 LSB: at ff_hot the held current is 2.10 uA in place of 2.65 uA, and the transconductor settles more slowly after each window edge (doc/notes/window-edges.md).
+
+## Failure
+
+In the model bench at ss_cold every DC point of the converter needs gmin stepping, and with the held loop dynamic gmin stepping failed at 45 of 134 points and true gmin stepping then settled on false operating points at several of them: the output current against the state jumped by up to 970 nA between neighbouring points (a smooth curve reads under 0.4 nA there), and Iop - Ion at -200 mV in the chop-high state read -1 nA in place of -759 nA (`signoff sim signoff/adc.toml model --corner ss_cold --at vin_mv=-180,180`, 2026-12-24). The model then ran its state out of the sweep at +180 mV and stopped. With the PTAT bias the same sweeps are smooth to 7 nA at ss_cold. The held loop has a second loop through the stack and its trickle source, and a point-by-point DC solution of the whole converter does not find its operating point reliably. The fix is a bias whose DC solution is as robust as the beta multiplier's (for example with the held loop's nodes given a .nodeset from the beta multiplier's own voltages, or a loop without the return through the stack); it is not built yet.
 
 ## Attempts that missed
 

@@ -51,6 +51,8 @@ Each attempt was run on a copy of the converter with the schematic core, with th
 | 1. Slower gate edges | 30 kohm and 100 kohm in series with each transconductor input (about 50 and 160 ns with the gate load), so that the inner nodes follow the gates | +0.148 and +0.099 LSB at +120 mV on the extracted core, against +0.19 | missed: 22 and 48 % less bow, but 100 kohm leaves only three time constants in a window and adds 40 nV/sqrt(Hz) a side |
 | 2. Faster opposing cell | opposing pair 7/4 um in place of 14/8 um, same W/L, a quarter of the gate area | +0.084 LSB at +120 mV; INL at n = 10 from the corrected model 1.66 LSB at tt (2.39 before) and 6.73 LSB at ss_cold (6.75 before) | missed: the edges shrink at tt, but the smaller pair detunes the cancellation of the cubic term at ss_cold (INL on the DC curves 4.39 LSB, 3.11 before), and its Vth mismatch doubles |
 | 3. Faster main pair, and both pairs | main pair 11.5/4 um in place of 23/8 um, alone and with attempt 2 | +0.198 LSB alone, +0.143 LSB with attempt 2 | missed: the main and opposing cells' lags partly cancel, and a faster main pair alone takes away the part that cancelled |
-| 4. Held bias current | the transconductor's current held near 2 uA at every corner and crossing (doc/notes/bias-held-current.md) | see below | |
+| 4. Held bias current | the transconductor's current held near 2 uA at every corner and crossing (doc/notes/bias-held-current.md), extracted core | INL at n = 10 from the corrected model 2.95 LSB at tt (2.94 with the PTAT bias) and 2.53 LSB at ff_hot (1.81), where the held current is 2.10 uA in place of 2.65 uA; at ss_cold the model bench stopped on false DC operating points of the held loop | missed, and the bias was not kept |
 
 Attempts 1 to 3 were made on copies (`signoff sim signoff/adc.toml period --corner tt --at vin_mv=120 --schematic`, and `model_blocks --corner tt,ss_cold --schematic` for attempt 2, 2026-12-24) and none of them was kept. The edges are a property of the whole cell: the main pair, the opposing pair and their degeneration settle with 20 to 80 ns, and the bow is what their lags leave over. Shrinking them costs matching, which the raw offset cannot spare, and a change to one cell moves the cancellation of the cubic term that the DC curve needs.
+
+The edges scale with the transconductor's settling time, and that falls with its current: the held current helps ss_cold (1.45 to 2 uA) as much as it costs ff_hot (2.65 to 2.1 uA). What would cut the bow at every corner is a faster cell at the same matching, for example more current through the same devices with the degeneration resized for the same Gm, which moves the linearity, the headroom at ss_cold and K together and is not built yet. Until then the INL row is missed at ss_cold and stands on signoff/pending with its figure.
