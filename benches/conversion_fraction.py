@@ -13,8 +13,8 @@ DECISION_DELAY_S = 100e-9
 VREF_V = 0.2
 
 
-def read_state(path):
-    """wrdata columns: time and value of intp, intn, comp, strobe and chop."""
+def read_state(path, signals=("comp", "strobe", "chop")):
+    """wrdata columns: time and value of intp, intn and the three signals."""
     rows = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         if not line.strip():
@@ -26,8 +26,10 @@ def read_state(path):
     if len(rows) < 2:
         raise ValueError(f"{path}: no waveform")
     data = np.array(rows)
-    return {"time": data[:, 0], "state": data[:, 1] - data[:, 3], "comp": data[:, 5],
-            "strobe": data[:, 7], "chop": data[:, 9]}
+    wave = {"time": data[:, 0], "state": data[:, 1] - data[:, 3]}
+    for index, name in enumerate(signals):
+        wave[name] = data[:, 5 + 2 * index]
+    return wave
 
 
 def rising_edges(time, signal, after):

@@ -218,19 +218,7 @@ def read_measure(log, name):
 
 def read_wave(path):
     """wrdata columns: time and value of intp, intn, sel_in, strobe and chop."""
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 10:
-            raise ValueError(f"{path}:{number}: expected 10 columns, got {len(fields)}")
-        rows.append([float(field) for field in fields])
-    if len(rows) < 2:
-        raise ValueError(f"{path}: no waveform")
-    data = np.array(rows)
-    return {"time": data[:, 0], "state": data[:, 1] - data[:, 3], "sel_in": data[:, 5],
-            "strobe": data[:, 7], "chop": data[:, 9]}
+    return conversion_fraction.read_state(path, ("sel_in", "strobe", "chop"))
 
 
 def window_steps(wave, count):
