@@ -40,7 +40,18 @@ The fraction near a code edge (doc/notes/fraction-near-code-edge.md) is the same
 
 ## The model
 
-model/adc.py now adds each window's edge charge at the start of the window, from the table of the period bench at the level of the input, in the chop state of the period. At the swap it takes the chop-low edge of the input -v after the last reference, with the opposite sign, plus the swap's own charge. With these terms the model's fractional code at n = 6 was within 0.02 LSB of the transistors' at -120, 0 and +120 mV at tt, where the model on DC curves was 0.28, 0.08 and 0.30 LSB off (`signoff sim signoff/adc.toml model --corner tt --at vin_mv=120,0,-120`, 2026-12-24). The row model_fraction_agreement holds this at the seven inputs and every corner.
+model/adc.py now adds each window's edge charge at the start of the window, from the table of the period bench at the level of the input, in the chop state of the period. At the swap it takes the chop-low edge of the input -v after the last reference, with the opposite sign, plus the swap's own charge. At the seven inputs of the conversion row at tt (`signoff sim signoff/adc.toml model --corner tt --at vin_mv=-180,-120,-60,0,60,120,180`, extracted core, 2026-12-24) the fractional codes at n = 6 were:
+
+| Input (mV) | -180 | -120 | -60 | 0 | +60 | +120 | +180 |
+|---|---|---|---|---|---|---|---|
+| Transistors | 3.1206 | 12.5332 | 22.2766 | 32.0745 | 41.7475 | 51.4899 | 60.9063 |
+| Model with the edges | 3.0579 | 12.5505 | 22.2868 | 32.0716 | 41.7201 | 51.4705 | 61.0094 |
+| Model on DC curves | 3.1867 | 12.8127 | 22.4439 | 32.0028 | 41.5561 | 51.1873 | 60.8133 |
+| Difference with the edges (LSB) | -0.063 | +0.017 | +0.010 | -0.003 | -0.027 | -0.019 | +0.103 |
+
+The model with the edges is within 0.03 LSB from -120 to +120 mV, where the model on DC curves was up to 0.30 LSB off, but it overcorrects at +180 mV by 0.103 LSB, just over the 0.1 LSB of the row model_fraction_agreement, and by 0.063 LSB at -180 mV. Near full scale almost every period takes the same reference, and the state of a conversion there differs from that of the period deck's two-period groups, whose edges the model uses. The row stands on the open list with these figures.
+
+Three versions of the model were compared with the transistors on the way: the DC curves alone (0.30 LSB at +120 mV at tt), the edge charges without the chop swap (-0.09 LSB at +120 mV and -0.08 LSB at 0 mV at tt, since the swap's 18 mV was missing), and the edge charges with the swap in the transconductor's own frame (above). A period deck whose groups hold the state where a conversion at that input keeps it is the next step.
 
 ## Attempts at the circuit
 
