@@ -29,7 +29,7 @@ The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion con
 
 ## Results
 
-Figures from the last whole run, `make test` on a clean clone of the commit "Model of the converter and its bench, test-mode stream, controller bench and reset test, OpenROAD flow, the model and logic faults" with an empty HOME (2026-12-23), which runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml`; both ended SIGNOFF PASS. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Netlist: "extracted core" means the core from the Magic extraction of its layout with wiring capacitance, and the mux, comparator and bias from their schematics (signoff's own table calls a row with any schematic block "met on the schematic"); "model" means model/adc.py on block sweeps of that netlist at the same corner.
+Figures from the last whole run, `make test` on a clean clone of the commit "Bias back to the PTAT beta multiplier" with an empty HOME (2026-12-24), which runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml`. signoff/core.toml ended SIGNOFF PASS. signoff/adc.toml ended SIGNOFF OPEN on the next commit, whose only change put the planted model fault on the open list (the first run read FAIL because that fault cannot be caught while its row is missed). The INL row and the project's own row model_fraction_agreement are missed and stand on signoff/pending. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Netlist: "extracted core" means the core from the Magic extraction of its layout with wiring capacitance, and the mux, comparator and bias from their schematics (signoff's own table calls a row with any schematic block "met on the schematic"); "model" means model/adc.py on block sweeps and the period deck of that netlist at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -43,16 +43,33 @@ Figures from the last whole run, `make test` on a clean clone of the commit "Mod
 | CMFB phase margin (deg) | at least 50 | 78.9 | 82.8 | 74.5 | extracted core | met |
 | CMFB phase margin of the drawn core alone, signoff/core.toml (deg) | at least 50 | 78.9 | 82.8 | 74.5 | extracted | met, SIGNOFF PASS |
 | Bias start-up, supply ramp and power-down release (us) | at most 10 | 0.42 | 0.55 | 0.36 | schematic | met |
-| INL at n=10 (LSB) | at most 3 | 0.69 | 2.99 | 0.69 | model | met |
-| INL at n=10, stretch (LSB) | at most 1.5 | 0.69 | 2.99 | 0.69 | model | missed at ss_cold (stretch, gates nothing) |
+| INL at n=10 with the window edges (LSB) | at most 3 | 2.94 | 7.97 | 1.81 | model | missed at ss_cold, open |
+| INL at n=10 on the DC curves alone, for comparison (LSB) | | 0.69 | 2.99 | 0.69 | model | |
+| INL at n=10, stretch (LSB) | at most 1.5 | 2.94 | 7.97 | 1.81 | model | missed (stretch, gates nothing) |
 | Transition noise at n=10 (LSB rms) | under 0.5, stretch | 0.18 | 0.16 | 0.19 | .noise estimate | met |
-| Model against transistor codes at n=6, seven inputs (LSB) | at most 1 | 0 | 1 | 1 | model, extracted core | met |
+| Model against transistor codes at n=6, seven inputs (LSB) | at most 1 | 1 | 0 | 0 | model, extracted core | met |
+| Model against transistor fractional codes at n=6, seven inputs (LSB), project row | at most 0.1 | 0.103 | 0.099 | 0.135 | model, extracted core | missed at +180 mV, open |
+| Peak state of the model's conversions at n=10 (mV) | under 500 | 311 | 268 | 370 | model | |
 | Controller bench, failed checks, and outputs unknown after reset | 0 and 0 | 0 of 461, 0 | | | Icarus | met |
 | Controller through OpenROAD on sky130hd: violations, worst setup and hold slack at slow and fast with 5 % derate (ns) | 0, at least 0 | 0, 90.4, 0.153 | | | flow | met |
 
-The conversion's fractional error is the code read from the final integrator state less (Vin + 200 mV)/LSB (benches/conversion_fraction.py); the two codes 1 LSB off at ss_cold (61 for 60 at +180 mV, 2 for 3 at -180 mV) are fractions of +0.29 and -0.26 LSB that land across a code edge. The three test-mode seeds had raw offsets Vnull of -7.33, +10.14 and +1.02 mV; with the chop each read code 32, and the residual offset from the final state was +0.53, +0.72 and +0.60 mV. A perfect part sits exactly on the edge between 31 and 32, so an error of 1 LSB there says nothing about the part (doc/notes/chop-on-and-off.md). The peak integrator state stayed under 353 mV (limit 500 mV), and none of the comparator decisions checked in the 21 conversions went against the sign of the state. The INL at ss_cold meets its row by only 0.01 LSB: there the bias block gives the transconductor 1.45 uA in place of 2 uA, and the odd part of its Gm curve grows to 0.59 % against a budget of 0.39 % (doc/notes/model-bench.md, on the open list). The four planted faults were caught: the bias start-up fault (tests/faults/bias_no_startup.patch) by bias_startup, a dropped via in the core's layout (tests/faults/core_layout_dropped_via.patch) by lvs, the opposing cell's tails wired to pdb (tests/faults/ota_opposing_tails_on_pdb.patch, INL 10.2 LSB at tt) by inl, and the chop switched one period late (tests/faults/controller_chop_late.patch) by logic_bench.
+The transistors' fractional codes bow away from the ideal by up to +0.29 LSB at +120 mV at tt and +0.54 LSB at ss_cold, and back toward zero at ±180 mV. The DC curves do not show this. It comes from the transconductor's own settling after every window edge, about 30 ns at these currents, and what that leaves over a period is not linear in the input (doc/notes/window-edges.md). The period bench (benches/period.py) measures the charge of every kind of window edge, and the model now adds it window by window. With it the model's fractional codes follow the transistors' to within 0.03 LSB from -120 to +120 mV at every corner, against up to 0.37 LSB on the DC curves alone, but it overcorrects near full scale (0.10 to 0.13 LSB at +180 mV):
 
-Time: the whole CI run took 1604 s (26.7 min) on eight cores, of which 1327 s were the rows of signoff/adc.toml and 216 s its planted faults. With eight runs in parallel each conversion took 93 to 114 s, each model run 131 to 425 s (the longer ones carry a transistor conversion beside the block sweeps), each power run 126 to 136 s, each test_short run about 157 s and the flow 224 s (file times of the runs in build/signoff/adc/spec). A second run on the next commit, with the same benches and figures, took 1749 s (29.2 min); both are under the 30 minutes, with little room (doc/notes/cpu-time.md).
+| Fractional code at n=6 | -180 | -120 | -60 | 0 | +60 | +120 | +180 |
+|---|---|---|---|---|---|---|---|
+| tt, transistors | 3.121 | 12.533 | 22.277 | 32.075 | 41.748 | 51.490 | 60.906 |
+| tt, model with edges | 3.058 | 12.551 | 22.287 | 32.072 | 41.720 | 51.471 | 61.009 |
+| tt, model on DC curves | 3.187 | 12.813 | 22.444 | 32.003 | 41.556 | 51.187 | 60.813 |
+| ss_cold, transistors | 2.936 | 12.283 | 22.080 | 32.076 | 41.938 | 51.735 | 61.085 |
+| ss_cold, model with edges | 2.865 | 12.288 | 22.081 | 32.076 | 41.929 | 51.731 | 61.184 |
+| ss_cold, model on DC curves | 3.070 | 12.653 | 22.381 | 32.002 | 41.619 | 51.347 | 60.930 |
+| ff_hot, transistors | 3.173 | 12.621 | 22.330 | 32.072 | 41.695 | 51.403 | 60.854 |
+| ff_hot, model with edges | 3.085 | 12.623 | 22.330 | 32.064 | 41.672 | 51.395 | 60.989 |
+| ff_hot, model on DC curves | 3.207 | 12.832 | 22.444 | 31.996 | 41.556 | 51.168 | 60.793 |
+
+With the edge charges the model's INL at n=10 meets the 3 LSB row at tt and ff_hot but not at ss_cold, where the bias gives the transconductor only 1.45 uA and its cell is slowest. Four attempts at the circuit are recorded in doc/notes/window-edges.md, and none was kept. A bias that holds the transconductor's current within -3.0 to +5.1 % at every corner and crossing was built and met its budget in transient runs, but it gave false DC operating points in the model's sweeps at ss_cold, so the PTAT bias stays (doc/notes/bias-held-current.md). The 0.075 LSB fraction at 0 mV is the chop swap: the transconductor's inner nodes still hold the last reference when both crossings turn the signal around (doc/notes/fraction-near-code-edge.md). The three test-mode seeds had raw offsets Vnull of -7.33, +10.14 and +1.02 mV, and with the chop each read code 32, with a residual offset from the final state of +0.53, +0.72 and +0.60 mV. The planted faults: the bias start-up fault (tests/faults/bias_no_startup.patch) was caught by bias_startup, a dropped via in the core's layout (tests/faults/core_layout_dropped_via.patch) by lvs, and the chop switched one period late (tests/faults/controller_chop_late.patch) by logic_bench. The opposing cell's tails wired to pdb (tests/faults/ota_opposing_tails_on_pdb.patch) cannot be caught while the INL row is missed without it, and stands on the open list.
+
+Time: the whole CI run took 2330 s (38.8 min) on eight cores, of which 2013 s were the rows of signoff/adc.toml and 234 s its planted faults, against 28.7 minutes before. Each model run now starts a fourth ngspice process for the period deck beside its sweeps, step and transistor conversion, so the machine ran about 1.4 runs per core, and each conversion took 161 to 639 s, each model run 194 to 601 s, each power run about 200 s and each test_short run 344 to 391 s (file times of the runs in build/signoff/adc/spec). The time is on the open list (doc/notes/cpu-time.md).
 
 ### Offset and mismatch
 
@@ -90,9 +107,9 @@ The machine needs ngspice (45, with d_cosim and the Icarus shim), Icarus Verilog
 | `make conversion` | Builds the controller and the core's layout, and converts the seven inputs of the conversion row at tt on the whole converter with the extracted core (`signoff sim`), printing each code, its error and its fractional error |
 | `make test` | Builds the controller, the gm/ID tables and the core's layout, runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml` whole, then the project's own tests with pytest, then prints signoff/pending. CI (`.ci/run`) calls this |
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending. Both the converter (signoff/adc.toml) and the drawn core alone (signoff/core.toml) are SIGNOFF PASS in the last run; signoff/pending still lists budgets of the design that are missed, which signoff does not judge.
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending. In the last run the drawn core alone (signoff/core.toml) is SIGNOFF PASS and the converter (signoff/adc.toml) is SIGNOFF OPEN, because the INL row and the project's fractional agreement row are missed and stand on signoff/pending, so the converter is not signed off.
 
-Other targets: `make layout` (build/layout/core.gds and doc/plots/core_layout.png), `make tables` (gm/ID and delay tables in build/sizing), `make back-to-back` (two conversions with enable held high, see doc/notes/back-to-back.md), `make mismatch` (the conversion at n=6 at -180, 0 and +180 mV and the raw offset over 30 mismatch seeds at tt, recorded in doc/notes/mismatch-record.md, with SEEDS and CORES to change the count and the cores), `make crossings` (each block's testbench at the crossings of the specification's ranges that the three corners leave out, configured in benches/crossings.toml and recorded in doc/notes/crossings-record.md), `make test-mode` (the whole test mode with its serial stream on the converter at tt, doc/notes/test-mode-stream.md), `make model-range` (the input range at n=10 with the raw offset at ±3 sigma, from the model, doc/notes/model-range.md), `make inl-transistors` (whole transistor conversions at n = 8 at -120, -60, +120 and +137.3 mV and at n = 10 at +120 mV, at tt and ss_cold, against the model's codes from a model run of the same corner, recorded in doc/notes/inl-transistors.md; all runs side by side on CORES cores, where the two runs at n = 10 set the time), `make plots` (the datasheet plots from the last run), and `signoff sim signoff/adc.toml BENCH --corner tt` for one testbench at one corner while designing (core_dc, cmfb, chop_gap, mux_dc, comparator_tran, bias_startup, power, conversion, test_short, test_short_unchopped, model, logic, flow, test_mode, back_to_back, and conversion_long and model_blocks for `make inl-transistors`). The conversion deck takes its resolution from the parameter bits (6 unless set, for example `--at bits=8`).
+Other targets: `make layout` (build/layout/core.gds and doc/plots/core_layout.png), `make tables` (gm/ID and delay tables in build/sizing), `make back-to-back` (two conversions with enable held high, see doc/notes/back-to-back.md), `make mismatch` (the conversion at n=6 at -180, 0 and +180 mV and the raw offset over 30 mismatch seeds at tt, recorded in doc/notes/mismatch-record.md, with SEEDS and CORES to change the count and the cores), `make crossings` (each block's testbench at the crossings of the specification's ranges that the three corners leave out, configured in benches/crossings.toml and recorded in doc/notes/crossings-record.md), `make test-mode` (the whole test mode with its serial stream on the converter at tt, doc/notes/test-mode-stream.md), `make model-range` (the input range at n=10 with the raw offset at ±3 sigma, from the model, doc/notes/model-range.md), `make inl-transistors` (whole transistor conversions at n = 8 at -120, -60, +120 and +137.3 mV and at n = 10 at +120 mV, at tt and ss_cold, against the model's codes from a model run of the same corner, recorded in doc/notes/inl-transistors.md; all runs side by side on CORES cores, where the two runs at n = 10 set the time), `make plots` (the datasheet plots from the last run), and `signoff sim signoff/adc.toml BENCH --corner tt` for one testbench at one corner while designing (core_dc, cmfb, chop_gap, mux_dc, comparator_tran, bias_startup, power, conversion, test_short, test_short_unchopped, model, period, logic, flow, test_mode, back_to_back, and conversion_long and model_blocks for `make inl-transistors`); `signoff sim signoff/adc.toml period --corner tt` prints the edge charges over the whole grid, and with `--at vin_mv=V` at one input. The conversion deck takes its resolution from the parameter bits (6 unless set, for example `--at bits=8`).
 
 ## Layout of the repository
 
