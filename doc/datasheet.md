@@ -74,7 +74,7 @@ At n = 6 the whole test mode takes 1094 clocks (136.75 us) from the first input 
 
 ## Specification
 
-Every row of the specification, from the clean-clone CI run of 2026-12-23 (`make test` on the commit "Model of the converter and its bench, test-mode stream, controller bench and reset test, OpenROAD flow, the model and logic faults", which runs `signoff run signoff/adc.toml`; both configurations SIGNOFF PASS). "Extracted core" means the core from the Magic extraction of its layout with the mux, comparator and bias as schematic; "model" means model/adc.py on block sweeps of that same netlist at the same corner.
+Every row of the specification, from the clean-clone CI run of 2026-12-24 (`make test` on the commit "Bias back to the PTAT beta multiplier", which runs `signoff run signoff/adc.toml`; signoff/core.toml SIGNOFF PASS, signoff/adc.toml open on the INL row and the fractional agreement, see signoff/pending). "Extracted core" means the core from the Magic extraction of its layout with the mux, comparator and bias as schematic; "model" means model/adc.py on block sweeps and the period deck of that same netlist at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -85,10 +85,12 @@ Every row of the specification, from the clean-clone CI run of 2026-12-23 (`make
 | Conversion at n=6, worst fractional error (LSB) | | 0.29 | 0.54 | 0.20 | extracted core |
 | Peak integrator state (mV) | under 500 | 298 | 256 | 352 | extracted core |
 | Test-mode shorted input, three seeds, error against prediction (LSB) | at most 1 | 1, 0, 1 | | | extracted core |
-| INL at n=10 (LSB) | at most 3 | 0.69 | 2.99 | 0.69 | model |
-| INL at n=10, stretch (LSB) | at most 1.5 | 0.69 | 2.99, missed | 0.69 | model |
+| INL at n=10 (LSB) | at most 3 | 2.94 | 7.97, missed | 1.81 | model with the window edges |
+| INL at n=10, stretch (LSB) | at most 1.5 | 2.94, missed | 7.97, missed | 1.81, missed | model with the window edges |
+| INL at n=10 on the DC curves alone (LSB) | | 0.69 | 2.99 | 0.69 | model without the edges |
 | Transition noise at n=10 (LSB rms) | under 0.5, stretch | 0.18 | 0.16 | 0.19 | .noise estimate with the model's filter |
-| Model against transistor codes at n=6, seven inputs (LSB) | at most 1 | 0 | 1 | 1 | model and extracted core |
+| Model against transistor codes at n=6, seven inputs (LSB) | at most 1 | 1 | 0 | 0 | model and extracted core |
+| Model against transistor fractional codes at n=6, seven inputs (LSB), project row | at most 0.1 | 0.103, missed | 0.099 | 0.135, missed | model and extracted core |
 | CMFB phase margin (deg) | at least 50 | 78.9 | 82.8 | 74.5 | extracted core |
 | Bias start-up (us) | at most 10 | 0.42 | 0.55 | 0.36 | schematic |
 | Controller bench, failed checks | 0 | 0 of 461 | | | Icarus |
@@ -96,7 +98,22 @@ Every row of the specification, from the clean-clone CI run of 2026-12-23 (`make
 | Controller through OpenROAD on sky130hd: routing violations | 0 | 0 | | | flow |
 | Worst setup and hold slack at the slow and fast corners, 5 % derate (ns) | at least 0 | 90.4, 0.153 | | | flow |
 
-The power-down and active currents at the corners where the specification sets no limit are from `signoff sim signoff/adc.toml power --corner tt,ss_cold,ff_hot`. The flow times the controller with sky130_fd_sc_hd at ss, 1.60 V, -40 C and ff, 1.95 V, -40 C; the worst setup slack is at the slow corner and the worst hold slack at the fast one. The INL at ss_cold meets its row by 0.01 LSB: there the bias block gives the transconductor 1.45 uA instead of 2 uA, and the odd part of its Gm curve grows to 0.59 % (doc/notes/model-bench.md). Where model and transistors differ by 1 LSB, the transistor code sits 1 LSB off the ideal from a fraction of about 0.3 LSB across a code edge (ss_cold at ±180 mV), or the input sits on a code edge (ff_hot at 0 mV).
+The power-down and active currents at the corners where the specification sets no limit are from `signoff sim signoff/adc.toml power --corner tt,ss_cold,ff_hot`. The flow times the controller with sky130_fd_sc_hd at ss, 1.60 V, -40 C and ff, 1.95 V, -40 C; the worst setup slack is at the slow corner and the worst hold slack at the fast one.
+
+### Window edges
+
+After every window edge the transconductor's output current lags its gates by about 30 ns, because its long input devices settle slowly at microampere currents, and about 6 % of a window's charge arrives in the next window. A lag alone would cancel from window to window, but what is left over a period depends on the input in a way that is not linear, so the transistors' transfer curve bows away from what the DC curves give. The fractional errors of the conversions at n=6 (transistors, in LSB) set beside the model's, both against the ideal (Vin + 200 mV)/LSB:
+
+| Input (mV) | -180 | -120 | -60 | 0 | +60 | +120 | +180 |
+|---|---|---|---|---|---|---|---|
+| tt, transistors | -0.079 | -0.267 | -0.123 | +0.075 | +0.148 | +0.290 | +0.106 |
+| tt, model with edges | -0.142 | -0.250 | -0.113 | +0.072 | +0.120 | +0.271 | +0.209 |
+| ss_cold, transistors | -0.264 | -0.517 | -0.320 | +0.076 | +0.338 | +0.535 | +0.285 |
+| ss_cold, model with edges | -0.335 | -0.512 | -0.320 | +0.076 | +0.329 | +0.531 | +0.384 |
+| ff_hot, transistors | -0.027 | -0.179 | -0.070 | +0.072 | +0.095 | +0.203 | +0.054 |
+| ff_hot, model with edges | -0.115 | -0.177 | -0.070 | +0.064 | +0.072 | +0.195 | +0.189 |
+
+The model takes the charge of every edge from the period deck (benches/period.py) at the same corner: an input window after the direct or the crossed reference, and a reference window of either sign after an input window, at 15 levels from -200 to +200 mV in both chop states, and the charge of the chop swap, where the transconductor's inner nodes still hold the last reference while both crossings turn the signal around. That swap is the +0.075 LSB at 0 mV. Near full scale the model overcorrects by up to 0.13 LSB, because a conversion there keeps its state where the period deck's groups do not. The record of the candidates and of the attempts at the circuit is doc/notes/window-edges.md. At the crossings of the specification's ranges the model was run at tt_cold only, where it gives 5.70 LSB (1.93 LSB on the DC curves), `signoff sim benches/crossings.toml model_blocks --corner tt_cold`, 2026-12-24; `make crossings` has not been re-run with the model.
 
 ## Offset and mismatch
 
