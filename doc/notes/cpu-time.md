@@ -38,3 +38,18 @@ The CI service's run of commit cea40ca, the last before this change, passed in 1
 The whole CI run on a clean clone after that change (commit "test_short: DC null sweeps and shorted conversion side by side", empty HOME, 2026-12-23) took 603 s (10.1 min), the rows of signoff/adc.toml 549 s. Each conversion took 124 to 158 s with eight in parallel, each power run 145 to 154 s and each test_short run 130 to 140 s, with the same figures as before to the last digit printed. The conversion and power decks were the same as in the 2388 s run, where each conversion took 530 to 640 s, so the machine ran about four times slower then; we do not know what else ran on it. The time is inside the 30 minutes, with room for the model bench's 21 transistor conversions.
 
 With the model bench (24 runs, 21 of them with a transistor conversion beside the block sweeps), the controller's bench and the flow, the whole CI run on a clean clone took 1604 s (26.7 min): 1327 s for the rows of signoff/adc.toml and 216 s for its four planted faults. Each conversion took 93 to 114 s with eight runs in parallel, each model run 131 to 425 s and the flow 224 s. Every DC point of the converter needs gmin stepping in ngspice's HSPICE compatibility mode, so the model bench's sweeps were made as coarse as the INL allows (doc/notes/model-bench.md). A second run of the same benches, with the flow listed first among the benches of signoff/adc.toml, took 1749 s (29.2 min, rows 1470 s): signoff still started the flow only after the model runs, 1260 s into the run, next to the rows of the logic, which come last in the locked limits as the flow's rows do. The order of the bench list does not set the order of the runs, so it went back to what it was, and the spread between the two runs is the machine's. The flow's 224 s on two cores at the end, and the model bench's 21 transistor conversions, which repeat those of the conversion row, are where the next minutes are.
+
+## With the period deck
+
+The model bench now runs the period deck beside its sweeps, its step and, with an input, its transistor conversion: a 75 us transient over the whole grid in the three runs without an input, and a 27 us one at the run's own input in the 21 agreement runs, whose input sweep went from 10 mV to 20 mV steps to pay for it. The whole CI run on a clean clone (commit "Bias back to the PTAT beta multiplier", empty HOME, 2026-12-24) then took 2330 s (38.8 min), the rows of signoff/adc.toml 2013 s and its planted faults 234 s, against 1724 s (28.7 min) before. Summed over the runs (file times in build/signoff/adc/spec):
+
+| Bench | Runs | Each (s) | Summed (s) |
+|---|---|---|---|
+| conversion | 21 | 161 to 639 | 8183 |
+| model | 24 | 194 to 601 | 9203 |
+| test_short | 3 | 344 to 391 | 1095 |
+| power | 3 | 191 to 203 | 596 |
+| flow | 1 | 275 | 275 |
+| logic, cmfb, bias_startup | 7 | 4 to 15 | 44 |
+
+Each model run keeps four ngspice processes busy for part of its time while signoff counts it as one run, so eight runs side by side kept about eleven processes on the eight cores, and every run slowed, the conversions most (93 to 114 s each before). Nothing else ran on the machine. The next steps are those of the verification-time budget: the agreement runs without the full state sweep and the noise, DC sweeps that start from the previous point, and one period deck per corner whose edges the agreement runs could take, which signoff does not allow today because benches share no results.
