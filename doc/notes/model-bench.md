@@ -18,16 +18,19 @@ Whole transistor conversions at n = 8 and 10 at tt and ss_cold are set against t
 
 ## Results
 
-The clean-clone CI run of 2026-12-23 named in the README gave (the same figures as an earlier `signoff sim signoff/adc.toml model --corner tt,ss_cold,ff_hot` with a 20 mV state grid):
+The clean-clone CI run of 2026-12-24 named in the README gave:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| INL at n = 10 (LSB) | 0.687 | 2.988 | 0.692 |
+| INL at n = 10 with the window edges (LSB) | 2.944 | 7.968 | 1.806 |
+| INL at n = 10 on the DC curves alone (LSB) | 0.687 | 2.988 | 0.692 |
 | Transition noise at n = 10, .noise estimate (LSB rms) | 0.177 | 0.160 | 0.189 |
 | K from the step | 0.649 | 0.553 | 0.771 |
-| Model against transistor codes at the seven inputs (LSB) | all 0 | 1 at -180 and +180 mV, else 0 | 1 at 0 mV, else 0 |
+| Peak state of the model's conversions at n = 10 (mV) | 311 | 268 | 370 |
+| Model against transistor codes at the seven inputs (LSB) | 1 at +180 mV, else 0 | all 0 | all 0 |
+| Model against transistor fractional codes, worst of the seven inputs (LSB) | 0.103 at +180 mV | 0.099 at +180 mV | 0.135 at +180 mV |
 
-At ss_cold the transistors give codes 2 and 61 at -180 and +180 mV, 1 LSB off the ideal, from fractions 0.26 and 0.29 LSB across a code edge, which the model does not reproduce; at ff_hot 0 mV sits on the 31/32 edge.
+The fractional codes at every input are in the README and in doc/notes/window-edges.md. Before the edge charges the model's codes agreed as well, because one LSB at n = 6 is 6.25 mV, but its fractional codes were up to 0.37 LSB off.
 
 ## INL at ss_cold
 
