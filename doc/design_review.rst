@@ -167,4 +167,4 @@ When every row was met, two had no room: INL at n=10 was 2.99 LSB against 3 at s
      - high
      - At +120 mV the transistors' fractional error was +1.81, +3.34 and +1.27 mV at tt, ss_cold and ff_hot, where the model on DC curves gave -0.13, +0.95 and -0.22 mV. At n=8 the transistors read 205 and 50 at +120 and -120 mV at tt (ideal and model 204 and 51). About 2 mV at ±120 mV is about 5 LSB at n=10, so the INL row that the model met at 0.69 LSB was not met by the transistors.
      - A period bench sets each window's state change in a conversion against the DC curve and finds the cause. The model takes the charge of every window edge from it, its fractional code must agree with the transistors' within 0.1 LSB at n=6, and the circuit is mended until that model meets the INL rows.
-     - Now: benches/period.py and the note doc/notes/window-edges.md (the cause is the transconductor's own settling after each window edge, about 30 ns); the model bench runs the period deck at every corner, and the row model_fraction_agreement of signoff/adc.toml holds the agreement; ``make inl-transistors`` sets conversions at n=8 and 10 against the model (doc/notes/inl-transistors.md). The INL row itself is missed at ss_cold with the corrected model and stands on signoff/pending with its figure.
+     - Now: benches/period.py and the note doc/notes/window-edges.md (the cause is the transconductor's own settling after each window edge, about 30 ns); the model bench runs the period deck at every corner, and the row model_fraction_agreement of signoff/adc.toml holds the agreement; ``make inl-transistors`` sets conversions at n=8 and 10 against the model, though its record has not been run on this design yet. The INL row itself is missed at ss_cold with the corrected model and stands on signoff/pending with its figure.

@@ -14,7 +14,7 @@ The model (model/adc.py) follows the converter clock by clock: per clock the sta
 
 Per window the model adds the edge charge at the window's start, at the input level of the period and in its chop state (doc/notes/window-edges.md). With vin_mv set, a transistor conversion at n = 6 from the same netlist runs beside the sweeps, agreement_lsb is the difference of the two codes, and fraction_agreement_lsb the difference of the fractional codes, the model's read from its own period steps as benches/conversion_fraction.py reads the transistors'. Both conversions of the model are then noise-free, as the transient is, and the input sweep of an agreement run has a 20 mV grid that holds its input and both references exactly. inl_dc_lsb is the INL of the same model without the edge charges, printed for comparison.
 
-Whole transistor conversions at n = 8 and 10 at tt and ss_cold are set against the model's codes by `make inl-transistors`, outside CI, in doc/notes/inl-transistors.md.
+Whole transistor conversions at n = 8 and 10 at tt and ss_cold are set against the model's codes by `make inl-transistors`, outside CI, into doc/notes/inl-transistors.md; that record has not been run on this design yet.
 
 ## Results
 
