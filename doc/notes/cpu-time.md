@@ -41,7 +41,7 @@ With the model bench (24 runs, 21 of them with a transistor conversion beside th
 
 ## With the period deck
 
-The model bench now runs the period deck beside its sweeps, its step and, with an input, its transistor conversion: a 75 us transient over the whole grid in the three runs without an input, and a 27 us one at the run's own input in the 21 agreement runs, whose input sweep went from 10 mV to 20 mV steps to pay for it. The whole CI run on a clean clone (commit "Bias back to the PTAT beta multiplier", empty HOME, 2026-12-24) then took 2330 s (38.8 min), the rows of signoff/adc.toml 2013 s and its planted faults 234 s, against 1724 s (28.7 min) before. Summed over the runs (file times in build/signoff/adc/spec):
+The model bench now runs the period deck beside its sweeps, its step and, with an input, its transistor conversion: a 75 us transient over the whole grid in the three runs without an input, and a 27 us one at the run's own input in the 21 agreement runs, whose input sweep went from 10 mV to 20 mV steps to pay for it. The whole CI run on a clean clone (commit "Bias back to the PTAT beta multiplier", empty HOME, 2026-12-24) then took 2330 s (38.8 min), the rows of signoff/adc.toml 2013 s and its planted faults 234 s, against 1724 s (28.7 min) before, and a second run on the next commit 2501 s (41.7 min), rows 2170 s. Summed over the runs of the first (file times in build/signoff/adc/spec):
 
 | Bench | Runs | Each (s) | Summed (s) |
 |---|---|---|---|
