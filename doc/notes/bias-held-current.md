@@ -46,7 +46,7 @@ With the held current, the converter's conversions at +120 mV at ss_cold and ff_
 
 ## Failure
 
-In the model bench at ss_cold every DC point of the converter needs gmin stepping, and with the held loop dynamic gmin stepping failed at 45 of 134 points and true gmin stepping then settled on false operating points at several of them: the output current against the state jumped by up to 970 nA between neighbouring points (a smooth curve reads under 0.4 nA there), and Iop - Ion at -200 mV in the chop-high state read -1 nA in place of -759 nA (`signoff sim signoff/adc.toml model --corner ss_cold --at vin_mv=-180,180`, 2026-12-24). The model then ran its state out of the sweep at +180 mV and stopped. With the PTAT bias the same sweeps are smooth to 7 nA at ss_cold. The held loop has a second loop through the stack and its trickle source, and a point-by-point DC solution of the whole converter does not find its operating point reliably. The fix is a bias whose DC solution is as robust as the beta multiplier's (for example with the held loop's nodes given a .nodeset from the beta multiplier's own voltages, or a loop without the return through the stack); it is not built yet.
+In the model bench at ss_cold every DC point of the converter needs gmin stepping, and with the held loop dynamic gmin stepping failed at 45 of 134 points and true gmin stepping then settled on false operating points at several of them: the output current against the state jumped by up to 970 nA between neighbouring points (a smooth curve reads under 0.4 nA there), and Iop - Ion at -200 mV in the chop-high state read -1 nA in place of -759 nA (`signoff sim signoff/adc.toml model --corner ss_cold --at vin_mv=-180,180`, 2026-12-24). The model then ran its state out of the sweep at +180 mV and stopped. With the PTAT bias the same sweeps are smooth to 7 nA at ss_cold. The held loop has a second loop through the stack and its trickle source, and a point-by-point DC solution of the whole converter does not find its operating point reliably. Later variants narrowed the cause (doc/notes/bias-held-loop-gmin-stepping.md): the failures follow the cascodes of the PTAT pair, the held reference and the outputs together with the held current returned into the stack. Without those cascodes the whole sweep deck converges at ss_cold in 4 minutes and reads an odd part of 0.210 % there (0.591 % with the PTAT bias, about 1.1 LSB of INL at n=10), but ib_ota then spreads from -7.5 to +11.2 % with the supply, over the ±10 % budget. The next step is a supply rejection that the DC solver can follow, for example longer uncascoded PTAT units (16/8 um gave -3.0 to +8.8 % in operating-point decks of the bias alone, convergence not checked) and self-cascoded output units; it is not built yet.
 
 ## Attempts that missed
 
