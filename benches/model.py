@@ -35,6 +35,11 @@ INL_BITS = 10
 # of the row and both references exactly.
 AGREEMENT_VID_SPAN = 0.24
 AGREEMENT_VID_STEP = 0.02
+# A conversion at n = 6 keeps the state within 2.25 K Vref, 0.45 V at K = 1, and the
+# leak is straight enough for 0.1 V steps there. Its model runs without noise, so the
+# agreement runs leave the noise analyses out.
+AGREEMENT_STATE_SPAN = 0.6
+AGREEMENT_STATE_STEP = 0.1
 # inputs of the conversions whose largest state is printed
 PEAK_INPUTS_V = np.linspace(-0.195, 0.195, 79)
 
@@ -64,17 +69,7 @@ dc vstate -{state_span} {state_span} {state_step}
 let idiff = 2*i(vstate)
 let preamp = v(xadc.xcomparator.pre_a) - v(xadc.xcomparator.pre_b)
 wrdata state_low.txt idiff preamp
-
-* input-referred noise of the transconductor, and of the comparator's preamp
-noise v(isense) vdiff dec 10 1 100meg
-setplot previous
-wrdata noise_ota.txt inoise_spectrum
-alter vstate ac = 1
-noise v(xadc.xcomparator.pre_a, xadc.xcomparator.pre_b) vstate dec 10 1k 10g
-setplot previous
-wrdata noise_comparator.txt onoise_spectrum inoise_spectrum
-alter vstate ac = 0
-
+{noise}
 * the same sweeps with the crossings swapped, same mismatch draw
 alterparam chop_state = 1
 reset
@@ -84,6 +79,18 @@ wrdata iv_high.txt idiff
 dc vstate -{state_span} {state_span} {state_step}
 let idiff = 2*i(vstate)
 wrdata state_high.txt idiff
+"""
+
+NOISE = """
+* input-referred noise of the transconductor, and of the comparator's preamp
+noise v(isense) vdiff dec 10 1 100meg
+setplot previous
+wrdata noise_ota.txt inoise_spectrum
+alter vstate ac = 1
+noise v(xadc.xcomparator.pre_a, xadc.xcomparator.pre_b) vstate dec 10 1k 10g
+setplot previous
+wrdata noise_comparator.txt onoise_spectrum inoise_spectrum
+alter vstate ac = 0
 """
 
 # An ideal switch reads as open in ngspice's .ac and .noise, so the step has its own deck.
@@ -104,10 +111,16 @@ meas tran step_end find state at=2.5005u
 """
 
 
-def block_decks(header, netlist, vid_span=VID_SPAN, vid_step=VID_STEP):
-    """The sweep deck and the step deck of the converter netlist."""
+def block_decks(header, netlist, agreement=False):
+    """The sweep deck and the step deck of the converter netlist, for the INL or, with
+    agreement, for one conversion at n = 6."""
     common = dict(header=header, netlist=netlist, root=ROOT, step_input=STEP_INPUT_V)
-    sweeps = SWEEPS.format(vid_span=vid_span, vid_step=vid_step, state_span=STATE_SPAN, state_step=STATE_STEP)
+    if agreement:
+        grids = dict(vid_span=AGREEMENT_VID_SPAN, vid_step=AGREEMENT_VID_STEP, state_span=AGREEMENT_STATE_SPAN,
+                     state_step=AGREEMENT_STATE_STEP, noise="")
+    else:
+        grids = dict(vid_span=VID_SPAN, vid_step=VID_STEP, state_span=STATE_SPAN, state_step=STATE_STEP, noise=NOISE)
+    sweeps = SWEEPS.format(**grids)
     return (CIRCUIT.format(title="Monitor ADC model bench: block sweeps", clamp=SWEEP_CLAMP, analyses=sweeps, **common),
             CIRCUIT.format(title="Monitor ADC model bench: integrator step", clamp=STEP_CLAMP, analyses=STEP, **common))
 
@@ -169,29 +182,29 @@ def leak_curve(state, idiff):
 
 def period_levels(vin_mv=None):
     """Levels (mV) of the period deck: the whole grid for the INL, and for one input that
-    input, its opposite and zero, which the residue clock follows."""
+    input and zero, which the residue clock and the chop swaps take."""
     if vin_mv is None:
         return period.grid_levels()
     vin_mv = float(vin_mv)
-    return [0.0] if vin_mv == 0 else [-vin_mv, vin_mv, 0.0]
+    return [0.0] if vin_mv == 0 else [vin_mv, 0.0]
 
 
 def edges_from_table(table, swap, c_farad):
-    """The model's edge charges (C) from the period bench's excess state changes (V).
-    The swap's own charge is what the first window after it carries beyond the edge of
-    the transconductor's own frame (see Edges)."""
+    """The model's edge charges (C) from the period bench's excess state changes (V),
+    and its swap terms: the excess (V) and the share of the state (see Edges)."""
     levels = sorted(table[False])
     if sorted(table[True]) != levels or 0.0 not in levels:
         raise ValueError("the period deck measured different levels in the two chop states, or no 0 mV")
     charge = np.array([[[table[chop][level][kind] * c_farad for level in levels] for kind in EDGE_KINDS]
                        for chop in (False, True)])
-    swap_charge = (swap + table[False][0.0]["input_after_crossed"]) * c_farad
-    return Edges(level=np.array(levels) / 1000, charge=charge, swap=swap_charge)
+    excess, share = swap
+    return Edges(level=np.array(levels) / 1000, charge=charge, swap=excess * c_farad, swap_share=share)
 
 
-def blocks(folder, levels_mv=None):
+def blocks(folder, levels_mv=None, noise=True):
     """Core and comparator of the model from the block deck's files and log, with the
-    window edges of the period deck at levels_mv (the INL grid when None)."""
+    window edges of the period deck at levels_mv (the INL grid when None). Without
+    noise the comparator is quiet and no noise spectrum is read."""
     log = (folder / "step.log").read_text()
     vid, (i_low,) = read_columns(folder / "iv_low.txt", 1)
     vid_high, (i_high,) = read_columns(folder / "iv_high.txt", 1)
@@ -210,6 +223,8 @@ def blocks(folder, levels_mv=None):
 
     # lat_a falls, and comp rises, when pre_a is below pre_b
     comparator_offset = -converter_runs.zero_crossing(state, preamp)
+    if not noise:
+        return core, Comparator(offset_v=comparator_offset, noise_v_rms=0.0), step / STEP_INPUT_V, None
     freq, (output_density, input_density) = read_columns(folder / "noise_comparator.txt", 2)
     comparator = Comparator(offset_v=comparator_offset, noise_v_rms=sampled_noise(freq, output_density, input_density))
     noise_freq, (noise_density,) = read_columns(folder / "noise_ota.txt", 1)
@@ -227,39 +242,47 @@ def main():
     levels_mv = period_levels(vin_mv)
 
     # the period deck's own DC and step decks repeat the sweeps and step below
-    if vin_mv is None:
-        sweeps, step = block_decks(header, netlist)
-    else:
-        sweeps, step = block_decks(header, netlist, AGREEMENT_VID_SPAN, AGREEMENT_VID_STEP)
+    agreement = vin_mv is not None
+    sweeps, step = block_decks(header, netlist, agreement)
+    if agreement:
         on_grid = float(vin_mv) / 1000 / AGREEMENT_VID_STEP
         if abs(on_grid - round(on_grid)) > 1e-9:
             raise ValueError(f"vin_mv = {vin_mv} is not on the agreement runs' {1000 * AGREEMENT_VID_STEP:g} mV grid")
-    periods = dict(period.decks(header, netlist, vdd, levels_mv))["periods.sp"]
-    runs = [converter_runs.start(sweeps, "sweeps.sp", folder), converter_runs.start(step, "step.sp", folder),
-            converter_runs.start(periods, "periods.sp", folder)]
-    if vin_mv is not None:
-        conversion = converter_runs.conversion_deck(header, netlist, test=False, vin_mv=float(vin_mv))
-        runs.append(converter_runs.start(conversion, "conversion.sp", folder))
-    logs = []
-    try:
-        for run in runs:
-            logs.append(converter_runs.finish(run, folder))
-    except BaseException:
-        for _, process in runs:
-            process.kill()
-        raise
+    decks = [("sweeps.sp", sweeps), ("step.sp", step),
+             ("periods.sp", dict(period.decks(header, netlist, vdd, levels_mv))["periods.sp"])]
+    if agreement:
+        decks.append(("conversion.sp", converter_runs.conversion_deck(header, netlist, test=False,
+                                                                      vin_mv=float(vin_mv))))
 
-    core, comparator, k, (noise_freq, noise_density) = blocks(folder, levels_mv)
+    # The 21 agreement runs take one deck at a time, since signoff already keeps a run
+    # on every core; the INL runs, three of them, take theirs side by side.
+    batches = [[deck] for deck in decks] if agreement else [decks]
+    logs = []
+    for batch in batches:
+        runs = []
+        try:
+            for name, text in batch:
+                runs.append(converter_runs.start(text, name, folder))
+            logs += [converter_runs.finish(run, folder) for run in runs]
+        except BaseException:
+            for _, process in runs:
+                process.kill()
+            raise
+
+    core, comparator, k, spectrum = blocks(folder, levels_mv, noise=not agreement)
     dc_core = replace(core, edges=None)
     print(f"k = {k:.4f}")
     print(f"c_pf = {core.c_farad * 1e12:.4f}")
     print(f"vnull_low_mv = {1000 * converter_runs.zero_crossing(core.vid, core.i_low):.4f}")
     print(f"vnull_high_mv = {1000 * converter_runs.zero_crossing(core.vid, core.i_high):.4f}")
     print(f"comparator_offset_mv = {1000 * comparator.offset_v:.4f}")
-    print(f"comparator_noise_uv = {1e6 * comparator.noise_v_rms:.3f}")
+    print(f"swap_excess_mv = {1000 * core.edges.swap / core.c_farad:.4f}")
+    print(f"swap_state_share = {core.edges.swap_share:.5f}")
 
     # The INL needs the edges over the whole grid, which only the run without an input has.
-    if vin_mv is None:
+    if not agreement:
+        noise_freq, noise_density = spectrum
+        print(f"comparator_noise_uv = {1e6 * comparator.noise_v_rms:.3f}")
         inl, _ = endpoint_inl_lsb(transitions(core, comparator, INL_BITS), INL_BITS)
         dc_inl, _ = endpoint_inl_lsb(transitions(dc_core, comparator, INL_BITS), INL_BITS)
         noise = transition_noise_lsb(noise_freq, noise_density, INL_BITS, comparator.noise_v_rms, k)
@@ -269,16 +292,15 @@ def main():
         print(f"noise_lsb = {noise:.5f}")
         print(f"peak_state_mv = {1000 * peak.max():.2f}")
 
-    if vin_mv is not None:
+    if agreement:
         log = logs[3]
         code = converter_runs.read_code(log)
         if read_measure(log, "code_error_lsb") == 64:
             raise RuntimeError("the transistor conversion did not finish")
         # ngspice's devices are silent in a transient, so the model converts without noise
         vin = np.array([float(vin_mv) / 1000])
-        quiet = replace(comparator, noise_v_rms=0.0)
-        model_code, model_fraction = (float(value[0]) for value in convert(core, quiet, vin, 6, return_fraction=True))
-        _, dc_fraction = (float(value[0]) for value in convert(dc_core, quiet, vin, 6, return_fraction=True))
+        model_code, model_fraction = (float(value[0]) for value in convert(core, comparator, vin, 6, return_fraction=True))
+        _, dc_fraction = (float(value[0]) for value in convert(dc_core, comparator, vin, 6, return_fraction=True))
         fraction = conversion_fraction.fractional_code(conversion_fraction.read_state(folder / "state.txt"),
                                                        float(vin_mv))[0]
         if not np.isfinite(model_fraction):

@@ -28,16 +28,22 @@ EDGE_S = 1e-9
 # the input path is off, so the source node settles before it is selected.
 LEVEL_CHANGE_S = 6 * CLOCK_S
 
-# Levels of the grid. Each level is converted for two periods, the reference
-# direct and then crossed, so its input windows follow both references. The
-# levels come in pairs -v, +v, which brings the state back to zero after each
-# pair and keeps it inside 2 K v; a dummy level 0 opens each chop state so that
-# every measured input window follows a reference window of the same chop state.
+# Levels of the grid, in pairs -v, +v that keep the state near zero. Each level is
+# converted for a group of periods whose references follow an ideal first-order loop
+# from the state that the deck has reached, as a conversion at that level chooses them,
+# so the measured windows see the decisions, the history and the states of a
+# conversion. The first period of a group follows a window of another level and is not
+# measured. NOMINAL_K, the state step per volt over a window, only sets the decisions.
 GRID_MV = (200, 180, 150, 120, 90, 60, 30)
+NOMINAL_K = 0.65
+GROUP_PERIODS = 5
 STEP_WINDOW_S = 500e-9
 STEP_INPUT_V = 0.2
 
-EDGES = ("input_after_direct", "input_after_crossed", "direct", "crossed")
+# An input window after the direct or the crossed reference, and a reference window,
+# direct or crossed, after an input window that followed the direct or the crossed one.
+EDGES = ("input_after_direct", "input_after_crossed", "direct_after_direct", "direct_after_crossed",
+         "crossed_after_direct", "crossed_after_crossed")
 
 CONTROLS = ("pd", "sel_in", "sel_refd", "sel_refx", "sel_zero", "int_reset", "strobe", "chop")
 
@@ -109,15 +115,57 @@ meas tran step_end find state at=2.5005u
 
 
 def sequence(levels_mv):
-    """Periods as (level in mV, reference crossed, chop high, measured) for both chop
-    states: a dummy period pair at 0 mV, then every level for two periods, direct then
-    crossed."""
+    """Periods as (level in mV, reference crossed, chop high, measured): in each chop
+    state a period at 0 mV, then a group at every level; then a period at 0 mV in each
+    chop state again, which makes a second chop swap at another state. Both swaps take
+    a period at 0 mV.
+
+    A group opens with a steering period at whatever input level brings the nominal
+    state to where the loop at v takes its rarer reference right after the lead-in, so
+    that every kind a conversion at v has is measured: the lead-in at v takes the
+    common reference, and the measured periods follow the loop from there."""
     periods = []
+    state = 0.0
+
+    def add(level, crossed, chop, measured):
+        nonlocal state
+        state += NOMINAL_K * (level / 1000 + (-VREF_V if crossed else VREF_V))
+        periods.append((float(level), bool(crossed), chop, measured))
+
+    def loop(level, chop, measured):
+        add(level, state + NOMINAL_K * level / 1000 > 0, chop, measured)
+
+    def steer(target, chop):
+        reach = 2 * NOMINAL_K * VREF_V
+        while abs(target - state) > 1e-9:
+            change = max(-reach, min(reach, target - state))
+            crossed = change < 0
+            add(round(1000 * (change / NOMINAL_K + (VREF_V if crossed else -VREF_V)), 9), crossed, chop, False)
+
+    first_swap = None
     for chop in (False, True):
-        periods += [(0.0, False, chop, False), (0.0, True, chop, False)]
+        if chop:
+            first_swap = state
+        loop(0.0, chop, False)
         for level in levels_mv:
-            periods += [(float(level), False, chop, True), (float(level), True, chop, True)]
+            # half a common step past the point where the rarer reference is taken
+            v = abs(level) / 1000
+            target = NOMINAL_K * (VREF_V - 2 * v) - NOMINAL_K * (VREF_V - v) / 2
+            steer(target if level >= 0 else -target, chop)
+            loop(level, chop, False)
+            for _ in range(GROUP_PERIODS - 1):
+                loop(level, chop, True)
+
+    # the second swap one reference step away from the first
+    step = NOMINAL_K * VREF_V
+    steer(first_swap - step if first_swap > 0 else first_swap + step, False)
+    loop(0.0, True, False)
     return periods
+
+
+def swap_indices(periods):
+    """Periods that open the chop-high state."""
+    return [index for index in range(1, len(periods)) if periods[index][2] and not periods[index - 1][2]]
 
 
 def grid_levels(grid_mv=GRID_MV):
@@ -235,35 +283,76 @@ def window_steps(wave, count):
     return changes[0::2], changes[1::2]
 
 
+def _ref(crossed):
+    return "crossed" if crossed else "direct"
+
+
 def edge_table(periods, input_steps, reference_steps, dc_step):
     """Excess state change (V) of every edge kind at every measured level, per chop
-    state: {chop: {level_mv: {edge: excess}}}. dc_step(level_mv, chop) is the state
-    change that the DC current gives over a window."""
-    table = {False: {}, True: {}}
+    state: {chop: {level_mv: {edge: excess}}}, the mean over the group's windows of each
+    kind. dc_step(level_mv, chop) is the state change that the DC current gives over a
+    window. A reference kind that the loop does not take at a level (a direct reference
+    after a direct one above 0 mV, for example) takes the same reference after the
+    other one; any other kind missing at a level lies on the line through the levels
+    that have it."""
+    samples = {False: {}, True: {}}
     for index, (level, crossed, chop, measured) in enumerate(periods):
         if not measured:
             continue
-        previous_crossed = periods[index - 1][1]
-        entry = table[chop].setdefault(level, {})
-        kind = "input_after_crossed" if previous_crossed else "input_after_direct"
-        entry[kind] = input_steps[index] - dc_step(level, chop)
+        before = _ref(periods[index - 1][1])
+        entry = samples[chop].setdefault(level, {})
+        entry.setdefault(f"input_after_{before}", []).append(input_steps[index] - dc_step(level, chop))
         reference = -VREF_V * 1000 if crossed else VREF_V * 1000
-        entry["crossed" if crossed else "direct"] = reference_steps[index] - dc_step(reference, chop)
+        entry.setdefault(f"{_ref(crossed)}_after_{before}", []).append(reference_steps[index] - dc_step(reference, chop))
+
+    table = {False: {}, True: {}}
+    for chop, levels in samples.items():
+        if not levels:
+            continue
+        table[chop] = {level: {kind: float(np.mean(values)) for kind, values in entry.items()}
+                       for level, entry in levels.items()}
+        for level, entry in table[chop].items():
+            for kind in EDGES:
+                head, _, after = kind.rpartition("_")
+                other = f"{head}_{'direct' if after == 'crossed' else 'crossed'}"
+                if kind not in entry and not kind.startswith("input") and other in samples[chop][level]:
+                    entry[kind] = float(np.mean(samples[chop][level][other]))
     for chop, levels in table.items():
-        for level, entry in levels.items():
-            if set(entry) != set(EDGES):
-                raise ValueError(f"level {level:g} mV, chop {int(chop)}: edges {sorted(entry)} measured")
+        for kind in EDGES:
+            known = sorted(level for level, entry in levels.items() if kind in entry)
+            if levels and not known:
+                raise ValueError(f"chop {int(chop)}: no level has a {kind} edge")
+            for level, entry in levels.items():
+                if kind not in entry:
+                    entry[kind] = float(np.interp(level, known, [levels[at][kind] for at in known]))
     return table
 
 
-def swap_excess(periods, input_steps, dc_step):
-    """Excess state change (V) of the first input window after the chop swap, which the
-    sequence places at 0 mV after the crossed reference of a period at 0 mV."""
-    index = next(index for index, period in enumerate(periods) if period[2])
-    level, _, _, measured = periods[index]
-    if measured or level != 0 or periods[index - 1][0] != 0 or not periods[index - 1][1]:
-        raise ValueError("the chop swap must open with a dummy period at 0 mV after the crossed reference")
-    return input_steps[index] - dc_step(level, True)
+def period_states(wave, count):
+    """The state at the start of each of count periods."""
+    return np.interp(FIRST_PERIOD_S + np.arange(count) * PERIOD_S, wave["time"], wave["state"])
+
+
+def swap_terms(periods, input_steps, states, dc_step, table):
+    """The chop swap's own excess (V) and the share of the state that it takes, from
+    the two swaps of the sequence. The first input window after a swap carries, beyond
+    its DC step, the chop-low edge of the input after the last reference with the
+    opposite sign (see model.adc.Edges), the swap's own excess, and minus the share of
+    the state that the output crossing shares between the capacitors and the
+    transconductor's output nodes. The chop-low edge of the input -v after a reference,
+    turned around, is the chop-high edge of the input v after the other reference."""
+    indices = swap_indices(periods)
+    if len(indices) != 2 or any(periods[index][0] != 0 for index in indices):
+        raise ValueError("the sequence must hold two chop swaps, each into a period at 0 mV")
+    own = []
+    for index in indices:
+        other = f"input_after_{_ref(not periods[index - 1][1])}"
+        own.append(input_steps[index] - dc_step(0.0, True) - table[True][0.0][other])
+    spread = states[indices[1]] - states[indices[0]]
+    if abs(spread) < 0.05:
+        raise ValueError(f"the two chop swaps came {1000 * spread:.1f} mV of state apart, too close for a slope")
+    share = -(own[1] - own[0]) / spread
+    return own[0] + share * states[indices[0]], share
 
 
 def decks(header, netlist, vdd, levels_mv):
@@ -295,10 +384,15 @@ def step_capacitance(step_log, current_at_step):
 
 
 def read_edges(folder, levels_mv, dc_step):
-    """The edge table and the excess of the swap from the waveform of the period deck."""
+    """The edge table and the swap's terms (excess in V, share of the state) from the
+    waveform of the period deck."""
     periods = sequence(levels_mv)
-    input_steps, reference_steps = window_steps(read_wave(folder / "period_state.txt"), len(periods))
-    return edge_table(periods, input_steps, reference_steps, dc_step), swap_excess(periods, input_steps, dc_step)
+    wave = read_wave(folder / "period_state.txt")
+    input_steps, reference_steps = window_steps(wave, len(periods))
+    table = edge_table(periods, input_steps, reference_steps, dc_step)
+    if 0.0 not in table[True]:
+        raise ValueError("the period deck measured no level at 0 mV, which the swap needs")
+    return table, swap_terms(periods, input_steps, period_states(wave, len(periods)), dc_step, table)
 
 
 def run(folder, header, netlist, vdd, levels_mv):
@@ -320,16 +414,38 @@ def run(folder, header, netlist, vdd, levels_mv):
     return table, swap, c_farad, dc_step
 
 
+def loop_shares(vin_mv, periods=4096):
+    """Shares of the periods of an ideal first-order loop at vin_mv by the reference
+    before the input window and the period's own: {(before crossed, crossed): share}."""
+    counts = {(before, crossed): 0 for before in (False, True) for crossed in (False, True)}
+    state, before = 0.0, False
+    for _ in range(periods):
+        state += vin_mv / 1000
+        crossed = state > 0
+        state += -VREF_V if crossed else VREF_V
+        counts[(before, crossed)] += 1
+        before = crossed
+    return {key: count / periods for key, count in counts.items()}
+
+
 def fraction_error_lsb(table, dc_step, vin_mv, chop, periods=64):
     """Fractional code error at 2^n periods that windows with these edges give at
-    vin_mv, for an ideal loop that crosses the reference with the probability p of the
-    input: N (a + b_direct)/(b_direct - b_crossed) less the ideal fraction."""
+    vin_mv, with the edge kinds in the shares of an ideal loop: N (a + b_direct) /
+    (b_direct - b_crossed) less the crossed share, where a, b_direct and b_crossed are
+    the mean steps of the input and the two reference windows."""
     entry = table[chop][vin_mv]
+    shares = loop_shares(vin_mv)
     crossed_share = (vin_mv / 1000 + VREF_V) / (2 * VREF_V)
-    direct = dc_step(VREF_V * 1000, chop) + entry["direct"]
-    crossed = dc_step(-VREF_V * 1000, chop) + entry["crossed"]
     input_step = dc_step(vin_mv, chop) + crossed_share * entry["input_after_crossed"] \
         + (1 - crossed_share) * entry["input_after_direct"]
+    steps = {}
+    for crossed in (False, True):
+        weight = {before: shares[(before, crossed)] for before in (False, True)}
+        total = sum(weight.values())
+        mean = (sum(weight[before] * entry[f"{_ref(crossed)}_after_{_ref(before)}"] for before in weight) / total
+                if total else 0.5 * sum(entry[f"{_ref(crossed)}_after_{_ref(before)}"] for before in weight))
+        steps[crossed] = dc_step((-1 if crossed else 1) * VREF_V * 1000, chop) + mean
+    direct, crossed = steps[False], steps[True]
     if direct <= crossed:
         raise ValueError("the direct reference window does not raise the state above the crossed one")
     return periods * ((input_step + direct) / (direct - crossed) - crossed_share)
@@ -345,7 +461,8 @@ def main():
     table, swap, c_farad, dc_step = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                   float(os.environ["SIGNOFF_VDD"]), levels)
     print(f"c_pf = {1e12 * c_farad:.4f}")
-    print(f"swap_excess_mv = {1000 * swap:.4f}")
+    print(f"swap_excess_mv = {1000 * swap[0]:.4f}")
+    print(f"swap_state_share = {swap[1]:.5f}")
 
     rows = ["chop,level_mv,edge,excess_mv"]
     for chop, entries in table.items():

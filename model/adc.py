@@ -64,24 +64,31 @@ def _periods(n):
     return 2 ** int(n)
 
 
-EDGE_KINDS = ("input_after_direct", "input_after_crossed", "direct", "crossed")
+EDGE_KINDS = ("input_after_direct", "input_after_crossed", "direct_after_direct", "direct_after_crossed",
+              "crossed_after_direct", "crossed_after_crossed")
 
 
 @dataclass
 class Edges:
     """Charge (C) that a window receives beyond its DC current over T/2, because the
     transconductor's inner nodes settle after each window edge. It depends on the
-    window's input level and on the window before it: an input window after the direct
+    window's input level and on the windows before it: an input window after the direct
     or the crossed reference, and a reference window, direct or crossed, after an input
-    window at that level. charge has the shape (chop state, kind, level).
+    window that followed the direct or the crossed reference. charge has the shape
+    (chop state, kind, level).
 
     At the chop swap the transconductor's inner nodes still hold the last reference in
     its own frame, and it sees the input inverted: its edge is that of the input -v
-    after that reference in the chop-low state, and it reaches the capacitors with the
-    opposite sign. swap is the charge (C) of the swap itself beyond that."""
+    after that reference in the chop-low state, reaching the capacitors with the
+    opposite sign, which is the chop-high edge of the input v after the other
+    reference. swap is the charge (C) of the swap itself beyond that, and
+    swap_share the share of the state that the output crossing takes away, because the
+    transconductor's output nodes, still at the other capacitor's voltage, share their
+    charge with the capacitors."""
     level: np.ndarray
     charge: np.ndarray
     swap: float = 0.0
+    swap_share: float = 0.0
 
     def __post_init__(self):
         self.level = np.asarray(self.level, dtype=float)
@@ -99,6 +106,7 @@ class Edges:
         if not np.all(np.isfinite(self.charge)):
             raise ValueError("edge charge: values that are not finite")
         self.swap = _scalar("edge swap", self.swap)
+        self.swap_share = _scalar("edge swap_share", self.swap_share)
 
     def at(self, chop_state, kind, level):
         """Charge at the input levels, linear between the grid points and held beyond."""
@@ -206,12 +214,16 @@ class _Half:
             else:
                 kick[kind] = core.edges.at(chop_state, kind, drive) / core.c_farad
                 kick["zero_" + kind] = float(core.edges.at(chop_state, kind, 0.0)) / core.c_farad
+        for reference in ("direct", "crossed"):
+            kick[reference + "_after_mean"] = (kick[reference + "_after_direct"] + kick[reference + "_after_crossed"]) / 2
         self.kick = kick
 
-        # the swap into this state, from the other state's frame
+        # The swap into this state. The chop-low edge of the input -v after a reference,
+        # with the opposite sign, is the chop-high edge of the input v after the other one.
         if core.edges is not None and chop_state == 1:
-            for kind in ("input_after_direct", "input_after_crossed"):
-                kick["swap_" + kind] = (core.edges.swap - core.edges.at(0, kind, -drive)) / core.c_farad
+            for kind, other in (("input_after_direct", "input_after_crossed"),
+                                ("input_after_crossed", "input_after_direct")):
+                kick["swap_" + kind] = (core.edges.swap + core.edges.at(1, other, drive)) / core.c_farad
 
         # substeps keep each step short against the leak's fastest time constant
         slope = np.diff(leak) / np.diff(core.state)
@@ -288,7 +300,8 @@ def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_s
     step_sum = np.zeros((2, 2, vin.size))
     step_count = np.zeros((2, 2, vin.size), dtype=np.int64)
     # The first input window follows the reset period, whose edge the table does not
-    # hold; its charge is left out.
+    # hold; its charge is left out, and its reference window takes the mean of the
+    # kinds after either reference.
     previous = None
     for period in range(periods):
         half = high if period >= periods // 2 else low
@@ -296,13 +309,22 @@ def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_s
         if previous is not None:
             swapping = chop and period == periods // 2 and "swap_input_after_direct" in half.kick
             prefix = "swap_" if swapping else ""
-            integrator.step(np.where(previous, half.kick[prefix + "input_after_crossed"],
-                                     half.kick[prefix + "input_after_direct"]))
+            change = np.where(previous, half.kick[prefix + "input_after_crossed"],
+                              half.kick[prefix + "input_after_direct"])
+            if swapping:
+                change = change - core.edges.swap_share * integrator.s
+            integrator.step(change)
         integrator.run(half, half.input, 3)
         decision = integrator.s + comparator.offset_v + noise() > 0
         up += decision
         integrator.run(half, half.input, 1)
-        integrator.step(np.where(decision, half.kick["crossed"], half.kick["direct"]))
+        if previous is None:
+            integrator.step(np.where(decision, half.kick["crossed_after_mean"], half.kick["direct_after_mean"]))
+        else:
+            integrator.step(np.where(decision, np.where(previous, half.kick["crossed_after_crossed"],
+                                                        half.kick["crossed_after_direct"]),
+                                     np.where(previous, half.kick["direct_after_crossed"],
+                                              half.kick["direct_after_direct"])))
         integrator.run(half, np.where(decision, half.crossed, half.direct), 4)
         previous = decision
         if return_fraction:

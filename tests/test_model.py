@@ -387,14 +387,29 @@ def test_garbled_inputs_of_the_figures_raise():
 
 # window edges
 
-def edge_core(charges, level=(-0.2, 0.2)):
+REFERENCE_KINDS = ("direct_after_direct", "direct_after_crossed", "crossed_after_direct", "crossed_after_crossed")
+
+
+def edge_core(charges, level=(-0.2, 0.2), swap_share=0.0):
     """An ideal core whose window edges carry the charges given per kind (C), the same
     at every level and in both chop states."""
     from model.adc import EDGE_KINDS, Edges
     table = np.array([[np.full(len(level), charges.get(kind, 0.0)) for kind in EDGE_KINDS]] * 2)
     core = make_core()
-    core.edges = Edges(level=np.array(level), charge=table)
+    core.edges = Edges(level=np.array(level), charge=table, swap_share=swap_share)
     return core
+
+
+def ideal_loop(vin, periods):
+    """Decisions and the state after each period of the ideal core's loop, which decides
+    after three of the input window's four clocks."""
+    state, decisions, states = 0.0, [], []
+    for _ in range(periods):
+        decision = state + 0.75 * K * vin > 0
+        state += K * vin + (-K if decision else K) * 0.2
+        decisions.append(decision)
+        states.append(state)
+    return decisions, states
 
 
 def test_charge_on_every_reference_window_moves_the_fraction_by_its_share():
@@ -402,9 +417,61 @@ def test_charge_on_every_reference_window_moves_the_fraction_by_its_share():
     q = 1e-15
     vin = np.array([-0.0913, 0.0417, 0.1234])
     _, plain = convert(make_core(), Comparator(), vin, 6, return_fraction=True)
-    _, moved = convert(edge_core({"direct": q, "crossed": q}), Comparator(), vin, 6, return_fraction=True)
+    _, moved = convert(edge_core({kind: q for kind in REFERENCE_KINDS}), Comparator(), vin, 6, return_fraction=True)
     expected = 64 * q / (GM * 0.5e-6 * 0.4)
     np.testing.assert_allclose(moved - plain, expected, rtol=0.02)
+
+
+@pytest.mark.parametrize("kind", REFERENCE_KINDS)
+def test_charge_on_one_reference_kind_counts_its_periods(kind):
+    # q on one kind moves the fraction by q/C for each period of that kind, which
+    # follows from the reference before the input window and the period's own
+    q = 1e-15
+    vin = 0.1234
+    _, plain = convert(make_core(), Comparator(), np.array([vin]), 6, return_fraction=True)
+    _, moved = convert(edge_core({kind: q}), Comparator(), np.array([vin]), 6, return_fraction=True)
+    decisions, _ = ideal_loop(vin, 64)
+    reference, _, before = kind.split("_")
+    count = sum(1 for index in range(1, 64)
+                if decisions[index] == (reference == "crossed") and decisions[index - 1] == (before == "crossed"))
+    # the first period's reference window takes the mean of its kinds
+    count += 0.5 * (decisions[0] == (reference == "crossed"))
+    code_step = GM * 0.5e-6 * 0.4 / C
+    assert moved[0] - plain[0] == pytest.approx(count * q / C / code_step, abs=0.01)
+    assert count > 0 or kind == "direct_after_direct"
+
+
+def test_swap_takes_the_chop_high_edge_after_the_other_reference():
+    # the inner nodes still hold the last chop-low reference, so the swap window takes
+    # the chop-high edge of the input after the other reference: q here only on the
+    # chop-high input after the crossed one reaches the swap after a direct reference
+    from model.adc import EDGE_KINDS, Edges
+    q = 5e-15
+    table = np.zeros((2, len(EDGE_KINDS), 2))
+    table[1, EDGE_KINDS.index("input_after_crossed")] = q
+    core = make_core()
+    core.edges = Edges(level=np.array([-0.2, 0.2]), charge=table)
+    code_step = GM * 0.5e-6 * 0.4 / C
+    for vin in (-0.17, -0.093, 0.0913, 0.1601):
+        _, plain = convert(make_core(), Comparator(), np.array([vin]), 6, return_fraction=True)
+        _, moved = convert(core, Comparator(), np.array([vin]), 6, return_fraction=True)
+        decisions, _ = ideal_loop(vin, 64)
+        count = sum(decisions[index - 1] for index in range(33, 64)) + decisions[63] + (not decisions[31])
+        assert moved[0] - plain[0] == pytest.approx(count * q / C / code_step, abs=0.002)
+
+
+def test_swap_takes_its_share_of_the_state():
+    # the output crossing shares a part of the state between the capacitors and the
+    # transconductor's output nodes once, at the swap, so the fraction moves by
+    # -share s / (2 K Vref) with s the state after the chop-low half
+    share = 0.08
+    vin = np.array([-0.17, -0.093, 0.0913, 0.1601])
+    _, plain = convert(make_core(), Comparator(), vin, 6, return_fraction=True)
+    _, moved = convert(edge_core({}, swap_share=share), Comparator(), vin, 6, return_fraction=True)
+    for index, value in enumerate(vin):
+        _, states = ideal_loop(value, 32)
+        assert abs(states[-1]) > 0.01
+        assert moved[index] - plain[index] == pytest.approx(-share * states[-1] / (2 * K * 0.2), abs=0.005)
 
 
 def test_charge_on_the_input_after_a_reference_counts_the_same():
@@ -436,11 +503,15 @@ def test_opposite_charges_after_each_reference_move_the_transitions_by_the_cross
 def test_edges_of_the_wrong_shape_or_grid_fail():
     from model.adc import Edges
     with pytest.raises(ValueError):
-        Edges(level=np.array([0.0, 0.1]), charge=np.zeros((2, 4, 3)))
+        Edges(level=np.array([0.0, 0.1]), charge=np.zeros((2, 6, 3)))
     with pytest.raises(ValueError):
-        Edges(level=np.array([0.1, 0.0]), charge=np.zeros((2, 4, 2)))
+        Edges(level=np.array([0.0, 0.1]), charge=np.zeros((2, 4, 2)))
     with pytest.raises(ValueError):
-        Edges(level=np.array([0.0, 0.1]), charge=np.full((2, 4, 2), np.nan))
+        Edges(level=np.array([0.1, 0.0]), charge=np.zeros((2, 6, 2)))
+    with pytest.raises(ValueError):
+        Edges(level=np.array([0.0, 0.1]), charge=np.full((2, 6, 2), np.nan))
+    with pytest.raises(ValueError):
+        Edges(level=np.array([0.0, 0.1]), charge=np.zeros((2, 6, 2)), swap_share=np.nan)
 
 
 def test_peak_state_of_the_ideal_loop():

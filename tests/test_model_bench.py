@@ -44,13 +44,15 @@ def test_block_decks():
         assert "{title}" not in deck and "{vdiff}" not in deck and "{clamp}" not in deck
     assert sweeps.startswith("Monitor ADC model bench: block sweeps\n")
     assert "dc vdiff -0.25 0.25 0.01\n" in sweeps and "dc vstate -1.0 1.0 0.05\n" in sweeps
+    assert "\nnoise v(isense) vdiff " in sweeps
     assert step.startswith("Monitor ADC model bench: integrator step\n")
     assert "sclamp mid xadc.intn clamp 0 clamp_switch\n" in step and "tran 1n 3u\n" in step
 
 
 def test_agreement_grid_holds_the_inputs_and_the_references():
-    sweeps, _ = bench.block_decks("header.spice", "cells.spice", bench.AGREEMENT_VID_SPAN, bench.AGREEMENT_VID_STEP)
-    assert "dc vdiff -0.24 0.24 0.02\n" in sweeps
+    sweeps, _ = bench.block_decks("header.spice", "cells.spice", agreement=True)
+    assert "dc vdiff -0.24 0.24 0.02\n" in sweeps and "dc vstate -0.6 0.6 0.1\n" in sweeps
+    assert "\nnoise " not in sweeps
     grid = np.round(np.arange(-12, 13) * bench.AGREEMENT_VID_STEP, 9)
     for vin_mv in (-200, -180, -120, -60, 0, 60, 120, 180, 200):
         assert np.min(np.abs(grid - vin_mv / 1000)) < 1e-9
@@ -173,7 +175,7 @@ def test_read_measure_not_once_fails(log):
 
 # blocks
 
-def write_blocks(folder, crossing=0.0123, levels=None, excess=None):
+def write_blocks(folder, crossing=0.0123, levels=None, excess=None, swap_v=0.0, swap_share=0.0):
     """Block files of a 3 uS transconductor, leaks of -s/600 Mohm and -s/400 Mohm, a preamp
     that falls through zero at the given state, flat noise, and a period deck's waveform
     with the edges of edge_excess at the levels (the INL grid when None)."""
@@ -194,13 +196,26 @@ def write_blocks(folder, crossing=0.0123, levels=None, excess=None):
     def dc_step(level_mv, chop):
         return (GM * level_mv / 1000 + (-OFFSET_CURRENT if chop else OFFSET_CURRENT)) * 0.5e-6 / c_farad
 
-    write_wave(folder / "period_state.txt", bench.period.sequence(levels), dc_step, excess)
+    write_wave(folder / "period_state.txt", bench.period.sequence(levels), dc_step, excess, swap_v=swap_v,
+               swap_share=swap_share)
 
 
 def edge_excess(kind, level_mv):
     """Excess state change (V) of each edge kind, unequal and level-dependent."""
-    base = {"input_after_direct": 8e-3, "input_after_crossed": -7e-3, "direct": -1.5e-3, "crossed": 2.5e-3}[kind]
+    base = {"input_after_direct": 8e-3, "input_after_crossed": -7e-3, "direct_after_direct": -1.5e-3,
+            "direct_after_crossed": -1.1e-3, "crossed_after_direct": 2.5e-3, "crossed_after_crossed": 2.9e-3}[kind]
     return base * (1 + level_mv / 1000)
+
+
+def measured_kinds(periods):
+    """{(chop, level): kinds} that the period sequence measures."""
+    kinds = {}
+    for index, (level, crossed, chop, measured) in enumerate(periods):
+        if measured:
+            before = "crossed" if periods[index - 1][1] else "direct"
+            own = "crossed" if crossed else "direct"
+            kinds.setdefault((chop, level), set()).update({f"input_after_{before}", f"{own}_after_{before}"})
+    return kinds
 
 
 def test_blocks_core(tmp_path):
@@ -224,19 +239,34 @@ def test_blocks_edges_are_the_excess_times_c(tmp_path):
     core, _, _, _ = bench.blocks(tmp_path)
     levels = np.array(sorted(bench.period.grid_levels()))
     np.testing.assert_allclose(core.edges.level, levels / 1000)
+    measured = measured_kinds(bench.period.sequence(bench.period.grid_levels()))
+    checked = 0
     for chop in (0, 1):
         for index, kind in enumerate(bench.EDGE_KINDS):
-            expected = [edge_excess(kind, level) * core.c_farad for level in levels]
-            np.testing.assert_allclose(core.edges.charge[chop, index], expected, rtol=1e-6, atol=1e-22)
+            for column, level in enumerate(levels):
+                if kind in measured[(bool(chop), level)]:
+                    assert core.edges.charge[chop, index, column] == pytest.approx(
+                        edge_excess(kind, level) * core.c_farad, rel=1e-6, abs=1e-22)
+                    checked += 1
+    assert checked > 100
 
 
 def test_blocks_edges_of_one_input(tmp_path):
     levels = bench.period_levels(120)
-    assert levels == [-120.0, 120.0, 0.0]
+    assert levels == [120.0, 0.0]
     write_blocks(tmp_path, levels=levels)
+    core, comparator, _, spectrum = bench.blocks(tmp_path, levels, noise=False)
+    assert comparator.noise_v_rms == 0.0 and spectrum is None
+    np.testing.assert_allclose(core.edges.level, [0.0, 0.12])
+    assert core.edges.at(1, "crossed_after_crossed", 0.12) == pytest.approx(2.9e-3 * 1.12 * core.c_farad, rel=1e-6)
+
+
+def test_blocks_swap_terms(tmp_path):
+    levels = bench.period_levels(120)
+    write_blocks(tmp_path, levels=levels, swap_v=3e-3, swap_share=0.07)
     core, _, _, _ = bench.blocks(tmp_path, levels)
-    np.testing.assert_allclose(core.edges.level, [-0.12, 0.0, 0.12])
-    assert core.edges.at(1, "crossed", 0.12) == pytest.approx(2.5e-3 * 1.12 * core.c_farad, rel=1e-6)
+    assert core.edges.swap == pytest.approx(3e-3 * core.c_farad, rel=1e-4)
+    assert core.edges.swap_share == pytest.approx(0.07, rel=1e-4)
 
 
 def test_blocks_edges_of_another_grid_fail(tmp_path):

@@ -19,7 +19,8 @@ WINDOW_S = 0.5e-6
 VID = np.linspace(-0.25, 0.25, 51)
 
 # excess of each edge kind (V), unequal so that a swap of kinds or signs shows
-EXCESS = {"input_after_direct": 8e-3, "input_after_crossed": -7e-3, "direct": -1.5e-3, "crossed": 2.5e-3}
+EXCESS = {"input_after_direct": 8e-3, "input_after_crossed": -7e-3, "direct_after_direct": -1.5e-3,
+          "direct_after_crossed": -1.1e-3, "crossed_after_direct": 2.5e-3, "crossed_after_crossed": 2.9e-3}
 
 
 def dc_step(level_mv, chop):
@@ -33,23 +34,73 @@ def excess_of(kind, level_mv):
 
 # read_edges
 
+def measured_kinds(periods):
+    """{(chop, level): kinds} that the sequence measures."""
+    kinds = {}
+    for index, (level, crossed, chop, measured) in enumerate(periods):
+        if measured:
+            before = "crossed" if periods[index - 1][1] else "direct"
+            own = "crossed" if crossed else "direct"
+            kinds.setdefault((chop, level), set()).update({f"input_after_{before}", f"{own}_after_{before}"})
+    return kinds
+
+
 def test_edges_of_the_grid_are_read_back(tmp_path):
     levels = bench.grid_levels()
-    write_wave(tmp_path / "period_state.txt", bench.sequence(levels), dc_step, excess_of)
+    periods = bench.sequence(levels)
+    write_wave(tmp_path / "period_state.txt", periods, dc_step, excess_of)
     table, _ = bench.read_edges(tmp_path, levels, dc_step)
+    measured = measured_kinds(periods)
     for chop in (False, True):
         assert sorted(table[chop]) == sorted(levels)
         for level in levels:
-            for kind in bench.EDGES:
+            for kind in measured[(chop, level)]:
                 assert table[chop][level][kind] == pytest.approx(excess_of(kind, level), abs=1e-9)
+    # the loop takes both references at 0 mV and crosses far more often than not at +120 mV
+    assert {"direct_after_crossed", "crossed_after_direct"} <= measured[(False, 0.0)]
+    assert {"crossed_after_crossed", "input_after_crossed"} <= measured[(False, 120.0)]
+    assert "direct_after_direct" not in measured[(False, 120.0)]
+
+
+def test_a_kind_that_the_loop_does_not_take_is_filled_from_the_same_window_after_the_other_reference(tmp_path):
+    levels = bench.grid_levels()
+    periods = bench.sequence(levels)
+    write_wave(tmp_path / "period_state.txt", periods, dc_step, excess_of)
+    table, _ = bench.read_edges(tmp_path, levels, dc_step)
+    measured = measured_kinds(periods)
+    assert "direct_after_crossed" in measured[(False, 120.0)]
+    assert table[False][120.0]["direct_after_direct"] == pytest.approx(excess_of("direct_after_crossed", 120.0),
+                                                                       abs=1e-9)
+    assert "crossed_after_direct" in measured[(False, -120.0)]
+    assert table[False][-120.0]["crossed_after_crossed"] == pytest.approx(excess_of("crossed_after_direct", -120.0),
+                                                                          abs=1e-9)
+
+
+def test_a_reference_that_a_level_never_takes_comes_from_the_levels_around_it():
+    # +100 and +200 mV take only the crossed reference: their direct kinds come from the
+    # levels that took it, held beyond the last
+    periods = [(0.0, False, False, False), (-100.0, False, False, True), (0.0, True, False, True),
+               (0.0, False, False, True), (100.0, True, False, True), (200.0, True, False, True)]
+    inputs = np.zeros(6)
+    references = np.array([0.0, dc_step(200.0, False) + 5e-3, dc_step(-200.0, False) + 1e-3,
+                           dc_step(200.0, False) + 3e-3, dc_step(-200.0, False) + 2e-3, dc_step(-200.0, False) + 4e-3])
+    table = bench.edge_table(periods, inputs, references, dc_step)
+    assert table[False][-100.0]["direct_after_direct"] == pytest.approx(5e-3)
+    assert table[False][0.0]["direct_after_crossed"] == pytest.approx(3e-3)
+    assert table[False][200.0]["crossed_after_crossed"] == pytest.approx(4e-3)
+    assert table[False][200.0]["crossed_after_direct"] == pytest.approx(4e-3)
+    assert table[False][100.0]["direct_after_direct"] == pytest.approx(3e-3)
+    assert table[False][200.0]["direct_after_crossed"] == pytest.approx(3e-3)
+    assert table[True] == {}
 
 
 def test_edges_of_one_input_with_its_opposite_and_zero(tmp_path):
     levels = [-120.0, 120.0, 0.0]
     write_wave(tmp_path / "period_state.txt", bench.sequence(levels), dc_step, excess_of)
     table, _ = bench.read_edges(tmp_path, levels, dc_step)
-    assert table[True][120.0]["input_after_direct"] == pytest.approx(8e-3 * 1.12, abs=1e-9)
-    assert table[True][-120.0]["crossed"] == pytest.approx(2.5e-3 * 0.88, abs=1e-9)
+    assert table[True][120.0]["input_after_crossed"] == pytest.approx(-7e-3 * 1.12, abs=1e-9)
+    assert table[True][120.0]["crossed_after_crossed"] == pytest.approx(2.9e-3 * 1.12, abs=1e-9)
+    assert table[True][-120.0]["direct_after_direct"] == pytest.approx(-1.5e-3 * 0.88, abs=1e-9)
 
 
 def test_edges_against_a_wrong_dc_curve_differ_by_it(tmp_path):
@@ -57,7 +108,10 @@ def test_edges_against_a_wrong_dc_curve_differ_by_it(tmp_path):
     levels = [-120.0, 120.0, 0.0]
     write_wave(tmp_path / "period_state.txt", bench.sequence(levels), dc_step, excess_of)
     table, _ = bench.read_edges(tmp_path, levels, lambda level, chop: 2 * dc_step(level, chop))
-    assert table[False][120.0]["input_after_direct"] == pytest.approx(8e-3 * 1.12 - dc_step(120.0, False), abs=1e-9)
+    assert table[False][120.0]["input_after_crossed"] == pytest.approx(-7e-3 * 1.12 - dc_step(120.0, False), abs=1e-9)
+    dc = bench.window_dc_step([-0.2, 0.2], [-1e-6, 1e-6], [-2e-6, 2e-6], 2e-12)
+    assert dc(100.0, False) == pytest.approx(0.5e-6 * 0.5e-6 / 2e-12)
+    assert dc(100.0, True) == pytest.approx(1e-6 * 0.5e-6 / 2e-12)
 
 
 def test_periods_off_their_edges_fail(tmp_path):
@@ -82,21 +136,57 @@ def test_a_short_run_fails(tmp_path):
         bench.read_edges(tmp_path, levels, dc_step)
 
 
-def test_edge_table_without_both_references_fails():
-    periods = [(0.0, False, False, False), (0.0, True, False, False), (120.0, False, False, True)]
-    with pytest.raises(ValueError, match="edges"):
+def test_edge_table_without_a_reference_at_any_level_fails():
+    periods = [(0.0, False, False, False), (0.0, True, False, False), (120.0, True, False, True)]
+    with pytest.raises(ValueError, match="edge"):
         bench.edge_table(periods, np.zeros(3), np.zeros(3), dc_step)
 
 
 # sequence and controls
 
-def test_sequence_opens_each_chop_state_with_a_dummy_pair():
-    periods = bench.sequence([-30.0, 30.0])
-    assert len(periods) == 12
-    assert [period[3] for period in periods[:2]] == [False, False]
-    assert [period[2] for period in periods] == [False] * 6 + [True] * 6
-    # direct then crossed for every level
-    assert [period[1] for period in periods] == [False, True] * 6
+def nominal_states(periods):
+    """The nominal state before each period."""
+    steps = [bench.NOMINAL_K * (level / 1000 + (-0.2 if crossed else 0.2)) for level, crossed, _, _ in periods]
+    return np.concatenate([[0.0], np.cumsum(steps)[:-1]])
+
+
+@pytest.mark.parametrize("level", [-180.0, -120.0, -30.0, 0.0, 30.0, 120.0, 180.0])
+def test_each_group_takes_the_rarer_reference_first_and_follows_the_loop(level):
+    periods = bench.sequence([level])
+    states = nominal_states(periods)
+    group = bench.GROUP_PERIODS
+    for chop in (False, True):
+        indices = [index for index, period in enumerate(periods) if period[2] == chop and period[0] == level
+                   and period[3]]
+        assert len(indices) == group - 1
+        # the lead-in at the same level, unmeasured, before the measured periods
+        lead = indices[0] - 1
+        assert periods[lead][0] == level and not periods[lead][3]
+        # every period of the group, lead-in included, takes the loop's reference
+        for index in [lead] + indices:
+            assert periods[index][1] == (states[index] + bench.NOMINAL_K * level / 1000 > 0)
+        # the first measured period takes the rarer reference, the lead-in the common one
+        common = level >= 0
+        assert periods[lead][1] == common and periods[indices[0]][1] != common
+        assert periods[indices[1]][1] == common
+
+
+def test_steering_periods_stay_within_the_input_range_and_the_state_stays_small():
+    periods = bench.sequence(bench.grid_levels())
+    assert all(abs(level) <= 200.0 + 1e-6 for level, _, _, _ in periods)
+    assert np.max(np.abs(nominal_states(periods))) < 2 * bench.NOMINAL_K * 0.2
+    measured = [period for period in periods if period[3]]
+    assert len(measured) == 2 * len(bench.grid_levels()) * (bench.GROUP_PERIODS - 1)
+
+
+def test_the_two_swaps_open_at_0_mv_at_states_a_reference_step_apart():
+    for levels in ([-120.0, 120.0, 0.0], bench.grid_levels(), [0.0]):
+        periods = bench.sequence(levels)
+        swaps = bench.swap_indices(periods)
+        assert len(swaps) == 2 and all(periods[index][0] == 0.0 for index in swaps)
+        states = np.cumsum([bench.NOMINAL_K * (level / 1000 + (-0.2 if crossed else 0.2))
+                            for level, crossed, _, _ in periods])
+        assert abs(states[swaps[1] - 1] - states[swaps[0] - 1]) > 0.5 * bench.NOMINAL_K * 0.2
 
 
 def test_grid_levels_come_in_pairs_with_zero_last():
@@ -121,10 +211,12 @@ def test_controls_follow_the_controller_sequence():
     # period 1 crosses the reference, period 0 does not
     assert level_at("vsel_refd_q", first + 0.7e-6) == 1.8 and level_at("vsel_refx_q", first + 0.7e-6) == 0.0
     assert level_at("vsel_refx_q", first + 1.7e-6) == 1.8 and level_at("vsel_refd_q", first + 1.7e-6) == 0.0
-    # chop high from the second half
-    half = len(periods) // 2
-    assert level_at("vchop_q", first + (half - 0.5) * 1e-6) == 0.0
-    assert level_at("vchop_q", first + (half + 0.5) * 1e-6) == 1.8
+    # chop high from the first swap, low for one period before the second
+    swap, second = bench.swap_indices(periods)
+    assert level_at("vchop_q", first + (swap - 0.5) * 1e-6) == 0.0
+    assert level_at("vchop_q", first + (swap + 0.5) * 1e-6) == 1.8
+    assert level_at("vchop_q", first + (second - 0.5) * 1e-6) == 0.0
+    assert level_at("vchop_q", first + (second + 0.5) * 1e-6) == 1.8
     assert end == pytest.approx(first + len(periods) * 1e-6)
 
     # the input of a measured period at +120 mV differentially
@@ -182,24 +274,54 @@ def test_fraction_error_is_zero_without_edges():
 def test_fraction_error_of_an_extra_charge_on_every_reference_window():
     # q on both references adds q to every period: N q / (2 K Vref) LSB
     q = 1e-3
-    table = {False: {120.0: {"input_after_direct": 0.0, "input_after_crossed": 0.0, "direct": q, "crossed": q}}}
+    table = {False: {120.0: {kind: (0.0 if kind.startswith("input") else q) for kind in bench.EDGES}}}
     code_step = 2 * dc_step(200.0, False)
     assert bench.fraction_error_lsb(table, dc_step, 120.0, False) == pytest.approx(64 * q / code_step, rel=1e-9)
-    table[False][120.0]["crossed"] = -q
+    for kind in ("crossed_after_direct", "crossed_after_crossed"):
+        table[False][120.0][kind] = -q
     # -q on the crossed reference shrinks the code step instead
     expected = 64 * ((dc_step(120.0, False) + dc_step(200.0, False) + q) / (code_step + 2 * q) - 0.8)
     assert bench.fraction_error_lsb(table, dc_step, 120.0, False) == pytest.approx(expected, rel=1e-9)
 
 
-def test_swap_excess_is_the_first_window_after_the_swap(tmp_path):
-    levels = [-120.0, 120.0, 0.0]
+def test_fraction_error_weighs_each_kind_by_the_loop():
+    # at +120 mV the loop crosses 80 % of the periods, 60 % of them after a crossed one
+    shares = bench.loop_shares(120.0)
+    assert shares[(True, True)] == pytest.approx(0.6, abs=0.01)
+    assert shares[(False, True)] == pytest.approx(0.2, abs=0.01)
+    assert shares[(True, False)] == pytest.approx(0.2, abs=0.01)
+    assert shares[(False, False)] == pytest.approx(0.0, abs=0.01)
+    q = 1e-3
+    table = {False: {120.0: {kind: 0.0 for kind in bench.EDGES}}}
+    table[False][120.0]["input_after_crossed"] = q
+    code_step = 2 * dc_step(200.0, False)
+    assert bench.fraction_error_lsb(table, dc_step, 120.0, False) == pytest.approx(64 * 0.8 * q / code_step, rel=0.02)
+
+
+@pytest.mark.parametrize("levels", [[-120.0, 120.0, 0.0], [0.0]])
+def test_swap_terms_are_read_from_the_two_swaps(tmp_path, levels):
     periods = bench.sequence(levels)
-    write_wave(tmp_path / "period_state.txt", periods, dc_step, excess_of, swap_v=4e-3)
-    _, swap = bench.read_edges(tmp_path, levels, dc_step)
-    assert swap == pytest.approx(4e-3, abs=1e-9)
+    write_wave(tmp_path / "period_state.txt", periods, dc_step, excess_of, swap_v=4e-3, swap_share=0.08)
+    _, (excess, share) = bench.read_edges(tmp_path, levels, dc_step)
+    assert excess == pytest.approx(4e-3, abs=1e-7)
+    assert share == pytest.approx(0.08, abs=1e-5)
+    write_wave(tmp_path / "period_state.txt", periods, dc_step, excess_of, swap_v=-2e-3, swap_share=-0.03)
+    _, (excess, share) = bench.read_edges(tmp_path, levels, dc_step)
+    assert excess == pytest.approx(-2e-3, abs=1e-7)
+    assert share == pytest.approx(-0.03, abs=1e-5)
 
 
-def test_swap_after_anything_but_zero_and_the_crossed_reference_fails():
-    periods = bench.sequence([0.0, 120.0])
+def test_swaps_that_are_not_two_or_not_at_zero_fail():
+    periods = bench.sequence([0.0])
+    steps = np.zeros(len(periods))
+    table = {True: {0.0: {kind: 0.0 for kind in bench.EDGES}}}
     with pytest.raises(ValueError, match="swap"):
-        bench.swap_excess(periods, np.zeros(len(periods)), dc_step)
+        bench.swap_terms(periods[:-2], steps, steps, dc_step, table)
+    moved = list(periods)
+    index = bench.swap_indices(periods)[1]
+    moved[index] = (30.0,) + moved[index][1:]
+    with pytest.raises(ValueError, match="swap"):
+        bench.swap_terms(moved, steps, steps, dc_step, table)
+    # two swaps at the same state give no slope
+    with pytest.raises(ValueError, match="apart"):
+        bench.swap_terms(periods, steps, steps, dc_step, table)
