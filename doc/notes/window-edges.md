@@ -40,18 +40,29 @@ The fraction near a code edge (doc/notes/fraction-near-code-edge.md) is the same
 
 ## The model
 
-model/adc.py now adds each window's edge charge at the start of the window, from the table of the period bench at the level of the input, in the chop state of the period. At the swap it takes the chop-low edge of the input -v after the last reference, with the opposite sign, plus the swap's own charge. At the seven inputs of the conversion row at tt (`signoff sim signoff/adc.toml model --corner tt --at vin_mv=-180,-120,-60,0,60,120,180`, extracted core, 2026-12-24) the fractional codes at n = 6 were:
+model/adc.py adds each window's edge charge at the start of the window, from the table of the period bench at the level of the input, in the chop state of the period. The table has six kinds: an input window after the direct or the crossed reference, and a reference window, direct or crossed, in a period whose input window followed the direct or the crossed reference. At the swap the model takes the chop-low edge of the input -v after the last reference with the opposite sign, which is the chop-high edge of the input v after the other reference, plus the swap's own excess, less a share of the state (below).
 
-| Input (mV) | -180 | -120 | -60 | 0 | +60 | +120 | +180 |
-|---|---|---|---|---|---|---|---|
-| Transistors | 3.1206 | 12.5332 | 22.2766 | 32.0745 | 41.7475 | 51.4899 | 60.9063 |
-| Model with the edges | 3.0579 | 12.5505 | 22.2868 | 32.0716 | 41.7201 | 51.4705 | 61.0094 |
-| Model on DC curves | 3.1867 | 12.8127 | 22.4439 | 32.0028 | 41.5561 | 51.1873 | 60.8133 |
-| Difference with the edges (LSB) | -0.063 | +0.017 | +0.010 | -0.003 | -0.027 | -0.019 | +0.103 |
+The first version of the table, from two-period groups with the references forced direct then crossed, agreed with the transistors within 0.03 LSB from -120 to +120 mV at tt but missed by 0.103 LSB at +180 mV. Reading every window of the transistor conversions at ±180 mV against the same DC curves (the agreement runs' own state.txt, 2026-12-24) showed two causes:
 
-The model with the edges is within 0.03 LSB from -120 to +120 mV, where the model on DC curves was up to 0.30 LSB off, but it overcorrects at +180 mV by 0.103 LSB, just over the 0.1 LSB of the row model_fraction_agreement, and by 0.063 LSB at -180 mV. Near full scale almost every period takes the same reference, and the state of a conversion there differs from that of the period deck's two-period groups, whose edges the model uses. The row stands on the open list with these figures.
+- The chop swap moves the state by minus 8.5 % of the state it finds, on top of the spilled edge. Over the seven conversions at tt the swap window's excess fell on one line against the state at the swap, -0.085 to -0.090 mV per mV. The output crossing connects each capacitor to the transconductor output that sat at the other capacitor's voltage, so their charges share: 2 C_par / C = 8.5 % is about 110 fF of cascode drains and wiring on each output. The period deck's single swap was taken at one state, so a conversion at +180 mV, which swaps at +125 mV of state, was 10.5 mV of state off.
+- The reference window after an input window at ±180 mV carried 0.3 mV less in the conversions than in the deck. The deck's forced references often disagreed with the comparator's own decision, and windows with a disagreeing decision carried up to 0.25 mV less (a copy of the deck with a state shift planted by an ideal current pulse, 2026-12-24). The edges also move with the state by about -0.002 mV per mV at ±180 mV, which the model leaves out.
 
-Three versions of the model were compared with the transistors on the way: the DC curves alone (0.30 LSB at +120 mV at tt), the edge charges without the chop swap (-0.09 LSB at +120 mV and -0.08 LSB at 0 mV at tt, since the swap's 18 mV was missing), and the edge charges with the swap in the transconductor's own frame (above). A period deck whose groups hold the state where a conversion at that input keeps it is the next step.
+The period deck was rebuilt for both. Each level is now converted for a group of five periods whose references follow an ideal first-order loop with a nominal K of 0.65, so every decision agrees with the comparator's. A steering period at whatever input level is needed brings the nominal state to the point where the loop at that level takes its rarer reference right after the lead-in, so each group measures every kind that a conversion at that level has, and the first period of the group (the lead-in) is not measured. A reference kind that a level never takes (a direct reference after a direct one above 0 mV) takes the same reference after the other one; an input kind missing at a level lies on the line through the levels that have it. The deck ends with a second swap one reference step of state away from the first, and the two swaps give the swap's own excess and its share of the state. An agreement run now measures its own input and 0 mV only.
+
+At the inputs of the row model_fraction_agreement (`signoff sim signoff/adc.toml model --corner tt --at vin_mv=180,-180,120,0` and `--corner ss_cold,ff_hot --at vin_mv=180,-180`, extracted core, 2026-12-24) the fractional codes at n = 6 were:
+
+| Corner, input (mV) | Transistors | Model | Model on DC curves | Difference (LSB) |
+|---|---|---|---|---|
+| tt, -180 | 3.1206 | 3.1338 | 3.1867 | 0.013 |
+| tt, 0 | 32.075 | 32.075 | 32.003 | 0.000 |
+| tt, +120 | 51.490 | 51.490 | 51.187 | 0.000 |
+| tt, +180 | 60.906 | 60.883 | 60.813 | 0.023 |
+| ss_cold, -180 | 2.9362 | 2.9509 | 3.0696 | 0.015 |
+| ss_cold, +180 | 61.085 | 61.080 | 60.930 | 0.006 |
+| ff_hot, -180 | 3.1730 | 3.1668 | 3.2072 | 0.006 |
+| ff_hot, +180 | 60.854 | 60.849 | 60.793 | 0.005 |
+
+The swap took 8.49 %, 8.07 % and 9.30 % of the state at tt, ss_cold and ff_hot. Four versions of the model were compared with the transistors on the way: the DC curves alone (0.30 LSB at +120 mV at tt), the edge charges without the chop swap (0.09 LSB at +120 mV and 0.08 LSB at 0 mV at tt), the edge charges with the swap from two-period groups (0.103 LSB at +180 mV at tt, 0.135 LSB at ff_hot), and the loop groups with six kinds and the swap's share of the state (above).
 
 ## Attempts at the circuit
 
