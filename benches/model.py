@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 import conversion_fraction  # noqa: E402
 import converter_runs  # noqa: E402
 import period  # noqa: E402
-from model.adc import (EDGE_KINDS, Comparator, Core, Edges, convert, endpoint_inl_lsb,  # noqa: E402
+from model.adc import (EDGE_KINDS, VREF_V, Comparator, Core, Edges, convert, endpoint_inl_lsb,  # noqa: E402
                        transition_noise_lsb, transitions)
 
 # In ngspice's HSPICE compatibility mode (ngbehavior=hsa, as the runs are set up) every
@@ -31,10 +31,8 @@ STEP_INPUT_V = 0.2
 INL_BITS = 10
 
 # A conversion at one input takes the current only at that input, at 0 and at the
-# references, so the agreement runs sweep a grid of 20 mV that holds all seven inputs
-# of the row and both references exactly.
-AGREEMENT_VID_SPAN = 0.24
-AGREEMENT_VID_STEP = 0.02
+# references, so an agreement run takes those points alone.
+IV_SWEEP = "dc vdiff {start} {stop} {step}\nlet idiff = 2*i(vstate)\nwrdata {name}.txt idiff\n"
 # A conversion at n = 6 keeps the state within 2.25 K Vref, 0.45 V at K = 1, and the
 # leak is straight enough for 0.1 V steps there. Its model runs without noise, so the
 # agreement runs leave the noise analyses out.
@@ -62,10 +60,7 @@ hsense isense 0 vstate 2
 
 SWEEPS = """
 * transconductor I-V with the state held at zero, and the output sweep at zero input
-dc vdiff -{vid_span} {vid_span} {vid_step}
-let idiff = 2*i(vstate)
-wrdata iv_low.txt idiff
-dc vstate -{state_span} {state_span} {state_step}
+{iv_low}dc vstate -{state_span} {state_span} {state_step}
 let idiff = 2*i(vstate)
 let preamp = v(xadc.xcomparator.pre_a) - v(xadc.xcomparator.pre_b)
 wrdata state_low.txt idiff preamp
@@ -73,10 +68,7 @@ wrdata state_low.txt idiff preamp
 * the same sweeps with the crossings swapped, same mismatch draw
 alterparam chop_state = 1
 reset
-dc vdiff -{vid_span} {vid_span} {vid_step}
-let idiff = 2*i(vstate)
-wrdata iv_high.txt idiff
-dc vstate -{state_span} {state_span} {state_step}
+{iv_high}dc vstate -{state_span} {state_span} {state_step}
 let idiff = 2*i(vstate)
 wrdata state_high.txt idiff
 """
@@ -111,22 +103,36 @@ meas tran step_end find state at=2.5005u
 """
 
 
-def block_decks(header, netlist, agreement=False):
+def iv_points(name, vin_mv=None):
+    """The I-V analyses of one chop state into name.txt: the INL sweep, or for one input
+    the references and 0, and the input into name_input.txt."""
+    if vin_mv is None:
+        return IV_SWEEP.format(start=-VID_SPAN, stop=VID_SPAN, step=VID_STEP, name=name)
+    text = IV_SWEEP.format(start=-VREF_V, stop=VREF_V, step=VREF_V, name=name)
+    vin = float(vin_mv) / 1000
+    if not -VREF_V < vin < VREF_V:
+        raise ValueError(f"vin_mv = {vin_mv} lies outside the references")
+    if vin != 0:
+        text += IV_SWEEP.format(start=f"{vin:.6g}", stop=f"{vin:.6g}", step=0.1, name=name + "_input")
+    return text
+
+
+def block_decks(header, netlist, vin_mv=None):
     """The sweep deck and the step deck of the converter netlist, for the INL or, with
-    agreement, for one conversion at n = 6."""
+    vin_mv, for one conversion at n = 6."""
     common = dict(header=header, netlist=netlist, root=ROOT, step_input=STEP_INPUT_V)
-    if agreement:
-        grids = dict(vid_span=AGREEMENT_VID_SPAN, vid_step=AGREEMENT_VID_STEP, state_span=AGREEMENT_STATE_SPAN,
-                     state_step=AGREEMENT_STATE_STEP, noise="")
+    grids = dict(iv_low=iv_points("iv_low", vin_mv), iv_high=iv_points("iv_high", vin_mv))
+    if vin_mv is not None:
+        grids.update(state_span=AGREEMENT_STATE_SPAN, state_step=AGREEMENT_STATE_STEP, noise="")
     else:
-        grids = dict(vid_span=VID_SPAN, vid_step=VID_STEP, state_span=STATE_SPAN, state_step=STATE_STEP, noise=NOISE)
+        grids.update(state_span=STATE_SPAN, state_step=STATE_STEP, noise=NOISE)
     sweeps = SWEEPS.format(**grids)
     return (CIRCUIT.format(title="Monitor ADC model bench: block sweeps", clamp=SWEEP_CLAMP, analyses=sweeps, **common),
             CIRCUIT.format(title="Monitor ADC model bench: integrator step", clamp=STEP_CLAMP, analyses=STEP, **common))
 
 
-def read_columns(path, columns):
-    """wrdata rows: pairs of sweep value and vector, one pair per vector."""
+def read_columns(path, columns, least=4):
+    """wrdata rows: pairs of sweep value and vector, one pair per vector, at least least rows."""
     rows = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         if not line.strip():
@@ -138,7 +144,7 @@ def read_columns(path, columns):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise ValueError(f"{path}:{number}: not a number in {line!r}") from None
-    if len(rows) < 4:
+    if len(rows) < least:
         raise ValueError(f"{path}: {len(rows)} rows")
     data = np.array(rows)
     sweep = data[:, 0]
@@ -201,13 +207,28 @@ def edges_from_table(table, swap, c_farad):
     return Edges(level=np.array(levels) / 1000, charge=charge, swap=excess * c_farad, swap_share=share)
 
 
-def blocks(folder, levels_mv=None, noise=True):
+def read_iv(folder, name, vin_mv):
+    """The I-V points of one chop state, with the agreement run's input among them."""
+    if vin_mv is None:
+        vid, (current,) = read_columns(folder / f"{name}.txt", 1)
+        return vid, current
+    vid, (current,) = read_columns(folder / f"{name}.txt", 1, least=3)
+    if float(vin_mv) != 0:
+        at, (value,) = read_columns(folder / f"{name}_input.txt", 1, least=1)
+        if at.size != 1 or abs(at[0] - float(vin_mv) / 1000) > 1e-9:
+            raise ValueError(f"{name}_input.txt holds {at} V, not the input {vin_mv} mV alone")
+        order = np.argsort(np.append(vid, at))
+        vid, current = np.append(vid, at)[order], np.append(current, value)[order]
+    return vid, current
+
+
+def blocks(folder, levels_mv=None, vin_mv=None):
     """Core and comparator of the model from the block deck's files and log, with the
-    window edges of the period deck at levels_mv (the INL grid when None). Without
-    noise the comparator is quiet and no noise spectrum is read."""
+    window edges of the period deck at levels_mv (the INL grid when None). For one
+    input vin_mv the comparator is quiet and no noise spectrum is read."""
     log = (folder / "step.log").read_text()
-    vid, (i_low,) = read_columns(folder / "iv_low.txt", 1)
-    vid_high, (i_high,) = read_columns(folder / "iv_high.txt", 1)
+    vid, i_low = read_iv(folder, "iv_low", vin_mv)
+    vid_high, i_high = read_iv(folder, "iv_high", vin_mv)
     state, (out_low, preamp) = read_columns(folder / "state_low.txt", 2)
     state_high, (out_high,) = read_columns(folder / "state_high.txt", 1)
     if not (np.array_equal(vid, vid_high) and np.array_equal(state, state_high)):
@@ -223,7 +244,7 @@ def blocks(folder, levels_mv=None, noise=True):
 
     # lat_a falls, and comp rises, when pre_a is below pre_b
     comparator_offset = -converter_runs.zero_crossing(state, preamp)
-    if not noise:
+    if vin_mv is not None:
         return core, Comparator(offset_v=comparator_offset, noise_v_rms=0.0), step / STEP_INPUT_V, None
     freq, (output_density, input_density) = read_columns(folder / "noise_comparator.txt", 2)
     comparator = Comparator(offset_v=comparator_offset, noise_v_rms=sampled_noise(freq, output_density, input_density))
@@ -243,11 +264,7 @@ def main():
 
     # the period deck's own DC and step decks repeat the sweeps and step below
     agreement = vin_mv is not None
-    sweeps, step = block_decks(header, netlist, agreement)
-    if agreement:
-        on_grid = float(vin_mv) / 1000 / AGREEMENT_VID_STEP
-        if abs(on_grid - round(on_grid)) > 1e-9:
-            raise ValueError(f"vin_mv = {vin_mv} is not on the agreement runs' {1000 * AGREEMENT_VID_STEP:g} mV grid")
+    sweeps, step = block_decks(header, netlist, vin_mv)
     decks = [("sweeps.sp", sweeps), ("step.sp", step),
              ("periods.sp", dict(period.decks(header, netlist, vdd, levels_mv))["periods.sp"])]
     if agreement:
@@ -269,7 +286,7 @@ def main():
                 process.kill()
             raise
 
-    core, comparator, k, spectrum = blocks(folder, levels_mv, noise=not agreement)
+    core, comparator, k, spectrum = blocks(folder, levels_mv, vin_mv)
     dc_core = replace(core, edges=None)
     print(f"k = {k:.4f}")
     print(f"c_pf = {core.c_farad * 1e12:.4f}")

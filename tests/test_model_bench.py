@@ -49,13 +49,16 @@ def test_block_decks():
     assert "sclamp mid xadc.intn clamp 0 clamp_switch\n" in step and "tran 1n 3u\n" in step
 
 
-def test_agreement_grid_holds_the_inputs_and_the_references():
-    sweeps, _ = bench.block_decks("header.spice", "cells.spice", agreement=True)
-    assert "dc vdiff -0.24 0.24 0.02\n" in sweeps and "dc vstate -0.6 0.6 0.1\n" in sweeps
+def test_agreement_decks_take_the_references_zero_and_the_input():
+    sweeps, _ = bench.block_decks("header.spice", "cells.spice", vin_mv="120")
+    assert sweeps.count("dc vdiff -0.2 0.2 0.2\n") == 2 and sweeps.count("dc vdiff 0.12 0.12 0.1\n") == 2
+    assert "wrdata iv_low_input.txt idiff\n" in sweeps and "wrdata iv_high_input.txt idiff\n" in sweeps
+    assert "dc vstate -0.6 0.6 0.1\n" in sweeps
     assert "\nnoise " not in sweeps
-    grid = np.round(np.arange(-12, 13) * bench.AGREEMENT_VID_STEP, 9)
-    for vin_mv in (-200, -180, -120, -60, 0, 60, 120, 180, 200):
-        assert np.min(np.abs(grid - vin_mv / 1000)) < 1e-9
+    sweeps, _ = bench.block_decks("header.spice", "cells.spice", vin_mv="0")
+    assert "_input.txt" not in sweeps
+    with pytest.raises(ValueError):
+        bench.block_decks("header.spice", "cells.spice", vin_mv="200")
 
 
 # sampled_noise and check_spectrum
@@ -255,10 +258,33 @@ def test_blocks_edges_of_one_input(tmp_path):
     levels = bench.period_levels(120)
     assert levels == [120.0, 0.0]
     write_blocks(tmp_path, levels=levels)
-    core, comparator, _, spectrum = bench.blocks(tmp_path, levels, noise=False)
+    write_agreement_iv(tmp_path, 0.12)
+    core, comparator, _, spectrum = bench.blocks(tmp_path, levels, vin_mv="120")
     assert comparator.noise_v_rms == 0.0 and spectrum is None
+    np.testing.assert_allclose(core.vid, [-0.2, 0.0, 0.12, 0.2])
+    np.testing.assert_allclose(core.i_high, GM * core.vid - OFFSET_CURRENT)
     np.testing.assert_allclose(core.edges.level, [0.0, 0.12])
     assert core.edges.at(1, "crossed_after_crossed", 0.12) == pytest.approx(2.9e-3 * 1.12 * core.c_farad, rel=1e-6)
+
+
+def write_agreement_iv(folder, vin):
+    """The I-V points of an agreement run: the references and 0, and the input apart."""
+    points = np.array([-0.2, 0.0, 0.2])
+    write_wrdata(folder / "iv_low.txt", points, GM * points + OFFSET_CURRENT)
+    write_wrdata(folder / "iv_high.txt", points, GM * points - OFFSET_CURRENT)
+    write_wrdata(folder / "iv_low_input.txt", [vin], [GM * vin + OFFSET_CURRENT])
+    write_wrdata(folder / "iv_high_input.txt", [vin], [GM * vin - OFFSET_CURRENT])
+
+
+def test_blocks_of_an_agreement_run_without_its_input_or_at_another_fail(tmp_path):
+    levels = bench.period_levels(120)
+    write_blocks(tmp_path, levels=levels)
+    write_agreement_iv(tmp_path, 0.1)
+    with pytest.raises(ValueError):
+        bench.blocks(tmp_path, levels, vin_mv="120")
+    (tmp_path / "iv_low_input.txt").unlink()
+    with pytest.raises(OSError):
+        bench.blocks(tmp_path, levels, vin_mv="120")
 
 
 def test_blocks_swap_terms(tmp_path):

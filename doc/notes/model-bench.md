@@ -12,7 +12,7 @@ The model (model/adc.py) follows the converter clock by clock: per clock the sta
 | Window edges | the period deck (benches/period.py) at the same corner: the state change of every window, less the DC current times T/2 over C, in groups of periods whose references follow an ideal loop at 0, ±30, ±60, ±90, ±120, ±150, ±180 and ±200 mV in both chop states, for an input window after each reference and a reference window of each sign after an input window that followed each reference; the chop swap's own excess and its share of the state from two swaps; an agreement run measures its own input and 0 mV |
 | Transconductor noise | .noise of Iop - Ion referred to the input, 1 Hz to 100 MHz, weighted by the conversion's filter (both halves of every period, sign flipped at the chop) |
 
-Per window the model adds the edge charge at the window's start, at the input level of the period and in its chop state (doc/notes/window-edges.md). With vin_mv set, a transistor conversion at n = 6 from the same netlist runs after the sweeps, agreement_lsb is the difference of the two codes, and fraction_agreement_lsb the difference of the fractional codes, the model's read from its own period steps as benches/conversion_fraction.py reads the transistors'. Both conversions of the model are then noise-free, as the transient is, so an agreement run leaves the noise analyses out. Its input sweep has a 20 mV grid that holds its input and both references exactly, and its state sweep runs over ±0.6 V in 0.1 V steps, which holds the 2.25 K Vref that a conversion at n = 6 reaches. The agreement runs take their decks one at a time, because signoff already keeps one run on every core; the three INL runs take theirs side by side. inl_dc_lsb is the INL of the same model without the edge charges, printed for comparison.
+Per window the model adds the edge charge at the window's start, at the input level of the period and in its chop state (doc/notes/window-edges.md). With vin_mv set, a transistor conversion at n = 6 from the same netlist runs after the sweeps, agreement_lsb is the difference of the two codes, and fraction_agreement_lsb the difference of the fractional codes, the model's read from its own period steps as benches/conversion_fraction.py reads the transistors'. Both conversions of the model are then noise-free, as the transient is, so an agreement run leaves the noise analyses out. It takes the transconductor's current at its input, at 0 and at both references alone, which is all that a conversion at one input uses, and its state sweep runs over ±0.6 V in 0.1 V steps, which holds the 2.25 K Vref that a conversion at n = 6 reaches. The agreement runs take their decks one at a time, because signoff already keeps one run on every core; the three INL runs take theirs side by side. inl_dc_lsb is the INL of the same model without the edge charges, printed for comparison.
 
 Whole transistor conversions at n = 8 and 10 at tt and ss_cold are set against the model's codes by `make inl-transistors`, outside CI, into doc/notes/inl-transistors.md; that record has not been run on this design yet.
 
