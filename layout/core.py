@@ -36,7 +36,7 @@ FLOORPLAN = [
     ("xota", "d:xmt1a xmt2b xmpba xmt1b d:xmt1a xmpn "
              "d:xm3a1 xm3a1 xm3a2 xm4a1 xm4a2 xm4b1 xm4b2 xm3b1 xm3b2 d:xm3a1"),
     ("xota", "d:xmt1a xmtc2 xmt1c xmt2c d:xmt1a xmpnc "
-             "d:xmc3a1 xmc3a1 xmc3a2 xmc4a1 xmc4a2 xmc4b1 xmc4b2 xmc3b1 xmc3b2 d:xmc3a1"),
+             "d:xmc3a xmc3a xmc4a xmc4b xmc3b d:xmc3a"),
     # input pairs ABBA, each half in a well on its own source
     ("xota", "d:xm1/2 xm1/2 xm2/2 xm2/2 xm1/2 d:xm1/2 "
              "d:xmc1/2 xmc1/2 xmc2/2 xmc2/2 xmc1/2 d:xmc1/2"),
