@@ -61,27 +61,27 @@ xm1 f1 inp s1 s1 sky130_fd_pr__pfet_01v8_lvt w=23 l=8 ad=6.67 as=6.67 pd=46.58 p
 xm2 f2 inn s2 s2 sky130_fd_pr__pfet_01v8_lvt w=23 l=8 ad=6.67 as=6.67 pd=46.58 ps=46.58
 
 * degeneration in triode, gates on the inputs, shared well on the midpoint
-* W/L ratio of about 2.7 to xm1 sets Gm, together with the opposing cell below.
-* Each device is four 1.6/1.52 um units, two in series by two in parallel. As a single unit
+* W/L ratio of about 2.9 to xm1 sets Gm, together with the opposing cell below.
+* Each device is four 1.34/1.35 um units, two in series by two in parallel. As a single unit
 * its Vth mismatch left Vnull alone but tilted Gm between positive and negative inputs, so
-* the reference half of a conversion saw a different offset. The short units sit 45 to
-* 56 mV below xm1 in Vth, which sets how the cubic term of this cell moves over the
-* corners. Keep L inside the 1.5 to 2 um model bin. The 1.6 um width holds Gm near
-* 3.4 uS against the lighter opposing degeneration.
-xm3a1 d3a1 inp s1 x sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1.52 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm3a2 x inp d3a1 x sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1.52 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm3b1 d3b1 inp s1 x sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1.52 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm3b2 x inp d3b1 x sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1.52 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* the reference half of a conversion saw a different offset. The short units sit 50 to
+* 65 mV below xm1 in Vth, which sets how the cubic term of this cell moves over the
+* corners. Keep L inside the 1 to 1.5 um model bin. The short L also keeps the gate area
+* on the midpoint x small (see xmc3 below).
+xm3a1 d3a1 inp s1 x sky130_fd_pr__pfet_01v8_lvt w=1.34 l=1.35 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xm3a2 x inp d3a1 x sky130_fd_pr__pfet_01v8_lvt w=1.34 l=1.35 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xm3b1 d3b1 inp s1 x sky130_fd_pr__pfet_01v8_lvt w=1.34 l=1.35 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xm3b2 x inp d3b1 x sky130_fd_pr__pfet_01v8_lvt w=1.34 l=1.35 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
 * matches xm3
-xm4a1 d4a1 inn s2 x sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1.52 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm4a2 x inn d4a1 x sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1.52 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm4b1 d4b1 inn s2 x sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1.52 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm4b2 x inn d4b1 x sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1.52 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm4a1 d4a1 inn s2 x sky130_fd_pr__pfet_01v8_lvt w=1.34 l=1.35 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xm4a2 x inn d4a1 x sky130_fd_pr__pfet_01v8_lvt w=1.34 l=1.35 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xm4b1 d4b1 inn s2 x sky130_fd_pr__pfet_01v8_lvt w=1.34 l=1.35 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xm4b2 x inn d4b1 x sky130_fd_pr__pfet_01v8_lvt w=1.34 l=1.35 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
 
 * A Krummenacher cell compresses as vid^2/(8 Vov^2), and the headroom allows only about
 * 0.25 V of overdrive. A second, weaker cell at a third of the tail current is therefore
 * connected with its outputs crossed. It compresses sooner, so its subtracted current cancels
-* most of the cubic term of the main cell (odd-part Gm linearity 0.10 to 0.17 % instead of
+* most of the cubic term of the main cell (odd-part Gm linearity 0.05 to 0.21 % instead of
 * 1.5 to 3.7 %).
 
 * opposing cell tails, one PMOS unit (1 uA) each
@@ -95,19 +95,19 @@ xmc1 f2 inp sc1 sc1 sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.5
 * matches xmc1
 xmc2 f1 inn sc2 sc2 sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
-* opposing cell degeneration, two 1.56/3 um units in parallel each
-* W/L ratio of about 1.7 to xmc1. The units in the 2 to 4 um bin sit 41 to 44 mV below
-* xmc1 in Vth at every corner, against 45 to 56 mV in xm3, which keeps the cancellation
+* opposing cell degeneration, two 1.42/3 um units in parallel each
+* W/L ratio of about 1.85 to xmc1. The units in the 2 to 4 um bin sit 42 to 46 mV below
+* xmc1 in Vth at every corner, against 50 to 65 mV in xm3, which keeps the cancellation
 * from ss_cold to ff_hot (see doc/notes/core-linearity.md). Keep L inside the 2 to 4 um
-* model bin.
+* model bin. The cancellation moves by about 0.1 % of Gm linearity for 2 % of W.
 * Keep the gate area small. The midpoint xc moves at every window edge, because its DC
 * voltage is an even function of the input, and the charge that moves it made most of the
 * bow of the edges with four times this area (doc/notes/degeneration-midpoint.md).
-xmc3a xc inp sc1 xc sky130_fd_pr__pfet_01v8_lvt w=1.56 l=3 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
-xmc3b xc inp sc1 xc sky130_fd_pr__pfet_01v8_lvt w=1.56 l=3 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xmc3a xc inp sc1 xc sky130_fd_pr__pfet_01v8_lvt w=1.42 l=3 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmc3b xc inp sc1 xc sky130_fd_pr__pfet_01v8_lvt w=1.42 l=3 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
 * matches xmc3
-xmc4a xc inn sc2 xc sky130_fd_pr__pfet_01v8_lvt w=1.56 l=3 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
-xmc4b xc inn sc2 xc sky130_fd_pr__pfet_01v8_lvt w=1.56 l=3 ad=0.4524 as=0.4524 pd=3.7 ps=3.7
+xmc4a xc inn sc2 xc sky130_fd_pr__pfet_01v8_lvt w=1.42 l=3 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
+xmc4b xc inn sc2 xc sky130_fd_pr__pfet_01v8_lvt w=1.42 l=3 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
 
 * fold sinks, six NMOS units (6 uA) each: 3 uA and 1 uA from the two cells, 2 uA output branch
 xmn1a g1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
