@@ -28,7 +28,8 @@ The block is 135.7 x 322.2 um (43,700 um2), rows of transistors above the capaci
 | tails xmt1a-c (s1), xmt2a-c (s2) | 3 x 3 Latin square over rows 1 to 3, so that both sides have their centroid in the middle. The opposing-cell tails xmtc1 and xmtc2 sit on the other diagonal, point-symmetric about the bias diode xmpba in the centre |
 | input pair xm1/xm2 | A BB A, one well for each A half and one shared by the B halves, each on its own source |
 | opposing pair xmc1/xmc2 | C DD C, wells as above |
-| degeneration xm3/xm4, xmc3/xmc4 | series pairs as units, A B B A in the shared wells x and xc |
+| degeneration xm3/xm4 | series pairs as units, A B B A in the shared well x |
+| degeneration xmc3/xmc4 | parallel units, A B B A in the shared well xc, a dummy at each end |
 | fold sinks xmn1a-f, xmn2a-f | A B B A, B A A B, A B B A over three rows |
 | fixed output sources xmp1a/xmp2a | A B B A, with the halves of xmpbt at both ends |
 | controlled sources xmp1b/xmp2b, loads xmla/xmlb | L A B M M B A L (L = xmla, M = xmlb), mirror-symmetric |

@@ -31,10 +31,13 @@ What moves with the corner is the gap between the Vth of the short triode units 
 | 5 | Pairs 23/8 and 14/8 um, units 1.55/1.52 and 1.99/1.98 um (same bins) | 0.21, 0.25, 0.23 | 3.38 | 0.74, 0.76, 0.75 | 2.6, 1.5, 2.8 | 9.2 |
 | 6 | As 5, units 1.37/1.52 um in the main cell and 2.72/3.4 um (2 to 4 um bin) in the opposing cell | 0.13, 0.19, 0.12 | 3.37 | 0.74, 0.75, 0.76 | 2.7, 1.6, 2.9 | 9.1 |
 | 7 | As 5, units 1.05/1.35 um (1 to 1.5 um bin) in the main cell and 2.25/3.6 um in the opposing cell | 0.12, 0.18, 0.11 | 3.35 | 0.74, 0.73, 0.77 | 2.7, 1.6, 2.9 | 9.1 |
+| 8 | As 6, units 1.34/1.35 um (1 to 1.5 um bin) in the main cell and two 1.42/3 um units in parallel a side in the opposing cell | 0.07, 0.21, 0.05 | 3.39 | 0.75, 0.76, 0.78 | 2.6, 1.5, 2.8 | 8.2 |
 
 The Vnull sigma comes from the same 30 mismatch seeds at tt for every row (the first eight give 8.5 mV at the start, as in core-offset.md). In all four rows the output common mode stays at 0.856 to 0.871 V, the core current at 22.1 to 22.8 uA and the CMFB phase margin at 77.7, 82.1 and 72.8 degrees (tt, ss_cold, ff_hot). The input source sits at vdd - 0.269 V at ss_cold with both gates at 0.5 V (0.273 V at the start).
 
 Attempt 5 kept every unit in its bin. The smaller opposing pair raises its overdrive, and the shorter main units widen their Vth gap, which brought the three corners to within 0.04 % of each other. Gm was kept near 3.4 uS so that K sits near 0.75 at tt and the offset, which every fold-node error reaches divided by Gm, does not grow. Attempt 6 moved the opposing units into the 2 to 4 um bin, where their Vth gap to the pair is 35 mV at every corner, against 50 to 63 mV for the main units. Attempt 7 moved the main units into the 1 to 1.5 um bin. It gains less than 0.01 % at ss_cold, and the 1.05/1.35 um units match worse. Over the 30 seeds the odd-part figure at tt reached 0.26 % with attempt 7, against 0.20 % with attempt 6.
+
+Attempt 8 replaced attempt 6 because the gate area on the degeneration midpoints sets the charge of every window edge (doc/notes/degeneration-midpoint.md). It leans to the over-cancelled side at ss_cold with the ideal 2 uA, which offsets the compression that the 1.45 uA of the bias block gives there. Its Vnull sigma comes from a DC-only copy of core_dc over 30 other seeds, where the former sizes gave 9.6 mV.
 
 We kept attempt 6. Over the 30 seeds its odd-part figure at tt has a median of 0.14 % (0.25 % at the start). Over ten seeds at ss_cold the median is 0.24 % and the worst seed 0.29 % (0.57 % and 0.64 % at the start). With the chop crossings of the current core, core_dc gives K of 0.75, 0.76 and 0.78 for attempt 6, and the other figures do not change. Conversions at +180 mV give 1 LSB of code error at ss_cold (0.29 LSB from the fractional code, 0.37 LSB with the former sizes) and none at ff_hot.
 

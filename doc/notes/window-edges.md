@@ -67,3 +67,7 @@ Each attempt was run on a copy of the converter with the schematic core, with th
 Attempts 1 to 3 were made on copies (`signoff sim signoff/adc.toml period --corner tt --at vin_mv=120 --schematic`, and `model_blocks --corner tt,ss_cold --schematic` for attempt 2, 2026-12-24) and none of them was kept. The edges are a property of the whole cell: the main pair, the opposing pair and their degeneration settle with 20 to 80 ns, and the bow is what their lags leave over. Shrinking them costs matching, which the raw offset cannot spare, and a change to one cell moves the cancellation of the cubic term that the DC curve needs.
 
 The edges scale with the transconductor's settling time, and that falls with its current: the held current helps ss_cold (1.45 to 2 uA) as much as it costs ff_hot (2.65 to 2.1 uA). What would cut the bow at every corner is a faster cell at the same matching, for example more current through the same devices with the degeneration resized for the same Gm, which moves the linearity, the headroom at ss_cold and K together and is not built yet. Until then the INL row is missed at ss_cold and stands on signoff/pending with its figure.
+
+## The degeneration midpoints
+
+The inner node that matters most turned out to be the opposing cell's degeneration midpoint xc. On the schematic core at tt the edges alone added +0.148 LSB at +120 mV at n = 6. In a diagnostic copy with xc held at the mean of sc1 and sc2 by an ideal source they added -0.016 LSB, and with the main midpoint x held in the same way +0.051 LSB (`signoff sim signoff/adc.toml period --corner tt --at vin_mv=120 --schematic`). Both midpoints move at every edge because their DC voltage is an even function of the input, and the charge that moves them grows with the gate area of the degeneration. The design now uses smaller degeneration units, with the cancellation of the cubic term tuned again, and the model's INL at n = 10 on the extracted core is 1.32, 4.07 and 1.26 LSB at tt, ss_cold and ff_hot (doc/notes/degeneration-midpoint.md).
