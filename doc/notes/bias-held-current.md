@@ -1,26 +1,29 @@
 # Held current for the transconductor
 
-This note records a bias that holds the transconductor's and the CMFB's currents near 2 uA and 1 uA over process, supply, temperature and the resistor corner, with the comparator on the PTAT current of the beta multiplier. It met its budget in every transient run, but it is not in cells/bias.spice, because it broke the DC sweeps of the model bench at ss_cold (see Failure below). cells/bias.spice keeps the PTAT bias of doc/notes/bias-design.md, and the held current stays on the open list.
+The transconductor's and the CMFB's currents (ib_ota, 2 uA, and ib_cmfb, 1 uA) are held near their tt values over process, supply, temperature and the resistor corner. The comparator stays on the PTAT current of the beta multiplier (ib_comp), and vcmo is made as in doc/notes/bias-design.md. The budget is ib_ota within ±10 % of its tt value at tt, ss_cold, ff_hot and the eight crossings of benches/crossings.toml, with ib_cmfb half of ib_ota.
 
 ## Design
 
-A current set by a voltage across a res_high_po resistor follows the resistor corner, and res_high_po moves by +14 % and -15 % (325 ohm/sq, +45 and -48 at high and low). A sum of a PTAT and a Vgs/R current can cancel the temperature drift but not that corner. ss_cold and ss_rc_low differ only in the resistor corner, so any such current differs by 34 % between them. We therefore set the current with a MOS square law and use the resistors only in ratio.
+A current set by a voltage across a res_high_po resistor follows the resistor corner, which moves by +14 % and -15 %. We therefore set the current with the square law of low-Vt output units (W/L 2/20, about 0.3 V of overdrive at 1 uA) and use the resistors only in ratio. The gate voltage vbh of the outputs is a diode stack plus a PTAT drop:
 
-The output units (xh, xo1 to xo3) are low-Vt W/L 2/20 at 1 uA, about 0.3 V of overdrive. Their gate vbh is the voltage of a diode stack (node ha) plus the drop across R3:
+vbh = Vgs_stack + I_ptat x R3, with I_ptat x R3 = (R3/R1) n VT ln 8
 
-vbh = Vgs_stack(I_held) + I_ptat x R3
+The stack holds 17 regular-Vt fingers of 2/2.4 and 6 low-Vt fingers of 0.51/2.4 in weak inversion. With regular-Vt fingers alone the voltage the outputs need over the stack grows slower than PTAT, and with more low-Vt weight it grows faster, so the mix was fitted over the three corners and the eight crossings together with R3.
 
-I_ptat x R3 is (R3/R1) n VT ln 8, a PTAT 0.26 V at tt that follows no resistor corner, because R3 carries the PTAT current between a source (xhs) and an equal sink (xhsm), so none of it reaches the stack. The stack carries the held current itself, returned by xhp and xhk, which makes a second loop. Its gain is about 2 n VT / Vov of the output unit, near 0.25, so it has one operating point. A trickle of about 0.05 uA from xht keeps the stack conducting whatever the mismatch of source and sink, so the loop starts as soon as the PTAT branch does and has no zero-current state of its own.
+The stack must not carry the PTAT current, because that current follows the resistor corner and the stack voltage would follow it too. The bias therefore has two stages and no loop between them:
 
-Temperature and process are held by the choice of the stack. With regular-Vt diodes alone, the voltage that the output units need over the stack grows slower than PTAT (a cold end 4 to 8 % above the line through 0 K), and with low-Vt outputs over regular-Vt diodes it grows faster. The stack mixes the two: 17 regular-Vt fingers of 2/1.9 and 6 low-Vt fingers of 0.85/1.9 in parallel, all in weak inversion. The finger counts and widths were fitted over the three corners and the eight crossings, and both kinds have the same length, so that their short-channel shifts in sf and fs stay alike.
+| Stage | Stack | Stack current | Gate | Output |
+|---|---|---|---|---|
+| First | a1 (xga, xgl) | PTAT current of R4 | vb1 | one unit (xg), mirrored three times by low-Vt pmos into ha |
+| Second | ha (xha, xhl) | the three returned units, R3's PTAT current taken back out by xhsink | vbh | xo1, xo2 (ib_ota) and xo3 (ib_cmfb) |
 
-The PTAT branch changed in two ways. The 1:8 pair went from 4/2 to 32/1 units, because in moderate inversion the drop across R1 grows with the current, and the PTAT voltage across R3 moved with the resistor corner by 3 % (by 1.4 % at 32/1). Both sides of the pair are now cascoded by low-Vt devices with their gate on vcmo, which took the sensitivity of the branch current to the supply from 4.3 % to 0.5 % over 1.62 to 1.98 V at ss_cold. R1 went from 75 to 66 um to keep 1 uA a branch at tt, and vcmo stays at 0.85 V with R2 and the diode as they were.
+The first stage's unit follows the resistor corner by about 8 %, and the second stack sees that only through the log of its current. Both stages use the same stack, resistor (214 um, 3.2 times R1) and unit, so one fit serves both. ib_cmfb comes from the same vbh as ib_ota and is half of it within 0.1 %.
+
+Supply rejection comes from self-cascodes, which need no bias of their own. Every pmos unit on vbp is a 4/4 device under a low-Vt 4/1 on the same gate, and the 1:8 pair (unit 32/2, deep in weak inversion) sits under low-Vt 32/1 devices on vbn. This took the PTAT current's change over ±0.18 V of supply from 2 to 5 % (with 16/8 units and no cascodes) to 0.2 to 0.7 %. The held units are 2/20 under a low-Vt 4/0.5 on vbh, and ib_ota then moves by 1.0 to 2.6 % over ±0.18 V. The PTAT pair went from 4/2 to 32/2 units, which puts it deeper in weak inversion and lowered the branch current, so R1 went from 75 to 67 um to keep 1 uA a branch and vcmo at 0.85 V. The start-up sense device xsu_sense is a copy of the new M1 unit. As a 4/2 device it sank too little against the pull-up at 2.16 V, so kick stayed high and the PTAT current ran away at the high-supply corners.
 
 ## Power-down and start-up
 
-With pd high, vhp is tied to vdd as vbp is, and vbh and ha to vss with vbn, vbo, vcmo and kick. Every gate is then at a rail. The internal source and drain nodes between two off devices (n1, n2, nh and the output mirror nodes) are no gates and sit at vss through their junctions.
-
-From the zero state the existing start-up raises the PTAT branch. vcmo then rises through xm5p and turns on the cascodes. The held loop follows, because the trickle and the source current lift ha and vbh. The gate area on vbh (four 2/20 units) is charged by about 1 uA through R3, and the whole bias settles within 2.8 us at every corner and crossing.
+With pd high, vbp and vhp are tied to vdd, and vbn, vbo, vcmo, kick, vb1, a1, vbh and ha to vss. Every gate is then at a rail, and the self-cascode midpoints are no gates. From the zero state the start-up raises the PTAT branch, the first stage follows from the current of R4 and the second from the returned current, and the whole bias settles within 2.3 us at every corner and crossing.
 
 ## Results
 
@@ -28,36 +31,46 @@ From `signoff sim signoff/adc.toml bias_startup --corner tt,ss_cold,ff_hot -j 3`
 
 | Corner | ib_ota (uA) | Deviation | ib_cmfb (uA) | ib_comp (uA) | vcmo (V) | settle_us |
 |---|---|---|---|---|---|---|
-| tt | 2.002 | 0 | 1.001 | 0.991 | 0.849 | 2.29 |
-| ss_cold | 2.014 | +0.6 % | 1.007 | 0.737 | 0.853 | 2.59 |
-| ff_hot | 2.099 | +4.8 % | 1.049 | 1.289 | 0.854 | 2.02 |
-| ss_cold_hv | 2.040 | +1.9 % | 1.020 | 0.741 | 0.853 | 2.53 |
-| ff_hot_lv | 2.077 | +3.7 % | 1.039 | 1.284 | 0.853 | 2.04 |
-| ss_rc_low | 2.104 | +5.1 % | 1.052 | 0.998 | 0.879 | 2.00 |
-| ff_rc_high | 2.025 | +1.1 % | 1.013 | 0.956 | 0.820 | 2.76 |
-| tt_cold | 2.067 | +3.2 % | 1.033 | 0.818 | 0.838 | 2.36 |
-| tt_hot | 2.027 | +1.3 % | 1.014 | 1.132 | 0.863 | 2.27 |
-| sf | 1.943 | -3.0 % | 0.971 | 0.991 | 0.816 | 2.30 |
-| fs | 2.057 | +2.7 % | 1.029 | 0.991 | 0.883 | 2.27 |
+| tt | 2.025 | 0 | 1.013 | 1.010 | 0.853 | 1.72 |
+| ss_cold | 2.013 | -0.6 % | 1.006 | 0.747 | 0.855 | 2.26 |
+| ff_hot | 2.120 | +4.7 % | 1.060 | 1.317 | 0.859 | 1.49 |
+| ss_cold_hv | 2.045 | +1.0 % | 1.023 | 0.749 | 0.855 | 1.74 |
+| ff_hot_lv | 2.097 | +3.6 % | 1.049 | 1.314 | 0.859 | 1.73 |
+| ss_rc_low | 2.126 | +5.0 % | 1.063 | 1.011 | 0.881 | 1.94 |
+| ff_rc_high | 2.020 | -0.2 % | 1.010 | 0.976 | 0.825 | 1.84 |
+| tt_cold | 2.091 | +3.3 % | 1.046 | 0.827 | 0.840 | 1.75 |
+| tt_hot | 2.028 | +0.2 % | 1.014 | 1.157 | 0.869 | 1.74 |
+| sf | 1.977 | -2.3 % | 0.989 | 1.010 | 0.820 | 1.75 |
+| fs | 2.065 | +2.0 % | 1.033 | 1.010 | 0.887 | 1.72 |
 
-The spread is -3.0 to +5.1 %, against ±10 %. The largest parts are the resistor corner, which the PTAT voltage still follows by 1.4 % (ss_cold against ss_rc_low differ by 4.5 %), and the bowl of the temperature curve, with tt_cold 3.2 % and tt_hot 1.3 % above tt. The supply moves ib_ota by 1.3 % at most. ib_cmfb is half of ib_ota within 0.1 % everywhere, because both come from the same units.
+The spread is -2.3 to +5.0 %, against ±10 %. The largest part is still the resistor corner (ss_rc_low against ss_cold, ff_hot against ff_rc_high, 5 to 6 %), through the first stage and the PTAT pair's small departure from n VT ln 8.
 
-With the held current, the converter's conversions at +120 mV at ss_cold and ff_hot read their ideal codes, the power bench read a wake-up of 5.5 to 5.7 us, 0.126 uA in power-down at ff_hot and 31.5 to 39.3 uA active, and the CMFB margin stayed at 74.5 to 82.8 deg (the same design, `signoff sim` of power, cmfb and conversion, 2026-12-24). The model with the window edges gave INL at n=10 of 2.95 LSB at tt and 2.53 LSB at ff_hot, where the PTAT bias gives 2.94 and 1.81 LSB: at ff_hot the held current is 2.10 uA in place of 2.65 uA, and the transconductor settles more slowly after each window edge (doc/notes/window-edges.md).
+Note that the bench's receiving diodes are low-Vt, while the core's are regular-Vt 8/8 devices. At ss_cold the ib_ota node then sits at about 0.34 V in the converter, against 0.79 V in the bench, so the self-cascoded outputs work closer to their edge there.
 
-## Failure
+## DC convergence in the model bench
 
-In the model bench at ss_cold every DC point of the converter needs gmin stepping, and with the held loop dynamic gmin stepping failed at 45 of 134 points and true gmin stepping then settled on false operating points at several of them: the output current against the state jumped by up to 970 nA between neighbouring points (a smooth curve reads under 0.4 nA there), and Iop - Ion at -200 mV in the chop-high state read -1 nA in place of -759 nA (`signoff sim signoff/adc.toml model --corner ss_cold --at vin_mv=-180,180`, 2026-12-24). The model then ran its state out of the sweep at +180 mV and stopped. With the PTAT bias the same sweeps are smooth to 7 nA at ss_cold. The held loop has a second loop through the stack and its trickle source, and a point-by-point DC solution of the whole converter does not find its operating point reliably. Later variants narrowed the cause (doc/notes/bias-held-loop-gmin-stepping.md): the failures follow the cascodes of the PTAT pair, the held reference and the outputs together with the held current returned into the stack. Without those cascodes the whole sweep deck converges at ss_cold in 4 minutes and reads an odd part of 0.210 % there (0.591 % with the PTAT bias, about 1.1 LSB of INL at n=10), but ib_ota then spreads from -7.5 to +11.2 % with the supply, over the ±10 % budget. The next step is a supply rejection that the DC solver can follow, for example longer uncascoded PTAT units (16/8 um gave -3.0 to +8.8 % in operating-point decks of the bias alone, convergence not checked) and self-cascoded output units; it is not built yet.
+Under ngbehavior=hsa every DC point of the converter needs gmin stepping. With this bias, dynamic gmin stepping completed at every one of the 186 points of the sweep deck at tt and ss_cold, and true gmin stepping finished the rest at ff_hot, with no source stepping anywhere. The output current against the state (state_low.txt and state_high.txt, column 2) is smooth: its largest second difference between neighbouring points is 7.9, 6.0 and 4.4 nA at tt, ss_cold and ff_hot, against 6.8 nA with the PTAT bias at ss_cold. From `signoff sim signoff/adc.toml model_blocks --corner C`:
+
+| Corner | inl_lsb | inl_dc_lsb | Run time | Slowest sweep |
+|---|---|---|---|---|
+| tt | 3.06 | 0.69 | 1 min 44 s | 24 s |
+| ss_cold | 4.30 | 1.00 | 2 min 10 s | 44 s |
+| ff_hot | 2.45 | 0.63 | 2 min 24 s | 43 s |
+| ss_cold, PTAT bias | 7.97 | 2.99 | 2 min 56 s | 56 s |
+
+The held loop of the earlier design failed here for a structural reason. Its stack carried the returned held current, a positive loop whose gain is near 0.2 at the operating point but approaches 1 when the held units fall into weak inversion, which happens along the path of gmin stepping. The two stages have no such loop.
 
 ## Attempts that missed
 
-Figures are the spread of ib_ota from its tt value over the three corners and eight crossings, from operating-point decks of the bias alone.
+Figures are the spread of ib_ota from its tt value over the three corners and eight crossings, from operating-point decks of the bias alone unless said otherwise.
 
 | Attempt | Spread | Why it missed |
 |---|---|---|
-| PTAT unit into a regular-Vt diode 4/4 and 150 kohm, the gate of regular-Vt 1/4 output units | -34 to +39 % | The overdrive is PTAT, so the current rose as mobility times T squared; the diode carried the PTAT current, so its Vgs followed the resistor corner |
-| The same with low-Vt 1/4 output units and 80 kohm | -11 to +17 % | Flat in temperature, but the resistor corner still reached the gate through the diode (ss_cold -11 %, ss_rc_low +3 %) |
-| Held loop, R3 between source and sink, regular-Vt stack (3 fingers 2/1.7) and regular-Vt 2/13 output units | -11 to +12 % | Both Vgs drift alike with process, but the voltage the outputs need over the stack grows slower than PTAT, so the cold end was 7 % low and the hot end 8 % high |
-| Low-Vt 2/20 output units over 8 regular-Vt and 3 low-Vt fingers of 2/2 | -7.5 to +10.8 % | Too much low-Vt weight in the stack, so the current ran PTAT |
-| An earlier fit of the kept design with 64/1 units in the PTAT pair | -2.0 to +45 % | The wide pair leaked at ff with high resistors and 85 C, where the branch current is smallest |
-
-ngspice has no model bin for nfet_01v8_lvt at L = 32 um ('could not find a valid modelname'), so the output units stay at L = 20. At 1 uA their current moves by 2.2 % from 0.3 to 1 V of drain voltage. Their drains sit at 0.25 V at ss_cold under the vcmo-gated cascodes, the same in the reference and in the outputs, so the two still match there.
+| PTAT unit into a regular-Vt diode 4/4 and 150 kohm, the gate of regular-Vt 1/4 output units | -34 to +39 % | The overdrive is PTAT, so the current rose as mobility times T squared, and the diode carried the PTAT current, so its Vgs followed the resistor corner |
+| The same with low-Vt 1/4 output units and 80 kohm | -11 to +17 % | The resistor corner still reached the gate through the diode |
+| Held loop, the held current returned into the stack, cascodes on vcmo | -3.0 to +5.1 % in transient | The model bench's sweeps at ss_cold failed gmin stepping and settled on false points (jumps of up to 970 nA), see doc/notes/bias-held-loop-gmin-stepping.md |
+| The same without the vcmo cascodes | -7.5 to +11.2 % | Converged, but the PTAT current moved by 4.3 % with the supply |
+| Held loop, uncascoded 16/8 PTAT pair | -2.8 to +8.7 % | PTAT current still 2 to 5 % over ±0.18 V of supply, and the held reference's 4/4 pmos diode left its drain 0.34 V at ss_cold |
+| Held loop with self-cascoded 32/2 pair, mirrors and outputs, three or four returned units, refitted | -1.7 to +4.8 % | In the quick sweep deck (both state sweeps at ss_cold) 19 to 20 of 82 points failed true gmin stepping and source stepping then settled on false points, up to 1.2 uA off. A neighbouring fit (nine low-Vt fingers) converged, so the loop was fragile rather than wrong |
+| The same loop with plain low-Vt 2/20 outputs | | 32 of 82 points failed true gmin stepping, 18 also failed source stepping |
+| Two stages without a sink under R3 | about -2 to +6 % | Converged at 81 of 82 points by dynamic gmin stepping, but the PTAT current in the second stack left 7 to 8 % between ss_cold and ss_rc_low |
