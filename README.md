@@ -67,7 +67,7 @@ The transistors' fractional codes bow away from the ideal by up to +0.29 LSB at 
 | ff_hot, model with edges | 3.085 | 12.623 | 22.330 | 32.064 | 41.672 | 51.395 | 60.989 |
 | ff_hot, model on DC curves | 3.207 | 12.832 | 22.444 | 31.996 | 41.556 | 51.168 | 60.793 |
 
-With the edge charges the model's INL at n=10 meets the 3 LSB row at tt and ff_hot but not at ss_cold, where the bias gives the transconductor only 1.45 uA and its cell is slowest. Four attempts at the circuit are recorded in doc/notes/window-edges.md, and none was kept. A bias that holds the transconductor's current within -3.0 to +5.1 % at every corner and crossing was built and met its budget in transient runs, but it gave false DC operating points in the model's sweeps at ss_cold, so the PTAT bias stays (doc/notes/bias-held-current.md). The 0.075 LSB fraction at 0 mV is the chop swap: the transconductor's inner nodes still hold the last reference when both crossings turn the signal around (doc/notes/fraction-near-code-edge.md). The three test-mode seeds had raw offsets Vnull of -7.33, +10.14 and +1.02 mV, and with the chop each read code 32, with a residual offset from the final state of +0.53, +0.72 and +0.60 mV. The planted faults: the bias start-up fault (tests/faults/bias_no_startup.patch) was caught by bias_startup, a dropped via in the core's layout (tests/faults/core_layout_dropped_via.patch) by lvs, and the chop switched one period late (tests/faults/controller_chop_late.patch) by logic_bench. The opposing cell's tails wired to pdb (tests/faults/ota_opposing_tails_on_pdb.patch) cannot be caught while the INL row is missed without it, and stands on the open list.
+With the edge charges the model's INL at n=10 meets the 3 LSB row at tt and ff_hot but not at ss_cold, where the bias gives the transconductor only 1.45 uA and its cell is slowest. Four attempts at the circuit are recorded in doc/notes/window-edges.md, and none was kept. The bias now holds the transconductor's current within -2.3 to +5.0 % at every corner and crossing, and the model's DC sweeps converge with it at tt, ss_cold and ff_hot. It takes the model's INL at n=10 from 7.97 to 4.30 LSB at ss_cold, but from 2.94 to 3.06 LSB at tt (doc/notes/bias-held-current.md). The other figures in this paragraph are from the CI run with the PTAT bias. The 0.075 LSB fraction at 0 mV is the chop swap: the transconductor's inner nodes still hold the last reference when both crossings turn the signal around (doc/notes/fraction-near-code-edge.md). The three test-mode seeds had raw offsets Vnull of -7.33, +10.14 and +1.02 mV, and with the chop each read code 32, with a residual offset from the final state of +0.53, +0.72 and +0.60 mV. The planted faults: the bias start-up fault (tests/faults/bias_no_startup.patch) was caught by bias_startup, a dropped via in the core's layout (tests/faults/core_layout_dropped_via.patch) by lvs, and the chop switched one period late (tests/faults/controller_chop_late.patch) by logic_bench. The opposing cell's tails wired to pdb (tests/faults/ota_opposing_tails_on_pdb.patch) cannot be caught while the INL row is missed without it, and stands on the open list.
 
 Time: the whole CI run took 2330 s (38.8 min) on eight cores, of which 2013 s were the rows of signoff/adc.toml and 234 s its planted faults, against 28.7 minutes before. The second run, on the commit that put the model fault on the open list, took 2501 s (41.7 min), rows 2170 s and faults 243 s, with the same figures, and ended with SIGNOFF PASS for the core, SIGNOFF OPEN for the converter, 350 tests passed and exit code 0. Each model run now starts a fourth ngspice process for the period deck beside its sweeps, step and transistor conversion, so the machine ran about 1.4 runs per core, and each conversion took 161 to 639 s, each model run 194 to 601 s, each power run about 200 s and each test_short run 344 to 391 s (file times of the runs in build/signoff/adc/spec). The time is on the open list (doc/notes/cpu-time.md).
 

@@ -2,6 +2,8 @@
 
 The bias is a constant-gm beta multiplier. Two 1 uA branches are mirrored by a pfet_01v8 pair (W/L 4/4), and the NMOS pair is ratioed 1:8 (unit W/L 4/2 in weak inversion) with a 75 um res_high_po_0p35 (R1, about 75 kohm) under the wide side. The branch current is then about n·VT·ln 8 / R1, so it rises with temperature and follows the resistor corner, while the gm of weak-inversion devices biased from it stays nearly constant.
 
+This note describes the PTAT bias as first built. The pair (now 32/2 units, R1 67 kohm), the self-cascoded pmos mirror and the held outputs for ib_ota and ib_cmfb have since changed, see doc/notes/bias-held-current.md. ib_comp and vcmo are still made as below.
+
 Two more PMOS units copy the branch current, one into the reference branch of the output mirrors and one into the vcmo stack. The start-up sense reuses vbn.
 
 The output mirrors are cascoded. Each mirror unit is an nfet_01v8 W/L 1/4 at gm/ID 10 (for matching) under an nfet_01v8_lvt W/L 4/0.5 cascode whose gate is vcmo. The reference branch has the same cascode, so the mirror drains sit at the same 0.26 to 0.37 V on both sides. ib_ota uses two units and ib_cmfb and ib_comp one each. The output current stays flat within 0.2 % for port voltages from 0.4 V up to vdd at every corner, which leaves a wide margin to the receiving diodes (vdd - 0.5 to vdd - 1.0 V).

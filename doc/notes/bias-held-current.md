@@ -57,6 +57,11 @@ Under ngbehavior=hsa every DC point of the converter needs gmin stepping. With t
 | ss_cold | 4.30 | 1.00 | 2 min 10 s | 44 s |
 | ff_hot | 2.45 | 0.63 | 2 min 24 s | 43 s |
 | ss_cold, PTAT bias | 7.97 | 2.99 | 2 min 56 s | 56 s |
+| tt, PTAT bias | 2.94 | 0.69 | 1 min 52 s | |
+
+The held current roughly halves the INL at ss_cold, where the PTAT bias gives the transconductor only 1.45 uA, but 4.30 LSB still misses the 3 LSB row there. At tt the INL rose from 2.94 to 3.06 LSB although ib_ota is 2.025 uA in place of 2.00 uA, so the row is now missed by 0.06 LSB at tt too. We have not traced that step yet. The likely suspects are the lower drain headroom of the self-cascoded outputs in the core and the window edges coupling into vbh, which has no decoupling of its own.
+
+With this bias the whole converter still meets its other rows. The power bench read a wake-up of 5.8 to 6.2 us, 0.144 uA in power-down at ff_hot and 36.7 uA active at tt (32.9 to 42.3 uA over the three corners). The CMFB margin was 74.5 to 82.8 deg, and the conversions at +120 mV at ss_cold and ff_hot read their ideal code 51. The commands were `signoff sim signoff/adc.toml power --corner tt,ss_cold,ff_hot -j 3`, `signoff sim signoff/adc.toml cmfb --corner tt,ss_cold,ff_hot` and `signoff sim signoff/adc.toml conversion --corner ss_cold,ff_hot --at vin_mv=120 -j 2`. The planted fault tests/faults/bias_no_startup.patch still applies and makes bias_startup read 41 us.
 
 The held loop of the earlier design failed here for a structural reason. Its stack carried the returned held current, a positive loop whose gain is near 0.2 at the operating point but approaches 1 when the held units fall into weak inversion, which happens along the path of gmin stepping. The two stages have no such loop.
 

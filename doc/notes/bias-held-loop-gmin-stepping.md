@@ -20,3 +20,5 @@ The checks below were made on copies of the converter with the held loop, and ra
 With a sink the cause was clear. The gmin that ngspice adds to every node takes part of the source current at vbh, while the sink still draws the whole PTAT current from ha, so the stack starves and the held loop collapses while gmin falls. Without the sink the stack can no longer starve, and the failures follow the cascodes instead: with the held units and the cascodes of the PTAT pair, the held reference and the outputs, most points fail; without the held units every point of the input sweep converges, without the cascodes of the held reference and the outputs nearly every one, and with all the cascodes removed the whole deck converges in 4 minutes. A cascode gate of its own in place of vcmo helps only in part. We have not found why the cascodes and the returned held current together defeat gmin stepping.
 
 Without those cascodes the held current loses its supply rejection: the PTAT current moves by 4.3 % over 1.62 to 1.98 V, the PTAT voltage across R3 with it, and ib_ota spreads from -7.5 % (ss_cold) to +11.2 % (ff_hot) over the corners and crossings, over the ±10 % budget. That deck's sweeps at ss_cold are clean, and their odd part of the Gm curve reads 0.210 % against 0.591 % with the PTAT bias, about 1.1 LSB of INL at n=10 by the 512-times rule, so the held current does what it is for once the solver can follow it. The next step is a supply rejection that the DC solver can follow. Longer devices in the uncascoded PTAT pair help: with 16/8 units the operating-point decks give -3.0 to +8.8 %, whose convergence is not checked yet, and what is left is mostly the drain voltage of the uncascoded output units, which moves with the supply through the receiving diodes. Self-cascoded output units, refitted over the corners, and then the model bench at the three corners would come next.
+
+The bias in cells/bias.spice now avoids the loop. A first stage sets one unit from its own stack at the PTAT current, and three copies of it feed the second stack, so no current returns into the stack that made it. With self-cascodes in place of the vcmo cascodes, dynamic gmin stepping completes at all 186 points at tt and ss_cold (doc/notes/bias-held-current.md).
