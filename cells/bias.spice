@@ -65,7 +65,7 @@ xo4 no4 vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * held current, first stage
 * vb1 is a diode stack (a1) at the PTAT current plus the PTAT drop across R4. Its unit
-* current still follows the resistor corner through the stack, by about 8 %, and only
+* current still follows the resistor corner through the stack, by several %, and only
 * feeds the second stack.
 xgsk vb1 vbp xgs_m vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgs xgs_m vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -144,7 +144,7 @@ xhl6 ha ha vss vss sky130_fd_pr__nfet_01v8_lvt w=0.51 l=2.4 ad=0.1479 as=0.1479 
 
 * held outputs, one unit per uA
 * low-Vt W/L 2/20, about 0.3 V of overdrive at 1 uA, under a low-Vt 4/0.5 on the same
-* gate. The self-cascode keeps the current within 1.3 % over the supply without a
+* gate. The self-cascode keeps the current within 1 to 2.6 % over 0.36 V of supply without a
 * cascode bias, which broke the model bench's DC sweeps at ss_cold.
 xo1k ib_ota vbh xo1_m vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xo1 xo1_m vbh vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58

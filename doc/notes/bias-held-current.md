@@ -17,7 +17,7 @@ The stack must not carry the PTAT current, because that current follows the resi
 | First | a1 (xga, xgl) | PTAT current of R4 | vb1 | one unit (xg), mirrored three times by low-Vt pmos into ha |
 | Second | ha (xha, xhl) | the three returned units, R3's PTAT current taken back out by xhsink | vbh | xo1, xo2 (ib_ota) and xo3 (ib_cmfb) |
 
-The first stage's unit follows the resistor corner by about 8 %, and the second stack sees that only through the log of its current. Both stages use the same stack, resistor (214 um, 3.2 times R1) and unit, so one fit serves both. ib_cmfb comes from the same vbh as ib_ota and is half of it within 0.1 %.
+The first stage's unit follows the resistor corner by several percent, and the second stack sees that only through the log of its current. Both stages use the same stack, resistor (214 um, 3.2 times R1) and unit, so one fit serves both. ib_cmfb comes from the same vbh as ib_ota and is half of it within 0.1 %.
 
 Supply rejection comes from self-cascodes, which need no bias of their own. Every pmos unit on vbp is a 4/4 device under a low-Vt 4/1 on the same gate, and the 1:8 pair (unit 32/2, deep in weak inversion) sits under low-Vt 32/1 devices on vbn. This took the PTAT current's change over ±0.18 V of supply from 2 to 5 % (with 16/8 units and no cascodes) to 0.2 to 0.7 %. The held units are 2/20 under a low-Vt 4/0.5 on vbh, and ib_ota then moves by 1.0 to 2.6 % over ±0.18 V. The PTAT pair went from 4/2 to 32/2 units, which puts it deeper in weak inversion and lowered the branch current, so R1 went from 75 to 67 um to keep 1 uA a branch and vcmo at 0.85 V. The start-up sense device xsu_sense is a copy of the new M1 unit. As a 4/2 device it sank too little against the pull-up at 2.16 V, so kick stayed high and the PTAT current ran away at the high-supply corners.
 
