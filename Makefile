@@ -53,7 +53,7 @@ mismatch: setup rtl layout
 
 # block benches and the model at the crossings of the specification's ranges, recorded in
 # doc/notes; IB_OTA_UA is ib_ota at tt (bias_startup, doc/datasheet.md), the centre of its budget
-IB_OTA_UA ?= 2.00
+IB_OTA_UA ?= 2.025
 crossings: setup rtl layout
 	-$(SIGNOFF) sim benches/crossings.toml core_dc cmfb mux_dc comparator_tran bias_startup model_blocks -j $(CORES) --out build/crossings
 	$(PYTHON) tools/crossings_record.py build/crossings --typical-ib-ua $(IB_OTA_UA) --command "make crossings IB_OTA_UA=$(IB_OTA_UA)"
