@@ -77,8 +77,16 @@ Each attempt was run on a copy of the converter with the schematic core, with th
 
 Attempts 1 to 3 were made on copies (`signoff sim signoff/adc.toml period --corner tt --at vin_mv=120 --schematic`, and `model_blocks --corner tt,ss_cold --schematic` for attempt 2, 2026-12-24) and none of them was kept. The edges are a property of the whole cell: the main pair, the opposing pair and their degeneration settle with 20 to 80 ns, and the bow is what their lags leave over. Shrinking them costs matching, which the raw offset cannot spare, and a change to one cell moves the cancellation of the cubic term that the DC curve needs.
 
-The edges scale with the transconductor's settling time, and that falls with its current: the held current helps ss_cold (1.45 to 2 uA) as much as it costs ff_hot (2.65 to 2.1 uA). What would cut the bow at every corner is a faster cell at the same matching, for example more current through the same devices with the degeneration resized for the same Gm, which moves the linearity, the headroom at ss_cold and K together and is not built yet. Until then the INL row is missed at ss_cold and stands on signoff/pending with its figure.
+The edges scale with the transconductor's settling time, and that falls with its current: the held current helps ss_cold (1.45 to 2 uA) as much as it costs ff_hot (2.65 to 2.1 uA).
 
 ## The degeneration midpoints
 
-The inner node that matters most turned out to be the opposing cell's degeneration midpoint xc. On the schematic core at tt the edges alone added +0.148 LSB at +120 mV at n = 6. In a diagnostic copy with xc held at the mean of sc1 and sc2 by an ideal source they added -0.016 LSB, and with the main midpoint x held in the same way +0.051 LSB (`signoff sim signoff/adc.toml period --corner tt --at vin_mv=120 --schematic`). Both midpoints move at every edge because their DC voltage is an even function of the input, and the charge that moves them grows with the gate area of the degeneration. The design now uses smaller degeneration units, with the cancellation of the cubic term tuned again, and the model's INL at n = 10 on the extracted core is 1.32, 4.07 and 1.26 LSB at tt, ss_cold and ff_hot (doc/notes/degeneration-midpoint.md).
+The inner node that matters most turned out to be the opposing cell's degeneration midpoint xc. On the schematic core at tt the edges alone added +0.148 LSB at +120 mV at n = 6. In a diagnostic copy with xc held at the mean of sc1 and sc2 by an ideal source they added -0.016 LSB, and with the main midpoint x held in the same way +0.051 LSB (`signoff sim signoff/adc.toml period --corner tt --at vin_mv=120 --schematic`). Both midpoints move at every edge because their DC voltage is an even function of the input, and the charge that moves them grows with the gate area of the degeneration. The design now uses smaller degeneration units, with the cancellation of the cubic term tuned again (doc/notes/degeneration-midpoint.md). The held bias, rebuilt without a loop so that the DC sweeps converge (doc/notes/bias-held-current.md), then takes ss_cold from 1.45 to 2 uA. With the model of the loop groups (above) on the extracted core, `signoff sim signoff/adc.toml model_blocks --corner tt,ss_cold,ff_hot` (2026-12-24) gave:
+
+| Design | INL at n = 10, tt, ss_cold, ff_hot (LSB) | On the DC curves alone (LSB) | K |
+|---|---|---|---|
+| Former degeneration, PTAT bias | 2.87, 7.71, 1.55 | 0.69, 2.99, 0.69 | 0.649, 0.553, 0.771 |
+| Smaller degeneration, PTAT bias | 1.13, 3.73, 1.01 | 0.38, 1.79, 0.20 | 0.652, 0.555, 0.773 |
+| Smaller degeneration, held bias | 1.12, 1.33, 1.23 | 0.38, 1.09, 0.24 | 0.654, 0.663, 0.678 |
+
+The last row is the design. It meets the 3 LSB row with more than half to spare and the 1.5 LSB stretch row at all three corners.
