@@ -142,7 +142,7 @@ When every row was met, two had no room: INL at n=10 was 2.99 LSB against 3 at s
      - high
      - The transconductor's current held at 2 uA while the CMFB's stays PTAT (0.73 uA at ss_cold, 1.33 uA at ff_hot). The CMFB load sets the current of the controlled output units, so the loop has to steer about 0.3 uA through its degenerated pairs, and the output common mode goes to about 0.64 V at ss_cold and 1.08 V at ff_hot.
      - ib_cmfb comes from the same held current as ib_ota, at the same ratio. The comparator's current may stay PTAT.
-     - Not built yet: a held-loop bias that gave both currents from the same units met ±10 % at every corner and crossing in transient runs, but gave false DC operating points in the model bench's sweeps at ss_cold, so the PTAT bias stays (doc/notes/bias-held-current.md). bias_startup prints ib_ota_ua and ib_cmfb_ua at every corner, and ``make crossings`` at every crossing.
+     - Now: cells/bias.spice gives ib_ota and ib_cmfb from the same held units (a square-law stack fed twice, without a loop, so that the model bench's DC sweeps converge), -2.3 to +5.0 % of ib_ota at tt over the three corners and eight crossings, with ib_cmfb half of it within 0.1 % (doc/notes/bias-held-current.md). bias_startup prints ib_ota_ua and ib_cmfb_ua at every corner, and ``make crossings`` at every crossing.
    * - 2
      - high
      - dem at ss_cold near the end of the swing. t1 - t2 follows the output, and a swap that shorts them moves about 0.5 pF times (t1 - t2) each period, about 2 Mohm beside a source ro of 10 to 15 Mohm, so Rout·C falls 3 to 8 times. A DC sweep at a fixed dem cannot see it.
@@ -162,9 +162,9 @@ When every row was met, two had no room: INL at n=10 was 2.99 LSB against 3 at s
      - medium
      - CI took 26.7 and 29.2 minutes on clean clones, against 20. The model bench's 24 runs take about 100 CPU-minutes, because each agreement run repeats the full block sweeps beside its transistor conversion and every DC point needs gmin stepping.
      - An agreement run takes only what a code at n=6 needs beside its conversion, the DC sweeps converge from the previous point, and the dem states are counted in the time table. No row is dropped and no grid is coarsened past its accuracy.
-     - Now, partly: the agreement runs no longer compute the INL or the noise. The clean-clone time and the per-bench times are in the README; the 20 minutes are later work.
+     - Now, partly: the agreement runs no longer compute the INL or the noise, take the transconductor's current at their input, 0 and the references alone, sweep the state over ±0.6 V only, and run their decks one at a time. The clean-clone time and the per-bench times are in the README and doc/notes/cpu-time.md; the 20 minutes are later work.
    * - 6
      - high
      - At +120 mV the transistors' fractional error was +1.81, +3.34 and +1.27 mV at tt, ss_cold and ff_hot, where the model on DC curves gave -0.13, +0.95 and -0.22 mV. At n=8 the transistors read 205 and 50 at +120 and -120 mV at tt (ideal and model 204 and 51). About 2 mV at ±120 mV is about 5 LSB at n=10, so the INL row that the model met at 0.69 LSB was not met by the transistors.
      - A period bench sets each window's state change in a conversion against the DC curve and finds the cause. The model takes the charge of every window edge from it, its fractional code must agree with the transistors' within 0.1 LSB at n=6, and the circuit is mended until that model meets the INL rows.
-     - Now: benches/period.py and the note doc/notes/window-edges.md (the cause is the transconductor's own settling after each window edge, about 30 ns); the model bench runs the period deck at every corner, and the row model_fraction_agreement of signoff/adc.toml holds the agreement; ``make inl-transistors`` sets conversions at n=8 and 10 against the model, though its record has not been run on this design yet. The INL row itself is missed at ss_cold with the corrected model and stands on signoff/pending with its figure.
+     - Now: benches/period.py and doc/notes/window-edges.md. The cause is the transconductor's own settling after each window edge, most of it the degeneration midpoints, whose DC voltage is an even function of the input and must move at every edge (doc/notes/degeneration-midpoint.md). The period deck follows an ideal loop in steered groups, the model takes six kinds of edge and the chop swap's share of the state, and the row model_fraction_agreement of signoff/adc.toml holds it to 0.1 LSB at n=6 at every corner. Smaller degeneration units and the held bias bring the model's INL at n=10 to 1.12, 1.33 and 1.23 LSB at tt, ss_cold and ff_hot. ``make inl-transistors`` sets conversions at n=8 and 10 against the model (doc/notes/inl-transistors.md).
