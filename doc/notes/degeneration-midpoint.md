@@ -80,6 +80,6 @@ Smaller degeneration units match worse. They do not move Vnull, because no curre
 
 The difference of the two offsets is (I(+200 mV) + I(-200 mV) - 2 I(0)) / 2 over the chord Gm. It grows by a third, and stays far below the 6 mV at which the code error of a shorted-input conversion reaches 1 LSB. The Vnull sigma does not depend on these devices, and its spread between the rows is that of 30 seeds.
 
-## Still open
+## With the held bias
 
-At ss_cold the INL is still 4.07 LSB against 3 LSB. About 1.8 LSB of it is the DC curve, because the bias block gives the transconductor 1.45 uA there. With that current the odd part at ss_cold is 0.38 % (0.62 % with the former sizes, 0.51 % with candidate 2, from the same DC-only copy of core_dc with ib_ota at 1.45 uA). The rest is the edges of the main cell and the pairs, which take 20 to 33 ns to settle and are not changed here.
+On the PTAT bias the INL at ss_cold was still 4.07 LSB against 3 LSB, about 1.8 LSB of it the DC curve, because the bias block gave the transconductor only 1.45 uA there (odd part 0.38 % at that current, from a DC-only copy of core_dc). The held bias (doc/notes/bias-held-current.md) gives it 2.01 uA, and with both changes and the model of the loop groups the INL at n = 10 is 1.12, 1.33 and 1.23 LSB at tt, ss_cold and ff_hot, 0.38, 1.09 and 0.24 LSB on the DC curves alone (doc/notes/window-edges.md). What is left of the edges comes from the main cell and the pairs, which take 20 to 33 ns to settle and are not changed here.
