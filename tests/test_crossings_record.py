@@ -28,7 +28,9 @@ def missed(out):
 
 def test_known_misses():
     found = {(block, label, corner): reason for block, label, corner, reason in missed(CASE)}
-    assert len(found) == 5
+    assert len(found) == 6
+    # the odd-part budget of the stretch row, 0.29 %
+    assert found[("Core", "Gm linearity, odd part (%)", "slow_hv")] == "0.35 against at most 0.29"
     assert found[("CMFB", "Phase margin (deg)", "typical_hot")] == "45.0 against at least 50"
     assert found[("Mux", "Ron, 0.3 to 0.5 V (kohm)", "typical_hot")] == "5.00 against under 5"
     assert found[("Bias", "Transconductor current ib_ota (uA)", "typical_hot")] == "no run log"

@@ -67,7 +67,7 @@ def block_list(typical_ib_ua=TYPICAL_IB_UA):
             Figure("k", "Integrator step K", ".3f", STEP),
             Figure("gm_us", "Gm (uS)", ".2f"),
             Figure("gm_lin_pct", "Gm linearity, whole curve (%)", ".2f"),
-            Figure("gm_odd_lin_pct", "Gm linearity, odd part (%)", ".2f", Budget(high=0.39, text="at most 0.39")),
+            Figure("gm_odd_lin_pct", "Gm linearity, odd part (%)", ".2f", Budget(high=0.29, text="at most 0.29")),
             Figure("rout_c_min_us", "Rout·C, lowest over the swing (us)", ".0f", Budget(low=1000, text="at least 1000")),
             Figure("vocm_v", "Output common mode (V)", ".3f", Budget(0.8, 0.9, text="0.8 to 0.9")),
             Figure("idd_core_ua", "Core current (uA)", ".1f"),

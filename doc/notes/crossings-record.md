@@ -1,8 +1,8 @@
-Written by tools/crossings_record.py from the runs of `make crossings`.
+Written by tools/crossings_record.py from the runs of `make crossings IB_OTA_UA=2.025`.
 
 # Blocks at the crossings
 
-The three corners of the specification pair slow transistors with cold, low supply and high resistors and capacitors, and fast ones with hot, high supply and low passives. Here each block's own testbench runs at the crossings that those corners leave out. The configuration is benches/crossings.toml, with the core extracted from its layout as in signoff/adc.toml. A value outside the block budget is marked as a miss, and a run that failed or left a figure out counts as a miss too. Figures without a budget are shown for reference. The three corners of the specification are in doc/datasheet.md.
+The three corners of the specification pair slow transistors with cold, low supply and high resistors and capacitors, and fast ones with hot, high supply and low passives. Here each block's own testbench runs at the crossings that those corners leave out. The configuration is benches/crossings.toml, with the core extracted from its layout as in signoff/adc.toml. A value outside the block budget is marked as a miss, and a run that failed or left a figure out counts as a miss too. Figures without a budget are shown for reference. The model bench runs once at each crossing without an input, and its INL at n = 10 is held to the stretch row of the specification (1.5 LSB, where the row that gates is 3 LSB). Its INL from the DC curves alone is shown beside it for comparison. The transconductor current ib_ota must stay within 10 % of its typical value, taken here as 2.02 uA (from --typical-ib-ua). The three corners of the specification are in doc/datasheet.md.
 
 | Crossing | Conditions |
 |---|---|
@@ -19,20 +19,22 @@ The three corners of the specification pair slow transistors with cold, low supp
 
 | Block | Figure | Crossing | Value |
 |---|---|---|---|
-| Core | Integrator step K | ff_rc_high | 0.543 against 0.6 to 1.0 |
-| Core | Integrator step K | tt_hot | 0.596 against 0.6 to 1.0 |
+| Core | Integrator step K | ff_rc_high | 0.545 against 0.6 to 1.0 |
 | Core | Rout·C, lowest over the swing (us) | ff_hot_lv | 48 against at least 1000 |
-| Core | Rout·C, lowest over the swing (us) | ss_rc_low | 757 against at least 1000 |
+| Core | Rout·C, lowest over the swing (us) | ss_rc_low | 754 against at least 1000 |
+| Model | INL at n = 10, with the window edges (LSB) | ff_hot_lv | 1.55 against at most 1.5 |
+| Model | Integrator step K | ff_rc_high | 0.537 against 0.6 to 1.0 |
+| Model | Integrator step K | tt_hot | 0.592 against 0.6 to 1.0 |
 
 ## Core (core_dc)
 
 | Figure | Budget | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | tt_cold | tt_hot | sf | fs | Worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Integrator step K | 0.6 to 1.0 | 0.681 | 0.665 | 0.835 | **0.543** miss | 0.764 | **0.596** miss | 0.684 | 0.623 | 0.543 |
-| Gm (uS) |  | 3.80 | 3.09 | 3.79 | 3.10 | 3.86 | 3.07 | 3.46 | 3.20 |  |
-| Gm linearity, whole curve (%) |  | 0.20 | 0.12 | 0.20 | 0.12 | 0.20 | 0.17 | 0.12 | 0.17 |  |
-| Gm linearity, odd part (%) | at most 0.39 | 0.20 | 0.12 | 0.20 | 0.12 | 0.20 | 0.17 | 0.12 | 0.17 | 0.20 |
-| Rout·C, lowest over the swing (us) | at least 1000 | 5279 | **48** miss | **757** miss | 3736 | 2925 | 1717 | 3159 | 1608 | 48 |
+| Integrator step K | 0.6 to 1.0 | 0.680 | 0.666 | 0.834 | **0.545** miss | 0.761 | 0.600 | 0.688 | 0.625 | 0.545 |
+| Gm (uS) |  | 3.78 | 3.10 | 3.77 | 3.11 | 3.84 | 3.09 | 3.48 | 3.21 |  |
+| Gm linearity, whole curve (%) |  | 0.21 | 0.05 | 0.21 | 0.05 | 0.13 | 0.05 | 0.11 | 0.06 |  |
+| Gm linearity, odd part (%) | at most 0.29 | 0.21 | 0.05 | 0.21 | 0.05 | 0.13 | 0.05 | 0.11 | 0.06 | 0.21 |
+| Rout·C, lowest over the swing (us) | at least 1000 | 5164 | **48** miss | **754** miss | 3665 | 2885 | 1702 | 3117 | 1594 | 48 |
 | Output common mode (V) | 0.8 to 0.9 | 0.861 | 0.869 | 0.855 | 0.875 | 0.865 | 0.865 | 0.859 | 0.870 | 0.875 |
 | Core current (uA) |  | 22.3 | 22.6 | 22.1 | 22.8 | 22.3 | 22.6 | 22.6 | 22.4 |  |
 
@@ -40,7 +42,7 @@ The three corners of the specification pair slow transistors with cold, low supp
 
 | Figure | Budget | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | tt_cold | tt_hot | sf | fs | Worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Phase margin (deg) | at least 50 | 83.0 | 74.5 | 79.2 | 79.6 | 80.7 | 78.1 | 80.3 | 77.1 | 74.5 |
+| Phase margin (deg) | at least 50 | 83.0 | 74.5 | 79.1 | 79.6 | 80.7 | 78.1 | 80.3 | 77.1 | 74.5 |
 
 ## Mux (mux_dc)
 
@@ -66,4 +68,14 @@ The three corners of the specification pair slow transistors with cold, low supp
 
 | Figure | Budget | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | tt_cold | tt_hot | sf | fs | Worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Settling from a supply ramp or power-down release (us) | at most 10 | 0.41 | 0.44 | 0.50 | 0.41 | 0.42 | 0.43 | 0.43 | 0.42 | 0.50 |
+| Settling from a supply ramp or power-down release (us) | at most 10 | 1.74 | 1.73 | 1.94 | 1.84 | 1.75 | 1.74 | 1.75 | 1.72 | 1.94 |
+| Transconductor current ib_ota (uA) | 2.02 ± 10 % | 2.04 | 2.10 | 2.13 | 2.02 | 2.09 | 2.03 | 1.98 | 2.07 | 2.13 |
+
+## Model (model_blocks)
+
+| Figure | Budget | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | tt_cold | tt_hot | sf | fs | Worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| INL at n = 10, with the window edges (LSB) | at most 1.5 | 0.85 | **1.55** miss | 1.18 | 1.27 | 1.41 | 1.10 | 1.18 | 0.99 | 1.55 |
+| INL at n = 10, DC curves alone (LSB) |  | 1.12 | 0.25 | 1.18 | 0.26 | 0.56 | 0.28 | 0.55 | 0.31 |  |
+| Integrator step K | 0.6 to 1.0 | 0.675 | 0.667 | 0.841 | **0.537** miss | 0.762 | **0.592** miss | 0.670 | 0.622 | 0.537 |
+| Largest state at n = 10 (mV) | at most 500 | 319 | 326 | 400 | 262 | 362 | 288 | 321 | 301 | 400 |
