@@ -31,7 +31,9 @@ STEP_INPUT_V = 0.2
 INL_BITS = 10
 
 # A conversion at one input takes the current only at that input, at 0 and at the
-# references, so an agreement run takes those points alone.
+# references, so an agreement run takes the references, 0 and 100 mV either side, and
+# its input apart.
+AGREEMENT_VID_STEP = 0.1
 IV_SWEEP = "dc vdiff {start} {stop} {step}\nlet idiff = 2*i(vstate)\nwrdata {name}.txt idiff\n"
 # A conversion at n = 6 keeps the state within 2.25 K Vref, 0.45 V at K = 1, and the
 # leak is straight enough for 0.1 V steps there. Its model runs without noise, so the
@@ -108,13 +110,18 @@ def iv_points(name, vin_mv=None):
     the references and 0, and the input into name_input.txt."""
     if vin_mv is None:
         return IV_SWEEP.format(start=-VID_SPAN, stop=VID_SPAN, step=VID_STEP, name=name)
-    text = IV_SWEEP.format(start=-VREF_V, stop=VREF_V, step=VREF_V, name=name)
+    text = IV_SWEEP.format(start=-VREF_V, stop=VREF_V, step=AGREEMENT_VID_STEP, name=name)
     vin = float(vin_mv) / 1000
     if not -VREF_V < vin < VREF_V:
         raise ValueError(f"vin_mv = {vin_mv} lies outside the references")
-    if vin != 0:
+    if not on_agreement_grid(vin_mv):
         text += IV_SWEEP.format(start=f"{vin:.6g}", stop=f"{vin:.6g}", step=0.1, name=name + "_input")
     return text
+
+
+def on_agreement_grid(vin_mv):
+    steps = float(vin_mv) / 1000 / AGREEMENT_VID_STEP
+    return abs(steps - round(steps)) < 1e-9
 
 
 def block_decks(header, netlist, vin_mv=None):
@@ -212,8 +219,8 @@ def read_iv(folder, name, vin_mv):
     if vin_mv is None:
         vid, (current,) = read_columns(folder / f"{name}.txt", 1)
         return vid, current
-    vid, (current,) = read_columns(folder / f"{name}.txt", 1, least=3)
-    if float(vin_mv) != 0:
+    vid, (current,) = read_columns(folder / f"{name}.txt", 1)
+    if not on_agreement_grid(vin_mv):
         at, (value,) = read_columns(folder / f"{name}_input.txt", 1, least=1)
         if at.size != 1 or abs(at[0] - float(vin_mv) / 1000) > 1e-9:
             raise ValueError(f"{name}_input.txt holds {at} V, not the input {vin_mv} mV alone")

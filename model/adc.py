@@ -258,11 +258,12 @@ class _Integrator:
 
 
 def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_state=False,
-            return_fraction=False, return_peak=False):
+            return_fraction=False, return_peak=False, overrange=False):
     """Codes for each input of vin (V), with return_state also the state at the residue
     strobe (V), with return_fraction also the fractional code, and with return_peak also
     the largest abs(state) of the conversion (V). The comparator's noise is drawn with
-    default_rng(seed).
+    default_rng(seed). A state outside the swept one is an error unless overrange is
+    set, where the leak is held at its end values.
 
     The fractional code is read as benches/conversion_fraction.py reads it from a
     transistor run: the up count plus the residue state over one code of state, which is
@@ -341,7 +342,7 @@ def convert(core, comparator, vin, n, chop=True, shorted=False, seed=0, return_s
     negative = integrator.s + comparator.offset_v + noise() < 0
 
     lowest, highest = integrator.lowest.min(), integrator.highest.max()
-    if lowest < core.state[0] or highest > core.state[-1]:
+    if not overrange and (lowest < core.state[0] or highest > core.state[-1]):
         worst = integrator.lowest.argmin() if lowest < core.state[0] else integrator.highest.argmax()
         raise ValueError(f"state reached {lowest:.4g} to {highest:.4g} V (vin = {vin[worst]:.6g} V), "
                          f"outside the swept {core.state[0]:g} to {core.state[-1]:g} V")
@@ -384,28 +385,46 @@ def transitions(core, comparator, n, chop=True):
 
     # brackets from the code centres
     probes = -VREF_V + (np.arange(periods) + 0.5) * lsb
-    reached = np.maximum.accumulate(convert(core, quiet, probes, n, chop))
+    reached = np.maximum.accumulate(convert(core, quiet, probes, n, chop, overrange=True))
     first = np.searchsorted(reached, targets, side="left")
     lower = probes[np.maximum(first - 1, 0)]
     upper = probes[np.minimum(first, periods - 1)]
 
-    # transitions beyond the outer centres, bracketed by the ends of the input range
+    # Transitions beyond the outer centres are bracketed on a grid of one LSB past the
+    # input range, out to the ends of the swept input, where the state still stays inside
+    # its sweep, so that a converter whose end codes lie outside the range (a badly
+    # compressed transconductor) still gets its INL.
     below, above = first == 0, first == periods
-    if below.any() or above.any():
-        ends = convert(core, quiet, [-VREF_V, VREF_V], n, chop)
-        if below.any() and ends[0] >= targets[below].min():
-            raise ValueError(f"transitions up to {targets[below].max()} lie below -{VREF_V} V")
-        if above.any() and ends[1] < targets[above].max():
-            raise ValueError(f"transitions from {targets[above].min()} lie above +{VREF_V} V")
-        lower[below] = -VREF_V
-        upper[above] = VREF_V
+    for side, mask in ((-1, below), (1, above)):
+        if not mask.any():
+            continue
+        end = core.vid[0] if side < 0 else core.vid[-1]
+        grid = side * VREF_V + side * lsb * np.arange(0, int(abs(end - side * VREF_V) / lsb) + 1)
+        codes, peak = convert(core, quiet, grid, n, chop, return_peak=True, overrange=True)
+        inside = np.minimum.accumulate(peak <= min(-core.state[0], core.state[-1]))
+        for index in np.nonzero(mask)[0]:
+            if side < 0:
+                hits = np.nonzero(inside & (codes < targets[index]))[0]
+            else:
+                hits = np.nonzero(inside & (codes >= targets[index]))[0]
+            if not hits.size:
+                where = "below" if side < 0 else "above"
+                raise ValueError(f"transition {targets[index]} lies {where} the input that the swept state allows")
+            # the grid point before the hit, or the outer code centre, brackets the other side
+            hit = hits[0]
+            other = grid[hit - 1] if hit else probes[0 if side < 0 else -1]
+            lower[index], upper[index] = (grid[hit], other) if side < 0 else (other, grid[hit])
 
     for _ in range(BISECTIONS):
         middle = 0.5 * (lower + upper)
-        reaches = convert(core, quiet, middle, n, chop) >= targets
+        reaches = convert(core, quiet, middle, n, chop, overrange=True) >= targets
         upper = np.where(reaches, middle, upper)
         lower = np.where(reaches, lower, middle)
-    return 0.5 * (lower + upper)
+
+    # inputs off the transitions may overrange the state, the transitions themselves not
+    found = 0.5 * (lower + upper)
+    convert(core, quiet, found, n, chop)
+    return found
 
 
 def endpoint_inl_lsb(transition_v, n):

@@ -113,6 +113,27 @@ def test_leak_of_200_periods():
     assert inl.argmax() > 768 and inl.argmin() < 256
 
 
+def test_transitions_past_the_input_range_are_found_on_the_sweep():
+    # without the chop an offset current of -Gm x 10 mV counts in both halves of every
+    # period and moves every transition up by 20 mV, so the top ones lie past +200 mV;
+    # they are found there, as far as the swept state allows
+    core = make_core(low=lambda v: GM * (v - 0.01))
+    found = transitions(core, Comparator(), 8, chop=False)
+    lsb = 0.4 / 256
+    expected = -0.2 + np.arange(1, 256) * lsb + 0.02
+    assert found[-1] > 0.2
+    np.testing.assert_allclose(found, expected, atol=0.05 * lsb)
+    # and the mirror, below -200 mV
+    found = transitions(make_core(low=lambda v: GM * (v + 0.01)), Comparator(), 8, chop=False)
+    np.testing.assert_allclose(found, expected - 0.04, atol=0.05 * lsb)
+
+
+def test_transitions_past_what_the_swept_state_allows_fail():
+    # an offset of 60 mV puts the top transitions past +250 mV, the end of the sweep
+    with pytest.raises(ValueError, match="lies above"):
+        transitions(make_core(low=lambda v: GM * (v - 0.03)), Comparator(), 8, chop=False)
+
+
 def test_leak_needs_no_uniform_grid():
     state = np.sort(np.r_[STATE, -0.271, 0.0123])
     uniform = make_core(leak=lambda s: -s * C / 200e-6)

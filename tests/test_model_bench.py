@@ -51,12 +51,13 @@ def test_block_decks():
 
 def test_agreement_decks_take_the_references_zero_and_the_input():
     sweeps, _ = bench.block_decks("header.spice", "cells.spice", vin_mv="120")
-    assert sweeps.count("dc vdiff -0.2 0.2 0.2\n") == 2 and sweeps.count("dc vdiff 0.12 0.12 0.1\n") == 2
+    assert sweeps.count("dc vdiff -0.2 0.2 0.1\n") == 2 and sweeps.count("dc vdiff 0.12 0.12 0.1\n") == 2
     assert "wrdata iv_low_input.txt idiff\n" in sweeps and "wrdata iv_high_input.txt idiff\n" in sweeps
     assert "dc vstate -0.6 0.6 0.1\n" in sweeps
     assert "\nnoise " not in sweeps
-    sweeps, _ = bench.block_decks("header.spice", "cells.spice", vin_mv="0")
-    assert "_input.txt" not in sweeps
+    for on_grid in ("0", "-100"):
+        sweeps, _ = bench.block_decks("header.spice", "cells.spice", vin_mv=on_grid)
+        assert "_input.txt" not in sweeps
     with pytest.raises(ValueError):
         bench.block_decks("header.spice", "cells.spice", vin_mv="200")
 
@@ -261,7 +262,7 @@ def test_blocks_edges_of_one_input(tmp_path):
     write_agreement_iv(tmp_path, 0.12)
     core, comparator, _, spectrum = bench.blocks(tmp_path, levels, vin_mv="120")
     assert comparator.noise_v_rms == 0.0 and spectrum is None
-    np.testing.assert_allclose(core.vid, [-0.2, 0.0, 0.12, 0.2])
+    np.testing.assert_allclose(core.vid, [-0.2, -0.1, 0.0, 0.1, 0.12, 0.2])
     np.testing.assert_allclose(core.i_high, GM * core.vid - OFFSET_CURRENT)
     np.testing.assert_allclose(core.edges.level, [0.0, 0.12])
     assert core.edges.at(1, "crossed_after_crossed", 0.12) == pytest.approx(2.9e-3 * 1.12 * core.c_farad, rel=1e-6)
@@ -269,11 +270,21 @@ def test_blocks_edges_of_one_input(tmp_path):
 
 def write_agreement_iv(folder, vin):
     """The I-V points of an agreement run: the references and 0, and the input apart."""
-    points = np.array([-0.2, 0.0, 0.2])
+    points = np.array([-0.2, -0.1, 0.0, 0.1, 0.2])
     write_wrdata(folder / "iv_low.txt", points, GM * points + OFFSET_CURRENT)
     write_wrdata(folder / "iv_high.txt", points, GM * points - OFFSET_CURRENT)
     write_wrdata(folder / "iv_low_input.txt", [vin], [GM * vin + OFFSET_CURRENT])
     write_wrdata(folder / "iv_high_input.txt", [vin], [GM * vin - OFFSET_CURRENT])
+
+
+def test_blocks_of_an_agreement_run_at_0_mv_take_the_grid_alone(tmp_path):
+    levels = bench.period_levels(0)
+    write_blocks(tmp_path, levels=levels)
+    write_agreement_iv(tmp_path, 0.12)
+    (tmp_path / "iv_low_input.txt").unlink()
+    (tmp_path / "iv_high_input.txt").unlink()
+    core, _, _, _ = bench.blocks(tmp_path, levels, vin_mv="0")
+    np.testing.assert_allclose(core.vid, [-0.2, -0.1, 0.0, 0.1, 0.2])
 
 
 def test_blocks_of_an_agreement_run_without_its_input_or_at_another_fail(tmp_path):

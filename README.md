@@ -2,7 +2,7 @@
 
 A duty-cycled 10-bit first-order incremental ADC with a continuous-time gm-C integrator, for the diagnostics monitor of an optical transceiver in SKY130. It reads laser bias, received power, temperature and supply from a ±200 mV differential input at 0.4 V common mode against a 200 mV reference, with a resolution of 6 to 12 bits set by pin n, and it wakes from power-down ready to convert in 10 us. A Krummenacher linearized PMOS-input transconductor drives two grounded MIM capacitors. Each 1 us period integrates the input in its first half and the reference in its second half, with the reference sign chosen by the comparison made one clock before the input window ends, so one reference and a set of inversion switches serve both signs. After 2^n periods the code is the number of positive decisions less one if the residue is negative. Halfway through each conversion the core crosses the transconductor's inputs and outputs together (the offset chop), so its offset cancels in the count.
 
-The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion controller is SystemVerilog that runs inside ngspice through d_cosim and Icarus. The integrator core is drawn (layout/core.py), passes DRC and LVS, and every converter row simulates its extraction; the mux, comparator and bias are simulated from their schematics. A Python model of the converter (model/) takes the core's I-V curves, output current and noise from block sweeps of the same netlist at each corner, and the charge that every window edge adds beyond the DC current from a period deck of the whole converter with forced references (benches/period.py), and gives the INL and transition noise at n=10. The transconductor settles for about 30 ns after each window edge, and what that leaves over a period bows the transfer curve, so the model without the edge charges reads the INL several times too low (doc/notes/window-edges.md). The controller has a self-checking testbench and a reset test in Icarus and goes through the stock OpenROAD flow on sky130hd. What is still open is in signoff/pending.
+The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion controller is SystemVerilog that runs inside ngspice through d_cosim and Icarus. The integrator core is drawn (layout/core.py), passes DRC and LVS, and every converter row simulates its extraction; the mux, comparator and bias are simulated from their schematics. A Python model of the converter (model/) takes the core's I-V curves, output current and noise from block sweeps of the same netlist at each corner, and the charge that every window edge adds beyond the DC current from a period deck of the whole converter whose references follow an ideal loop (benches/period.py), and gives the INL and transition noise at n=10. The transconductor settles for tens of nanoseconds after each window edge, mostly its degeneration midpoints, and what that leaves over a period bows the transfer curve, so a model on the DC curves alone reads the INL several times too low (doc/notes/window-edges.md). The degeneration units are small to keep that bow down, and the bias holds the transconductor's current over the corners. The controller has a self-checking testbench and a reset test in Icarus and goes through the stock OpenROAD flow on sky130hd. What is still open is in signoff/pending.
 
 ```
   vinp vinn refp refn vcm                   enable start n[3:0] test chop_en clk rst_n
@@ -23,7 +23,7 @@ The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion con
               | pd
  +------------v---------------------+
  | bias: beta multiplier, start-up,  |--> ib_ota, ib_cmfb, ib_comp, vcmo
- | power-down, output mirrors        |
+ | power-down, held ib_ota/ib_cmfb   |
  +-----------------------------------+
 ```
 
