@@ -29,51 +29,51 @@ The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion con
 
 ## Results
 
-Figures from the last whole run, `make test` on a clean clone of the commit "Bias back to the PTAT beta multiplier" with an empty HOME (2026-12-24), which runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml`. signoff/core.toml ended SIGNOFF PASS. signoff/adc.toml ended SIGNOFF OPEN on the next commit, whose only change put the planted model fault on the open list (the first run read FAIL because that fault cannot be caught while its row is missed). The INL row and the project's own row model_fraction_agreement are missed and stand on signoff/pending. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Netlist: "extracted core" means the core from the Magic extraction of its layout with wiring capacitance, and the mux, comparator and bias from their schematics (signoff's own table calls a row with any schematic block "met on the schematic"); "model" means model/adc.py on block sweeps and the period deck of that netlist at the same corner.
+Figures from the last whole run, `make test` on a clean clone of the commit "Model: transitions past the input range found as far as the swept state allows; agreement I-V points on a 100 mV grid" with an empty HOME (2026-12-24), which runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml`. Both ended SIGNOFF PASS, every row met and every planted fault caught, and 373 tests passed. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Netlist: "extracted core" means the core from the Magic extraction of its layout with wiring capacitance, and the mux, comparator and bias from their schematics (signoff's own table calls a row with any schematic block "met on the schematic"); "model" means model/adc.py on block sweeps and the period deck of that netlist at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | State |
 |---|---|---|---|---|---|---|
-| Wake-up to bias within 2 % and common mode within 5 mV (us) | at most 10 | 4.65 | 5.98 | 4.16 | extracted core | met |
-| Power-down current of the analog blocks (uA) | at most 1 at ff_hot | | | 0.123 | extracted core | met |
-| Active current (uA) | at most 80 at tt | 31.3 | | | extracted core | met |
-| Conversion at n=6, seven inputs, worst code error (LSB) | at most 1 | 0 | 1 | 0 | extracted core | met |
-| The same, worst fractional error (LSB) | | 0.29 | 0.54 | 0.20 | extracted core | |
-| Conversion at n=6 at typical (conversion_typical) | at most 1 | 0 | | | extracted core | met |
-| Test-mode shorted input against the code predicted from Vnull, three seeds (LSB) | at most 1 | 1, 0, 1 | | | extracted core | met |
+| Wake-up to bias within 2 % and common mode within 5 mV (us) | at most 10 | 6.06 | 6.27 | 5.86 | extracted core | met |
+| Power-down current of the analog blocks (uA) | at most 1 at ff_hot | | | 0.144 | extracted core | met |
+| Active current (uA) | at most 80 at tt | 36.7 | | | extracted core | met |
+| Conversion at n=6, seven inputs, worst code error (LSB) | at most 1 | 1 | 1 | 1 | extracted core | met |
+| The same, worst fractional error (LSB) | | 0.19 | 0.17 | 0.21 | extracted core | |
+| Conversion at n=6 at typical (conversion_typical) | at most 1 | 1 | | | extracted core | met |
+| Test-mode shorted input against the code predicted from Vnull, three seeds (LSB) | at most 1 | 0, 0, 0 | | | extracted core | met |
 | CMFB phase margin (deg) | at least 50 | 78.9 | 82.8 | 74.5 | extracted core | met |
 | CMFB phase margin of the drawn core alone, signoff/core.toml (deg) | at least 50 | 78.9 | 82.8 | 74.5 | extracted | met, SIGNOFF PASS |
-| Bias start-up, supply ramp and power-down release (us) | at most 10 | 0.42 | 0.55 | 0.36 | schematic | met |
-| INL at n=10 with the window edges (LSB) | at most 3 | 2.94 | 7.97 | 1.81 | model | missed at ss_cold, open |
-| INL at n=10 on the DC curves alone, for comparison (LSB) | | 0.69 | 2.99 | 0.69 | model | |
-| INL at n=10, stretch (LSB) | at most 1.5 | 2.94 | 7.97 | 1.81 | model | missed (stretch, gates nothing) |
-| Transition noise at n=10 (LSB rms) | under 0.5, stretch | 0.18 | 0.16 | 0.19 | .noise estimate | met |
-| Model against transistor codes at n=6, seven inputs (LSB) | at most 1 | 1 | 0 | 0 | model, extracted core | met |
-| Model against transistor fractional codes at n=6, seven inputs (LSB), project row | at most 0.1 | 0.103 | 0.099 | 0.135 | model, extracted core | missed at +180 mV, open |
-| Peak state of the model's conversions at n=10 (mV) | under 500 | 311 | 268 | 370 | model | |
-| Controller bench, failed checks, and outputs unknown after reset | 0 and 0 | 0 of 461, 0 | | | Icarus | met |
+| Bias start-up, supply ramp and power-down release (us) | at most 10 | 1.72 | 2.26 | 1.49 | schematic | met |
+| INL at n=10 with the window edges (LSB) | at most 3 | 1.12 | 1.33 | 1.23 | model | met |
+| INL at n=10 on the DC curves alone, for comparison (LSB) | | 0.38 | 1.09 | 0.24 | model | |
+| INL at n=10, stretch (LSB) | at most 1.5 | 1.12 | 1.33 | 1.23 | model | met |
+| Transition noise at n=10 (LSB rms) | under 0.5, stretch | 0.17 | 0.17 | 0.18 | .noise estimate | met |
+| Model against transistor codes at n=6, seven inputs (LSB) | at most 1 | 0 | 0 | 0 | model, extracted core | met |
+| Model against transistor fractional codes at n=6, seven inputs (LSB), project row | at most 0.1 | 0.024 | 0.019 | 0.022 | model, extracted core | met |
+| Peak state of the model's conversions at n=10 (mV) | under 500 | 315 | 317 | 331 | model | |
+| Controller bench, failed checks, and outputs unknown after reset | 0 and 0 | 0, 0 | | | Icarus | met |
 | Controller through OpenROAD on sky130hd: violations, worst setup and hold slack at slow and fast with 5 % derate (ns) | 0, at least 0 | 0, 90.4, 0.153 | | | flow | met |
 
-The transistors' fractional codes bow away from the ideal by up to +0.29 LSB at +120 mV at tt and +0.54 LSB at ss_cold, and back toward zero at ±180 mV. The DC curves do not show this. It comes from the transconductor's own settling after every window edge, about 30 ns at these currents, and what that leaves over a period is not linear in the input (doc/notes/window-edges.md). The period bench (benches/period.py) measures the charge of every kind of window edge, and the model now adds it window by window. With it the model's fractional codes follow the transistors' to within 0.03 LSB from -120 to +120 mV at every corner, against up to 0.37 LSB on the DC curves alone, but it overcorrects near full scale (0.10 to 0.13 LSB at +180 mV):
+The transistors' fractional codes bow away from the ideal, by up to +0.19 LSB at +120 mV at tt, and back toward zero at ±180 mV. The DC curves do not show this. It comes from the transconductor's own settling after every window edge, most of it the two degeneration midpoints, whose DC voltage is an even function of the input and which must move at every edge (doc/notes/window-edges.md, doc/notes/degeneration-midpoint.md). The period bench (benches/period.py) measures the charge of six kinds of window edge in groups of periods that follow an ideal loop, and the chop swap's own charge and its share of the state, and the model adds them window by window. The degeneration units were made smaller, which halved the bow, and the bias now holds the transconductor's current within -2.3 to +5.0 % over the corners and crossings (doc/notes/bias-held-current.md), which took the INL at ss_cold from 7.97 LSB to 1.33 LSB. Fractional codes at n=6:
 
 | Fractional code at n=6 | -180 | -120 | -60 | 0 | +60 | +120 | +180 |
 |---|---|---|---|---|---|---|---|
-| tt, transistors | 3.121 | 12.533 | 22.277 | 32.075 | 41.748 | 51.490 | 60.906 |
-| tt, model with edges | 3.058 | 12.551 | 22.287 | 32.072 | 41.720 | 51.471 | 61.009 |
-| tt, model on DC curves | 3.187 | 12.813 | 22.444 | 32.003 | 41.556 | 51.187 | 60.813 |
-| ss_cold, transistors | 2.936 | 12.283 | 22.080 | 32.076 | 41.938 | 51.735 | 61.085 |
-| ss_cold, model with edges | 2.865 | 12.288 | 22.081 | 32.076 | 41.929 | 51.731 | 61.184 |
-| ss_cold, model on DC curves | 3.070 | 12.653 | 22.381 | 32.002 | 41.619 | 51.347 | 60.930 |
-| ff_hot, transistors | 3.173 | 12.621 | 22.330 | 32.072 | 41.695 | 51.403 | 60.854 |
-| ff_hot, model with edges | 3.085 | 12.623 | 22.330 | 32.064 | 41.672 | 51.395 | 60.989 |
-| ff_hot, model on DC curves | 3.207 | 12.832 | 22.444 | 31.996 | 41.556 | 51.168 | 60.793 |
+| tt, transistors | 3.161 | 12.634 | 22.339 | 31.944 | 41.680 | 51.385 | 60.853 |
+| tt, model | 3.174 | 12.628 | 22.338 | 31.943 | 41.680 | 51.387 | 60.829 |
+| tt, model on DC curves | 3.192 | 12.807 | 22.425 | 32.003 | 41.576 | 51.193 | 60.808 |
+| ss_cold, transistors | 3.131 | 12.636 | 22.361 | 31.945 | 41.649 | 51.373 | 60.873 |
+| ss_cold, model | 3.150 | 12.635 | 22.361 | 31.944 | 41.651 | 51.377 | 60.861 |
+| ss_cold, model on DC curves | 3.176 | 12.831 | 22.468 | 31.997 | 41.532 | 51.169 | 60.825 |
+| ff_hot, transistors | 3.168 | 12.619 | 22.327 | 31.938 | 41.698 | 51.405 | 60.852 |
+| ff_hot, model | 3.158 | 12.597 | 22.318 | 31.935 | 41.704 | 51.421 | 60.849 |
+| ff_hot, model on DC curves | 3.193 | 12.792 | 22.406 | 32.004 | 41.594 | 51.208 | 60.807 |
 
-With the edge charges the model's INL at n=10 meets the 3 LSB row at tt and ff_hot but not at ss_cold, where the bias gives the transconductor only 1.45 uA and its cell is slowest. Four attempts at the circuit are recorded in doc/notes/window-edges.md, and none was kept. The bias now holds the transconductor's current within -2.3 to +5.0 % at every corner and crossing, and the model's DC sweeps converge with it at tt, ss_cold and ff_hot. It takes the model's INL at n=10 from 7.97 to 4.30 LSB at ss_cold, but from 2.94 to 3.06 LSB at tt (doc/notes/bias-held-current.md). The other figures in this paragraph are from the CI run with the PTAT bias. The 0.075 LSB fraction at 0 mV is the chop swap: the transconductor's inner nodes still hold the last reference when both crossings turn the signal around (doc/notes/fraction-near-code-edge.md). The three test-mode seeds had raw offsets Vnull of -7.33, +10.14 and +1.02 mV, and with the chop each read code 32, with a residual offset from the final state of +0.53, +0.72 and +0.60 mV. The planted faults: the bias start-up fault (tests/faults/bias_no_startup.patch) was caught by bias_startup, a dropped via in the core's layout (tests/faults/core_layout_dropped_via.patch) by lvs, and the chop switched one period late (tests/faults/controller_chop_late.patch) by logic_bench. The opposing cell's tails wired to pdb (tests/faults/ota_opposing_tails_on_pdb.patch) cannot be caught while the INL row is missed without it, and stands on the open list.
+Whole transistor conversions at n=8 at four inputs and at n=10 at +120 mV, at tt and ss_cold, agree with the model's codes exactly and with its fractional codes within 0.09 LSB (`make inl-transistors`, doc/notes/inl-transistors.md). At the eight crossings of the specification's ranges the model's INL at n=10 is 0.85 to 1.55 LSB, the 1.55 LSB at ff, 1.62 V, 85 C, and ib_ota is 1.98 to 2.13 uA (`make crossings`, doc/notes/crossings-record.md). The three test-mode seeds read code 32. The planted faults: the bias start-up fault (tests/faults/bias_no_startup.patch) was caught by bias_startup, a dropped via in the core's layout (tests/faults/core_layout_dropped_via.patch) by lvs, the chop switched one period late (tests/faults/controller_chop_late.patch) by logic_bench, and the opposing cell's tails wired to pdb (tests/faults/ota_opposing_tails_on_pdb.patch) by the INL row.
 
-Time: the whole CI run took 2330 s (38.8 min) on eight cores, of which 2013 s were the rows of signoff/adc.toml and 234 s its planted faults, against 28.7 minutes before. The second run, on the commit that put the model fault on the open list, took 2501 s (41.7 min), rows 2170 s and faults 243 s, with the same figures, and ended with SIGNOFF PASS for the core, SIGNOFF OPEN for the converter, 350 tests passed and exit code 0. Each model run now starts a fourth ngspice process for the period deck beside its sweeps, step and transistor conversion, so the machine ran about 1.4 runs per core, and each conversion took 161 to 639 s, each model run 194 to 601 s, each power run about 200 s and each test_short run 344 to 391 s (file times of the runs in build/signoff/adc/spec). The time is on the open list (doc/notes/cpu-time.md).
+Time: the whole CI run took 1890 s (31.5 min) on eight cores, against 41.7 min on the previous design and the 28.7 minutes before the period deck, so it is still over both and stands on the open list. The 21 conversions and 3 power runs start together and took 174 to 569 s each, the 24 model runs 190 to 287 s each, test_short about 245 s each, the flow 197 s, and the planted faults 446 s at the end (doc/notes/cpu-time.md).
 
 ### Offset and mismatch
 
-The chop cancels the transconductor's offset in the code but not in the input range. `make mismatch SEEDS=30 NETLIST=schematic` converted at n=6 at tt with chop_en high over 30 fixed mismatch seeds at -180, 0 and +180 mV, every block as schematic (the core's devices as drawn, without the wiring capacitance), and read each seed's raw offset Vnull from core_dc (doc/notes/mismatch-record.md, written by tools/mismatch_record.py):
+These figures are from the design before the smaller degeneration units and the held bias; `make mismatch` has not been run on this design. The chop cancels the transconductor's offset in the code but not in the input range. `make mismatch SEEDS=30 NETLIST=schematic` converted at n=6 at tt with chop_en high over 30 fixed mismatch seeds at -180, 0 and +180 mV, every block as schematic (the core's devices as drawn, without the wiring capacitance), and read each seed's raw offset Vnull from core_dc (doc/notes/mismatch-record.md, written by tools/mismatch_record.py):
 
 | Figure | Value | Budget | State |
 |---|---|---|---|
@@ -107,7 +107,7 @@ The machine needs ngspice (45, with d_cosim and the Icarus shim), Icarus Verilog
 | `make conversion` | Builds the controller and the core's layout, and converts the seven inputs of the conversion row at tt on the whole converter with the extracted core (`signoff sim`), printing each code, its error and its fractional error |
 | `make test` | Builds the controller, the gm/ID tables and the core's layout, runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml` whole, then the project's own tests with pytest, then prints signoff/pending. CI (`.ci/run`) calls this |
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending. In the last run the drawn core alone (signoff/core.toml) is SIGNOFF PASS and the converter (signoff/adc.toml) is SIGNOFF OPEN, because the INL row and the project's fractional agreement row are missed and stand on signoff/pending, so the converter is not signed off.
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending. In the last run both the drawn core alone (signoff/core.toml) and the converter (signoff/adc.toml) are SIGNOFF PASS.
 
 Other targets: `make layout` (build/layout/core.gds and doc/plots/core_layout.png), `make tables` (gm/ID and delay tables in build/sizing), `make back-to-back` (two conversions with enable held high, see doc/notes/back-to-back.md), `make mismatch` (the conversion at n=6 at -180, 0 and +180 mV and the raw offset over 30 mismatch seeds at tt, recorded in doc/notes/mismatch-record.md, with SEEDS and CORES to change the count and the cores), `make crossings` (each block's testbench at the crossings of the specification's ranges that the three corners leave out, configured in benches/crossings.toml and recorded in doc/notes/crossings-record.md), `make test-mode` (the whole test mode with its serial stream on the converter at tt, doc/notes/test-mode-stream.md), `make model-range` (the input range at n=10 with the raw offset at ±3 sigma, from the model, doc/notes/model-range.md), `make inl-transistors` (whole transistor conversions at n = 8 at -120, -60, +120 and +137.3 mV and at n = 10 at +120 mV, at tt and ss_cold, against the model's codes from a model run of the same corner, recorded in doc/notes/inl-transistors.md; all runs side by side on CORES cores, where the two runs at n = 10 set the time), `make plots` (the datasheet plots from the last run), and `signoff sim signoff/adc.toml BENCH --corner tt` for one testbench at one corner while designing (core_dc, cmfb, chop_gap, mux_dc, comparator_tran, bias_startup, power, conversion, test_short, test_short_unchopped, model, period, logic, flow, test_mode, back_to_back, and conversion_long and model_blocks for `make inl-transistors`); `signoff sim signoff/adc.toml period --corner tt` prints the edge charges over the whole grid, and with `--at vin_mv=V` at one input. The conversion deck takes its resolution from the parameter bits (6 unless set, for example `--at bits=8`).
 

@@ -74,48 +74,38 @@ At n = 6 the whole test mode takes 1094 clocks (136.75 us) from the first input 
 
 ## Specification
 
-Every row of the specification, from the clean-clone CI run of 2026-12-24 (`make test` on the commit "Bias back to the PTAT beta multiplier", which runs `signoff run signoff/adc.toml`; signoff/core.toml SIGNOFF PASS, signoff/adc.toml open on the INL row and the fractional agreement, see signoff/pending). "Extracted core" means the core from the Magic extraction of its layout with the mux, comparator and bias as schematic; "model" means model/adc.py on block sweeps and the period deck of that same netlist at the same corner.
+Every row of the specification, from the clean-clone CI run of 2026-12-24 named in the README (`make test`, which runs `signoff run signoff/adc.toml`; signoff/core.toml and signoff/adc.toml both SIGNOFF PASS). "Extracted core" means the core from the Magic extraction of its layout with the mux, comparator and bias as schematic; "model" means model/adc.py on block sweeps and the period deck of that same netlist at the same corner. Blank cells of the power rows were not run in that CI run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Wake-up to bias within 2 % and common mode within 5 mV (us) | at most 10 | 4.65 | 5.98 | 4.16 | extracted core |
-| Power-down current (uA) | at most 1 at ff_hot | 0.0046 | 0.0018 | 0.123 | extracted core |
-| Active current (uA) | at most 80 at tt | 31.3 | 22.4 | 42.4 | extracted core |
-| Conversion at n=6, seven inputs, worst code error (LSB) | at most 1 | 0 | 1 | 0 | extracted core |
-| Conversion at n=6, worst fractional error (LSB) | | 0.29 | 0.54 | 0.20 | extracted core |
-| Peak integrator state (mV) | under 500 | 298 | 256 | 352 | extracted core |
-| Test-mode shorted input, three seeds, error against prediction (LSB) | at most 1 | 1, 0, 1 | | | extracted core |
-| INL at n=10 (LSB) | at most 3 | 2.94 | 7.97, missed | 1.81 | model with the window edges |
-| INL at n=10, stretch (LSB) | at most 1.5 | 2.94, missed | 7.97, missed | 1.81, missed | model with the window edges |
-| INL at n=10 on the DC curves alone (LSB) | | 0.69 | 2.99 | 0.69 | model without the edges |
-| Transition noise at n=10 (LSB rms) | under 0.5, stretch | 0.18 | 0.16 | 0.19 | .noise estimate with the model's filter |
-| Model against transistor codes at n=6, seven inputs (LSB) | at most 1 | 1 | 0 | 0 | model and extracted core |
-| Model against transistor fractional codes at n=6, seven inputs (LSB), project row | at most 0.1 | 0.103, missed | 0.099 | 0.135, missed | model and extracted core |
+| Wake-up to bias within 2 % and common mode within 5 mV (us) | at most 10 | 6.06 | 6.27 | 5.86 | extracted core |
+| Power-down current (uA) | at most 1 at ff_hot | | | 0.144 | extracted core |
+| Active current (uA) | at most 80 at tt | 36.7 | | | extracted core |
+| Conversion at n=6, seven inputs, worst code error (LSB) | at most 1 | 1 | 1 | 1 | extracted core |
+| Conversion at n=6, worst fractional error (LSB) | | 0.19 | 0.17 | 0.21 | extracted core |
+| Test-mode shorted input, three seeds, error against prediction (LSB) | at most 1 | 0, 0, 0 | | | extracted core |
+| INL at n=10 (LSB) | at most 3 | 1.12 | 1.33 | 1.23 | model with the window edges |
+| INL at n=10, stretch (LSB) | at most 1.5 | 1.12 | 1.33 | 1.23 | model with the window edges |
+| INL at n=10 on the DC curves alone (LSB) | | 0.38 | 1.09 | 0.24 | model without the edges |
+| Transition noise at n=10 (LSB rms) | under 0.5, stretch | 0.17 | 0.17 | 0.18 | .noise estimate with the model's filter |
+| Model against transistor codes at n=6, seven inputs (LSB) | at most 1 | 0 | 0 | 0 | model and extracted core |
+| Model against transistor fractional codes at n=6, seven inputs (LSB), project row | at most 0.1 | 0.024 | 0.019 | 0.022 | model and extracted core |
 | CMFB phase margin (deg) | at least 50 | 78.9 | 82.8 | 74.5 | extracted core |
-| Bias start-up (us) | at most 10 | 0.42 | 0.55 | 0.36 | schematic |
-| Controller bench, failed checks | 0 | 0 of 461 | | | Icarus |
+| Bias start-up (us) | at most 10 | 1.72 | 2.26 | 1.49 | schematic |
+| Controller bench, failed checks | 0 | 0 | | | Icarus |
 | Controller outputs unknown after reset | 0 | 0 | | | Icarus |
 | Controller through OpenROAD on sky130hd: routing violations | 0 | 0 | | | flow |
 | Worst setup and hold slack at the slow and fast corners, 5 % derate (ns) | at least 0 | 90.4, 0.153 | | | flow |
 
-The power-down and active currents at the corners where the specification sets no limit are from `signoff sim signoff/adc.toml power --corner tt,ss_cold,ff_hot`. The flow times the controller with sky130_fd_sc_hd at ss, 1.60 V, -40 C and ff, 1.95 V, -40 C; the worst setup slack is at the slow corner and the worst hold slack at the fast one.
+The flow times the controller with sky130_fd_sc_hd at ss, 1.60 V, -40 C and ff, 1.95 V, -40 C; the worst setup slack is at the slow corner and the worst hold slack at the fast one.
 
 ### Window edges
 
-After every window edge the transconductor's output current lags its gates by about 30 ns, because its long input devices settle slowly at microampere currents, and about 6 % of a window's charge arrives in the next window. A lag alone would cancel from window to window, but what is left over a period depends on the input in a way that is not linear, so the transistors' transfer curve bows away from what the DC curves give. The fractional errors of the conversions at n=6 (transistors, in LSB) set beside the model's, both against the ideal (Vin + 200 mV)/LSB:
-
-| Input (mV) | -180 | -120 | -60 | 0 | +60 | +120 | +180 |
-|---|---|---|---|---|---|---|---|
-| tt, transistors | -0.079 | -0.267 | -0.123 | +0.075 | +0.148 | +0.290 | +0.106 |
-| tt, model with edges | -0.142 | -0.250 | -0.113 | +0.072 | +0.120 | +0.271 | +0.209 |
-| ss_cold, transistors | -0.264 | -0.517 | -0.320 | +0.076 | +0.338 | +0.535 | +0.285 |
-| ss_cold, model with edges | -0.335 | -0.512 | -0.320 | +0.076 | +0.329 | +0.531 | +0.384 |
-| ff_hot, transistors | -0.027 | -0.179 | -0.070 | +0.072 | +0.095 | +0.203 | +0.054 |
-| ff_hot, model with edges | -0.115 | -0.177 | -0.070 | +0.064 | +0.072 | +0.195 | +0.189 |
-
-The model takes the charge of every edge from the period deck (benches/period.py) at the same corner: an input window after the direct or the crossed reference, and a reference window of either sign after an input window, at 15 levels from -200 to +200 mV in both chop states, and the charge of the chop swap, where the transconductor's inner nodes still hold the last reference while both crossings turn the signal around. That swap is the +0.075 LSB at 0 mV. Near full scale the model overcorrects by up to 0.13 LSB, because a conversion there keeps its state where the period deck's groups do not. The record of the candidates and of the attempts at the circuit is doc/notes/window-edges.md. At the crossings of the specification's ranges the model was run at tt_cold only, where it gives 5.70 LSB (1.93 LSB on the DC curves), `signoff sim benches/crossings.toml model_blocks --corner tt_cold`, 2026-12-24; `make crossings` has not been re-run with the model.
+After every window edge the transconductor's inner nodes settle for tens of nanoseconds, most of all the degeneration midpoints, and what that leaves over a period depends on the input in a way that is not linear, so the transistors' transfer curve bows away from what the DC curves give. The model takes the charge of six kinds of window edge from the period deck (benches/period.py) at the same corner, at 15 levels from -200 to +200 mV in both chop states, and the chop swap's own charge and the share of the state that the output crossing takes (8.5 % at tt). Its fractional codes at n=6 agree with the transistors' within 0.025 LSB at the seven inputs of every corner (README), and whole conversions at n=8 and 10 agree with it within 0.09 LSB (doc/notes/inl-transistors.md). The records are doc/notes/window-edges.md and doc/notes/degeneration-midpoint.md.
 
 ## Offset and mismatch
+
+These figures are from the design before the smaller degeneration units and the held bias.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -136,18 +126,18 @@ Without the chop the offset counts in both halves of every period, so a shorted 
 | core | Krummenacher transconductor with a second, crossed cell that cancels most of the cubic term, folded cascode output with self-ending wake-up boosts on its bias gates, CMFB by two degenerated NMOS pairs against vcmo with a slew assist, 2 x 2 pF MIM | 22.5 uA |
 | mux | Transmission gates for input, reference direct and crossed and zero, with break-before-make drivers, and a low-Vt reset switch across intp and intn | leakage only |
 | comparator | Resistor-loaded NMOS preamp, StrongARM latch, NOR output latch | 4.1 uA |
-| bias | Beta multiplier on res_high_po with start-up and power-down, cascoded output sinks, vcmo reference | 4.0 uA |
+| bias | Beta multiplier on res_high_po with start-up and power-down, self-cascoded mirrors, a held ib_ota and ib_cmfb from two square-law stacks, vcmo reference | see the active current |
 | controller | SystemVerilog, simulated in Icarus through d_cosim | not counted |
 
-Block figures at the three corners, each from its own testbench, core extracted and the rest schematic (`signoff sim signoff/adc.toml core_dc cmfb chop_gap mux_dc comparator_tran bias_startup --corner tt,ss_cold,ff_hot`, run on 2026-12-23). The figures at the other crossings of the specification's ranges are in doc/notes/crossings-record.md.
+Block figures at the three corners, each from its own testbench, core extracted and the rest schematic (`signoff sim signoff/adc.toml core_dc cmfb chop_gap mux_dc comparator_tran bias_startup --corner tt,ss_cold,ff_hot`). The core_dc rows are from 2026-12-24 with the smaller degeneration units (doc/notes/degeneration-midpoint.md), the bias rows from the same day with the held bias (doc/notes/bias-held-current.md), the INL on the DC curves from the model bench of the CI run named under Specification, and the other rows from 2026-12-23, blocks that did not change since. The figures at the other crossings of the specification's ranges are in doc/notes/crossings-record.md.
 
 | Figure | Budget | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Integrator step K | 0.75 at tt, 0.6 to 1.0 | 0.661 | 0.677 | 0.670 | core_dc |
-| Gm (uS) | about 3 | 3.37 | 3.79 | 3.10 | core_dc |
+| Integrator step K | 0.75 at tt, 0.6 to 1.0 | 0.664 | 0.676 | 0.672 | core_dc |
+| Gm (uS) | about 3 | 3.39 | 3.77 | 3.11 | core_dc |
 | Integrating capacitance a side, MIM and wiring (pF) | | 2.04 | 2.30 | 1.79 | core_dc |
-| Gm linearity, odd part of the curve, ideal 2 uA bias (%) | at most 0.39, aim 0.29 | 0.134 | 0.198 | 0.117 | core_dc |
-| The same through the bias block, from the model bench's sweep (%) | at most 0.39, aim 0.29 | 0.134 | 0.591, missed | 0.135 | model |
+| Gm linearity, odd part of the curve, ideal 2 uA bias (%) | at most 0.29 | 0.073 | 0.214 | 0.052 | core_dc |
+| INL at n=10 on the DC curves alone, through the bias block (LSB), 512 times the odd part | at most 1.5 | 0.38 | 1.09 | 0.24 | model |
 | Rout·C at balance (ms) | at least 1 | 4.5 | 4.6 | 3.5 | core_dc |
 | Rout·C, lowest over ±250 mV per side (ms) | at least 1 | 2.6 | 1.5 | 2.8 | core_dc |
 | Output common mode (V) | 0.8 to 0.9 | 0.864 | 0.856 | 0.871 | core_dc |
@@ -161,9 +151,10 @@ Block figures at the three corners, each from its own testbench, core extracted 
 | Mux break-before-make gap (ns) | 2 to 5 | 3.17 | 4.07 | 2.73 | mux_dc |
 | Comparator decision for 1 mV (ns) | under 100 at ss_cold | 1.04 | 1.65 | 0.75 | comparator_tran |
 | Comparator current (uA) | | 4.1 | 4.0 | 4.3 | comparator_tran |
-| Bias settling (us) | 3 | 0.42 | 0.55 | 0.36 | bias_startup |
-| ib_ota (uA) | 2 at tt | 2.00 | 1.45 | 2.65 | bias_startup |
-| vcmo (V) | 0.8 to 0.9 | 0.851 | 0.850 | 0.861 | bias_startup |
+| Bias settling (us) | 3 | 1.5 to 2.3 at every corner | | | bias_startup |
+| ib_ota (uA) | within ±10 % of tt | 2.025 | 2.013 | 2.120 | bias_startup |
+| ib_cmfb (uA) | half of ib_ota | 1.013 | 1.006 | 1.060 | bias_startup |
+| vcmo (V) | 0.8 to 0.9 | 0.853 | 0.855 | 0.859 | bias_startup |
 
 These figures are without mismatch. Under mismatch see Offset and mismatch below.
 

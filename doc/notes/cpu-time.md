@@ -53,3 +53,18 @@ The model bench now runs the period deck beside its sweeps, its step and, with a
 | logic, cmfb, bias_startup | 7 | 4 to 15 | 44 |
 
 Each model run keeps four ngspice processes busy for part of its time while signoff counts it as one run, so eight runs side by side kept about eleven processes on the eight cores, and every run slowed, the conversions most (93 to 114 s each before). Nothing else ran on the machine. The next steps are those of the verification-time budget: the agreement runs without the full state sweep and the noise, DC sweeps that start from the previous point, and one period deck per corner whose edges the agreement runs could take, which signoff does not allow today because benches share no results.
+
+## Lighter agreement runs
+
+The agreement runs now take the transconductor's current at their input, 0 and 100 mV either side of it, sweep the state over ±0.6 V in 0.1 V steps without the noise analyses, measure their own input and 0 mV in the period deck, and run their decks one at a time, while the three INL runs keep theirs side by side. The whole CI run on a clean clone (commit "Model: transitions past the input range found as far as the swept state allows; agreement I-V points on a 100 mV grid", empty HOME, 2026-12-24) took 1890 s (31.5 min), against 2501 s before. File times of the runs in build/signoff/adc:
+
+| Bench | Runs | Each (s) | Summed (s) | From, to (s into the rows) |
+|---|---|---|---|---|
+| conversion | 21 | 174 to 569 | 7631 | 0, 569 |
+| power | 3 | 201 to 210 | 620 | 0, 210 |
+| test_short | 3 | 244 to 247 | 738 | 449, 733 |
+| model | 24 | 190 to 287 | 5406 | 487, 1358 |
+| flow | 1 | 197 | 197 | 1207, 1404 |
+| planted faults | 3 | 6 to 431 | 446 | 1405, 1836 |
+
+signoff starts all 21 conversions and the 3 power runs at once, so those 24 runs share the eight cores for the first 569 s, and the planted faults run after everything else, the INL fault's three model runs alone for 431 s. The time is still over 28.7 minutes and stays on the open list.
