@@ -121,8 +121,8 @@ def sequence(levels_mv):
     a period at 0 mV.
 
     A group opens with a steering period at whatever input level brings the nominal
-    state to where the loop at v takes its rarer reference right after the lead-in, so
-    that every kind a conversion at v has is measured: the lead-in at v takes the
+    state to where the loop at v takes its rarer reference right after the run-in, so
+    that every kind a conversion at v has is measured: the run-in at v takes the
     common reference, and the measured periods follow the loop from there."""
     periods = []
     state = 0.0

@@ -159,13 +159,13 @@ def test_each_group_takes_the_rarer_reference_first_and_follows_the_loop(level):
         indices = [index for index, period in enumerate(periods) if period[2] == chop and period[0] == level
                    and period[3]]
         assert len(indices) == group - 1
-        # the lead-in at the same level, unmeasured, before the measured periods
+        # the run-in at the same level, unmeasured, before the measured periods
         lead = indices[0] - 1
         assert periods[lead][0] == level and not periods[lead][3]
-        # every period of the group, lead-in included, takes the loop's reference
+        # every period of the group, run-in included, takes the loop's reference
         for index in [lead] + indices:
             assert periods[index][1] == (states[index] + bench.NOMINAL_K * level / 1000 > 0)
-        # the first measured period takes the rarer reference, the lead-in the common one
+        # the first measured period takes the rarer reference, the run-in the common one
         common = level >= 0
         assert periods[lead][1] == common and periods[indices[0]][1] != common
         assert periods[indices[1]][1] == common

@@ -47,7 +47,7 @@ The first version of the table, from two-period groups with the references force
 - The chop swap moves the state by minus 8.5 % of the state it finds, on top of the spilled edge. Over the seven conversions at tt the swap window's excess fell on one line against the state at the swap, -0.085 to -0.090 mV per mV. The output crossing connects each capacitor to the transconductor output that sat at the other capacitor's voltage, so their charges share: 2 C_par / C = 8.5 % is about 110 fF of cascode drains and wiring on each output. The period deck's single swap was taken at one state, so a conversion at +180 mV, which swaps at +125 mV of state, was 10.5 mV of state off.
 - The reference window after an input window at ±180 mV carried 0.3 mV less in the conversions than in the deck. The deck's forced references often disagreed with the comparator's own decision, and windows with a disagreeing decision carried up to 0.25 mV less (a copy of the deck with a state shift planted by an ideal current pulse, 2026-12-24). The edges also move with the state by about -0.002 mV per mV at ±180 mV, which the model leaves out.
 
-The period deck was rebuilt for both. Each level is now converted for a group of five periods whose references follow an ideal first-order loop with a nominal K of 0.65, so every decision agrees with the comparator's. A steering period at whatever input level is needed brings the nominal state to the point where the loop at that level takes its rarer reference right after the lead-in, so each group measures every kind that a conversion at that level has, and the first period of the group (the lead-in) is not measured. A reference kind that a level never takes (a direct reference after a direct one above 0 mV) takes the same reference after the other one; an input kind missing at a level lies on the line through the levels that have it. The deck ends with a second swap one reference step of state away from the first, and the two swaps give the swap's own excess and its share of the state. An agreement run now measures its own input and 0 mV only.
+The period deck was rebuilt for both. Each level is now converted for a group of five periods whose references follow an ideal first-order loop with a nominal K of 0.65, so every decision agrees with the comparator's. A steering period at whatever input level is needed brings the nominal state to the point where the loop at that level takes its rarer reference right after the run-in, so each group measures every kind that a conversion at that level has, and the first period of the group (the run-in) is not measured. A reference kind that a level never takes (a direct reference after a direct one above 0 mV) takes the same reference after the other one; an input kind missing at a level lies on the line through the levels that have it. The deck ends with a second swap one reference step of state away from the first, and the two swaps give the swap's own excess and its share of the state. An agreement run now measures its own input and 0 mV only.
 
 At the inputs of the row model_fraction_agreement (`signoff sim signoff/adc.toml model --corner tt --at vin_mv=180,-180,120,0` and `--corner ss_cold,ff_hot --at vin_mv=180,-180`, extracted core, 2026-12-24) the fractional codes at n = 6 were:
 
