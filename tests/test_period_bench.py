@@ -160,14 +160,14 @@ def test_each_group_takes_the_rarer_reference_first_and_follows_the_loop(level):
                    and period[3]]
         assert len(indices) == group - 1
         # the run-in at the same level, unmeasured, before the measured periods
-        lead = indices[0] - 1
-        assert periods[lead][0] == level and not periods[lead][3]
+        run_in = indices[0] - 1
+        assert periods[run_in][0] == level and not periods[run_in][3]
         # every period of the group, run-in included, takes the loop's reference
-        for index in [lead] + indices:
+        for index in [run_in] + indices:
             assert periods[index][1] == (states[index] + bench.NOMINAL_K * level / 1000 > 0)
         # the first measured period takes the rarer reference, the run-in the common one
         common = level >= 0
-        assert periods[lead][1] == common and periods[indices[0]][1] != common
+        assert periods[run_in][1] == common and periods[indices[0]][1] != common
         assert periods[indices[1]][1] == common
 
 
