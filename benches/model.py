@@ -60,20 +60,28 @@ vstate xadc.intp xadc.intn dc 0 ac 0
 hsense isense 0 vstate 2
 """
 
-SWEEPS = """
+# The two chop states are two decks, run side by side. Each draws the same mismatch, as
+# the converter comes first in both.
+SWEEPS_LOW = """
 * transconductor I-V with the state held at zero, and the output sweep at zero input
 {iv_low}dc vstate -{state_span} {state_span} {state_step}
 let idiff = 2*i(vstate)
 let preamp = v(xadc.xcomparator.pre_a) - v(xadc.xcomparator.pre_b)
 wrdata state_low.txt idiff preamp
-{noise}
-* the same sweeps with the crossings swapped, same mismatch draw
+{noise}"""
+
+SWEEPS_HIGH = """
+* the same sweeps with the crossings swapped
 alterparam chop_state = 1
 reset
 {iv_high}dc vstate -{state_span} {state_span} {state_step}
 let idiff = 2*i(vstate)
 wrdata state_high.txt idiff
 """
+
+# The INL runs split their period deck, 195 periods over the grid, into this many decks
+# side by side (see period.split_levels).
+PERIOD_PARTS = 4
 
 NOISE = """
 * input-referred noise of the transconductor, and of the comparator's preamp
@@ -125,16 +133,18 @@ def on_agreement_grid(vin_mv):
 
 
 def block_decks(header, netlist, vin_mv=None):
-    """The sweep deck and the step deck of the converter netlist, for the INL or, with
-    vin_mv, for one conversion at n = 6."""
+    """The sweep decks of the two chop states and the step deck of the converter
+    netlist, for the INL or, with vin_mv, for one conversion at n = 6."""
     common = dict(header=header, netlist=netlist, root=ROOT, step_input=STEP_INPUT_V)
     grids = dict(iv_low=iv_points("iv_low", vin_mv), iv_high=iv_points("iv_high", vin_mv))
     if vin_mv is not None:
         grids.update(state_span=AGREEMENT_STATE_SPAN, state_step=AGREEMENT_STATE_STEP, noise="")
     else:
         grids.update(state_span=STATE_SPAN, state_step=STATE_STEP, noise=NOISE)
-    sweeps = SWEEPS.format(**grids)
-    return (CIRCUIT.format(title="Monitor ADC model bench: block sweeps", clamp=SWEEP_CLAMP, analyses=sweeps, **common),
+    return (CIRCUIT.format(title="Monitor ADC model bench: block sweeps, chop low", clamp=SWEEP_CLAMP,
+                           analyses=SWEEPS_LOW.format(**grids), **common),
+            CIRCUIT.format(title="Monitor ADC model bench: block sweeps, chop high", clamp=SWEEP_CLAMP,
+                           analyses=SWEEPS_HIGH.format(**grids), **common),
             CIRCUIT.format(title="Monitor ADC model bench: integrator step", clamp=STEP_CLAMP, analyses=STEP, **common))
 
 
@@ -231,8 +241,9 @@ def read_iv(folder, name, vin_mv):
 
 def blocks(folder, levels_mv=None, vin_mv=None):
     """Core and comparator of the model from the block deck's files and log, with the
-    window edges of the period deck at levels_mv (the INL grid when None). For one
-    input vin_mv the comparator is quiet and no noise spectrum is read."""
+    window edges of the period deck at levels_mv, or of the PERIOD_PARTS decks of the
+    INL grid when None. For one input vin_mv the comparator is quiet and no noise
+    spectrum is read."""
     log = (folder / "step.log").read_text()
     vid, i_low = read_iv(folder, "iv_low", vin_mv)
     vid_high, i_high = read_iv(folder, "iv_high", vin_mv)
@@ -243,8 +254,9 @@ def blocks(folder, levels_mv=None, vin_mv=None):
 
     step = read_measure(log, "step_end") - read_measure(log, "step_start")
     c_farad = integrating_capacitance(float(np.interp(STEP_INPUT_V, vid, i_low)), step)
+    parts = PERIOD_PARTS if levels_mv is None else 1
     levels_mv = period.grid_levels() if levels_mv is None else levels_mv
-    table, swap = period.read_edges(folder, levels_mv, period.window_dc_step(vid, i_low, i_high, c_farad))
+    table, swap = period.read_edges(folder, levels_mv, period.window_dc_step(vid, i_low, i_high, c_farad), parts)
     core = Core(vid=vid, i_low=i_low, i_high=i_high, state=state,
                 leak_low=leak_curve(state, out_low), leak_high=leak_curve(state, out_high), c_farad=c_farad,
                 edges=edges_from_table(table, swap, c_farad))
@@ -267,19 +279,23 @@ def main():
     vin_mv = os.environ.get("SIGNOFF_VIN_MV")
 
     vdd = float(os.environ["SIGNOFF_VDD"])
-    levels_mv = period_levels(vin_mv)
 
     # the period deck's own DC and step decks repeat the sweeps and step below
     agreement = vin_mv is not None
-    sweeps, step = block_decks(header, netlist, vin_mv)
-    decks = [("sweeps.sp", sweeps), ("step.sp", step),
-             ("periods.sp", dict(period.decks(header, netlist, vdd, levels_mv))["periods.sp"])]
+    sweeps_low, sweeps_high, step = block_decks(header, netlist, vin_mv)
+    decks = [("sweeps_low.sp", sweeps_low), ("sweeps_high.sp", sweeps_high), ("step.sp", step)]
+    if agreement:
+        decks += period.period_decks(header, netlist, vdd, period_levels(vin_mv))
+    else:
+        decks += period.period_decks(header, netlist, vdd, period.grid_levels(), PERIOD_PARTS)
     if agreement:
         decks.append(("conversion.sp", converter_runs.conversion_deck(header, netlist, test=False,
                                                                       vin_mv=float(vin_mv))))
 
     # The 21 agreement runs take one deck at a time, since signoff already keeps a run
-    # on every core; the INL runs, three of them, take theirs side by side.
+    # on every core; the INL runs, three of them, take theirs side by side, seven each,
+    # so that the planted fault of the INL row, which signoff runs two at a time at the
+    # end, ends sooner.
     batches = [[deck] for deck in decks] if agreement else [decks]
     logs = []
     for batch in batches:
@@ -293,7 +309,7 @@ def main():
                 process.kill()
             raise
 
-    core, comparator, k, spectrum = blocks(folder, levels_mv, vin_mv)
+    core, comparator, k, spectrum = blocks(folder, period_levels(vin_mv) if agreement else None, vin_mv)
     dc_core = replace(core, edges=None)
     print(f"k = {k:.4f}")
     print(f"c_pf = {core.c_farad * 1e12:.4f}")
@@ -317,7 +333,7 @@ def main():
         print(f"peak_state_mv = {1000 * peak.max():.2f}")
 
     if agreement:
-        log = logs[3]
+        log = logs[-1]
         code = converter_runs.read_code(log)
         if read_measure(log, "code_error_lsb") == 64:
             raise RuntimeError("the transistor conversion did not finish")

@@ -76,7 +76,7 @@ rvcm vcm_s vcm 1k
 set num_threads=1
 save v(xadc.intp) v(xadc.intn) v(strobe) v(chop) v(sel_in)
 tran 5n {stop:.9g} 0 10n
-wrdata period_state.txt v(xadc.intp) v(xadc.intn) v(sel_in) v(strobe) v(chop)
+wrdata {state_file} v(xadc.intp) v(xadc.intn) v(sel_in) v(strobe) v(chop)
 .endc
 .end
 """
@@ -227,11 +227,34 @@ def control_sources(periods, vdd):
     return "\n".join(lines) + "\n", input_p, input_n, end
 
 
-def period_deck(header, netlist, periods, vdd):
+def period_deck(header, netlist, periods, vdd, state_file="period_state.txt"):
     controls, input_p, input_n, end = control_sources(periods, vdd)
     return PERIOD_DECK.format(title="Monitor ADC period bench: window edges with forced references",
                               header=header, netlist=netlist, root=ROOT, input_p=input_p,
-                              input_n=input_n, controls=controls, stop=end + CLOCK_S)
+                              input_n=input_n, controls=controls, stop=end + CLOCK_S, state_file=state_file)
+
+
+def split_levels(levels_mv, parts):
+    """The levels for parts period decks run side by side: the pairs -v, +v dealt out
+    from the largest v, forth and back over the decks so that their lengths come out
+    alike, and 0 mV with the first deck. Every deck has its own two chop swaps."""
+    magnitudes = sorted({abs(float(level)) for level in levels_mv if level != 0}, reverse=True)
+    if any(-level not in levels_mv for level in levels_mv):
+        raise ValueError("the levels do not come in pairs -v, +v")
+    if not 1 <= parts <= max(1, len(magnitudes)):
+        raise ValueError(f"{len(magnitudes)} pairs of levels cannot fill {parts} decks")
+    decks = [[] for _ in range(parts)]
+    order = list(range(parts)) + list(reversed(range(parts)))
+    for index, magnitude in enumerate(magnitudes):
+        decks[order[index % len(order)]] += [-magnitude, magnitude]
+    if 0 in levels_mv:
+        decks[0].append(0.0)
+    return decks
+
+
+def state_file(part, parts):
+    """The waveform file of period deck part of parts."""
+    return "period_state.txt" if parts == 1 else f"period_state_{part}.txt"
 
 
 def dc_points(inputs_v):
@@ -295,7 +318,12 @@ def edge_table(periods, input_steps, reference_steps, dc_step):
     after a direct one above 0 mV, for example) takes the same reference after the
     other one; any other kind missing at a level lies on the line through the levels
     that have it."""
-    samples = {False: {}, True: {}}
+    return fill_edges(edge_samples(periods, input_steps, reference_steps, dc_step))
+
+
+def edge_samples(periods, input_steps, reference_steps, dc_step, samples=None):
+    """The excess of every measured window, added to samples: {chop: {level_mv: {edge: [excess]}}}."""
+    samples = {False: {}, True: {}} if samples is None else samples
     for index, (level, crossed, chop, measured) in enumerate(periods):
         if not measured:
             continue
@@ -304,7 +332,11 @@ def edge_table(periods, input_steps, reference_steps, dc_step):
         entry.setdefault(f"input_after_{before}", []).append(input_steps[index] - dc_step(level, chop))
         reference = -VREF_V * 1000 if crossed else VREF_V * 1000
         entry.setdefault(f"{_ref(crossed)}_after_{before}", []).append(reference_steps[index] - dc_step(reference, chop))
+    return samples
 
+
+def fill_edges(samples):
+    """The edge table from the samples of edge_samples, with the fill rules of edge_table."""
     table = {False: {}, True: {}}
     for chop, levels in samples.items():
         if not levels:
@@ -335,32 +367,54 @@ def period_states(wave, count):
 
 def swap_terms(periods, input_steps, states, dc_step, table):
     """The chop swap's own excess (V) and the share of the state that it takes, from
-    the two swaps of the sequence. The first input window after a swap carries, beyond
-    its DC step, the chop-low edge of the input after the last reference with the
-    opposite sign (see model.adc.Edges), the swap's own excess, and minus the share of
-    the state that the output crossing shares between the capacitors and the
-    transconductor's output nodes. The chop-low edge of the input -v after a reference,
-    turned around, is the chop-high edge of the input v after the other reference."""
+    the two swaps of the sequence (see swap_points and fit_swap)."""
+    return fit_swap(swap_points(periods, input_steps, states, dc_step, table))
+
+
+def swap_points(periods, input_steps, states, dc_step, table):
+    """(state, own excess) in V at the two swaps of the sequence. The first input window
+    after a swap carries, beyond its DC step, the chop-low edge of the input after the
+    last reference with the opposite sign (see model.adc.Edges), the swap's own excess,
+    and minus the share of the state that the output crossing shares between the
+    capacitors and the transconductor's output nodes. The chop-low edge of the input -v
+    after a reference, turned around, is the chop-high edge of the input v after the
+    other reference."""
     indices = swap_indices(periods)
     if len(indices) != 2 or any(periods[index][0] != 0 for index in indices):
         raise ValueError("the sequence must hold two chop swaps, each into a period at 0 mV")
-    own = []
+    points = []
     for index in indices:
         other = f"input_after_{_ref(not periods[index - 1][1])}"
-        own.append(input_steps[index] - dc_step(0.0, True) - table[True][0.0][other])
-    spread = states[indices[1]] - states[indices[0]]
-    if abs(spread) < 0.05:
-        raise ValueError(f"the two chop swaps came {1000 * spread:.1f} mV of state apart, too close for a slope")
-    share = -(own[1] - own[0]) / spread
-    return own[0] + share * states[indices[0]], share
+        points.append((states[index], input_steps[index] - dc_step(0.0, True) - table[True][0.0][other]))
+    return points
 
 
-def decks(header, netlist, vdd, levels_mv):
+def fit_swap(points):
+    """The swap's excess at zero state and its share of the state, the line own =
+    excess - share * state through the swaps' points (least squares beyond two), which
+    must span 50 mV of state or more."""
+    states = np.array([state for state, _ in points])
+    own = np.array([value for _, value in points])
+    spread = states.max() - states.min()
+    if len(points) < 2 or spread < 0.05:
+        raise ValueError(f"the chop swaps came {1000 * spread:.1f} mV of state apart, too close for a slope")
+    slope, excess = np.polyfit(states, own, 1)
+    return float(excess), float(-slope)
+
+
+def decks(header, netlist, vdd, levels_mv, parts=1):
     """The DC, step and period decks, as (file name, text)."""
     common = dict(header=header, netlist=netlist, root=ROOT, step_input=STEP_INPUT_V)
     return [("period_dc.sp", DC_DECK.format(points=dc_points(dc_inputs(levels_mv)), **common)),
-            ("period_step.sp", STEP_DECK.format(**common)),
-            ("periods.sp", period_deck(header, netlist, sequence(levels_mv), vdd))]
+            ("period_step.sp", STEP_DECK.format(**common))] + period_decks(header, netlist, vdd, levels_mv, parts)
+
+
+def period_decks(header, netlist, vdd, levels_mv, parts=1):
+    """The period decks of split_levels(levels_mv, parts), as (file name, text)."""
+    if parts == 1:
+        return [("periods.sp", period_deck(header, netlist, sequence(levels_mv), vdd))]
+    return [(f"periods_{part}.sp", period_deck(header, netlist, sequence(levels), vdd, state_file(part, parts)))
+            for part, levels in enumerate(split_levels(levels_mv, parts))]
 
 
 def dc_inputs(levels_mv):
@@ -383,16 +437,24 @@ def step_capacitance(step_log, current_at_step):
     return current_at_step * STEP_WINDOW_S / step
 
 
-def read_edges(folder, levels_mv, dc_step):
+def read_edges(folder, levels_mv, dc_step, parts=1):
     """The edge table and the swap's terms (excess in V, share of the state) from the
-    waveform of the period deck."""
-    periods = sequence(levels_mv)
-    wave = read_wave(folder / "period_state.txt")
-    input_steps, reference_steps = window_steps(wave, len(periods))
-    table = edge_table(periods, input_steps, reference_steps, dc_step)
+    waveforms of the period decks of split_levels(levels_mv, parts). The windows of all
+    decks make one table, and the swap's terms are the line through the two swaps of
+    every deck."""
+    samples, runs = {False: {}, True: {}}, []
+    for part, levels in enumerate(split_levels(levels_mv, parts) if parts > 1 else [levels_mv]):
+        periods = sequence(levels)
+        wave = read_wave(folder / state_file(part, parts))
+        input_steps, reference_steps = window_steps(wave, len(periods))
+        edge_samples(periods, input_steps, reference_steps, dc_step, samples)
+        runs.append((periods, input_steps, period_states(wave, len(periods))))
+    table = fill_edges(samples)
     if 0.0 not in table[True]:
         raise ValueError("the period deck measured no level at 0 mV, which the swap needs")
-    return table, swap_terms(periods, input_steps, period_states(wave, len(periods)), dc_step, table)
+    points = [point for periods, input_steps, states in runs
+              for point in swap_points(periods, input_steps, states, dc_step, table)]
+    return table, fit_swap(points)
 
 
 def run(folder, header, netlist, vdd, levels_mv):

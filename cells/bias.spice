@@ -1,4 +1,8 @@
 * Bias: PTAT beta multiplier, held current for the transconductor, vcmo reference
+* Parallel units on the same nodes are one instance with m = N, which multiplies the
+* current, and mult = N, which divides the kit's mismatch draw by sqrt(N) as N separate
+* units average it. One instance in place of N cuts the device evaluations of every
+* transient of the converter by 58 of 422 (a conversion 9 % faster, same code and fraction).
 .subckt bias vdd vss pd ib_ota ib_cmfb ib_comp vcmo
 
 * power-down inverter
@@ -21,23 +25,9 @@ xm4 xm4_m vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 * 0.1 V up whatever the supply.
 xm1k vbn vbn n1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm1 n1 vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* eight separate unit copies, each with its own mismatch draw
-xm2ka vbp vbn n2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2kb vbp vbn n2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2kc vbp vbn n2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2kd vbp vbn n2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2ke vbp vbn n2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2kf vbp vbn n2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2kg vbp vbn n2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2kh vbp vbn n2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2a n2 vbn src vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2b n2 vbn src vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2c n2 vbn src vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2d n2 vbn src vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2e n2 vbn src vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2f n2 vbn src vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2g n2 vbn src vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2h n2 vbn src vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* eight units
+xm2k vbp vbn n2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=8 mult=8
+xm2 n2 vbn src vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=8 mult=8
 * about 67 kohm, sets 1 uA a branch at tt
 xr1 src vss vss sky130_fd_pr__res_high_po_0p35 l=67
 
@@ -72,37 +62,14 @@ xgs xgs_m vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 * same ratio to R1 as R3
 xr4 vb1 a1 vss sky130_fd_pr__res_high_po_0p35 l=214
 * same stack as the second stage
-xga1 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xga2 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xga3 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xga4 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xga5 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xga6 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xga7 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xga8 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xga9 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xga10 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xga11 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xga12 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xga13 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xga14 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xga15 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xga16 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xga17 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgl1 a1 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.51 l=2.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
-xgl2 a1 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.51 l=2.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
-xgl3 a1 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.51 l=2.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
-xgl4 a1 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.51 l=2.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
-xgl5 a1 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.51 l=2.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
-xgl6 a1 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.51 l=2.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
+xga a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=17 mult=17
+xgl a1 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.51 l=2.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6 m=6 mult=6
 xgk vhp vb1 xg_m vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xg xg_m vb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * low-Vt diode, so that vhp leaves the unit 0.8 V of drain at ss_cold
 xhp vhp vhp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * three copies return about 3 uA into the second stack
-xhk1 ha vhp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhk2 ha vhp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhk3 ha vhp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhk ha vhp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 
 * held current, second stage
 * vbh is the stack ha plus the PTAT drop across R3, 0.21 V at tt, and sets the outputs
@@ -115,32 +82,10 @@ xr3 vbh ha vss sky130_fd_pr__res_high_po_0p35 l=214
 * The sink takes the PTAT current of R3 back out of ha, so the stack carries only the
 * returned current and the resistor corner reaches it through the first stage alone.
 xhsink ha vbo vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 17 regular-Vt and 6 low-Vt fingers in weak inversion, each separate for its own
-* mismatch draw. The mix sets the temperature slope of vbh, and both kinds have the
+* 17 regular-Vt and 6 low-Vt units in weak inversion. The mix sets the temperature slope of vbh, and both kinds have the
 * same length so that their short-channel shifts in sf and fs stay alike.
-xha1 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xha2 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xha3 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xha4 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xha5 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xha6 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xha7 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xha8 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xha9 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xha10 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xha11 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xha12 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xha13 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xha14 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xha15 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xha16 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xha17 ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhl1 ha ha vss vss sky130_fd_pr__nfet_01v8_lvt w=0.51 l=2.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
-xhl2 ha ha vss vss sky130_fd_pr__nfet_01v8_lvt w=0.51 l=2.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
-xhl3 ha ha vss vss sky130_fd_pr__nfet_01v8_lvt w=0.51 l=2.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
-xhl4 ha ha vss vss sky130_fd_pr__nfet_01v8_lvt w=0.51 l=2.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
-xhl5 ha ha vss vss sky130_fd_pr__nfet_01v8_lvt w=0.51 l=2.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
-xhl6 ha ha vss vss sky130_fd_pr__nfet_01v8_lvt w=0.51 l=2.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
+xha ha ha vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=17 mult=17
+xhl ha ha vss vss sky130_fd_pr__nfet_01v8_lvt w=0.51 l=2.4 ad=0.1479 as=0.1479 pd=1.6 ps=1.6 m=6 mult=6
 
 * held outputs, one unit per uA
 * low-Vt W/L 2/20, about 0.3 V of overdrive at 1 uA, under a low-Vt 4/0.5 on the same

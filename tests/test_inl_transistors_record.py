@@ -28,8 +28,9 @@ def out(tmp_path):
         step = model_bench.read_measure(log, "step_end") - model_bench.read_measure(log, "step_start")
         c_farad = model_bench.integrating_capacitance(float(np.interp(0.2, vid, i_low)), step)
         dc_step = model_bench.period.window_dc_step(vid, i_low, i_high, c_farad)
-        write_wave(folder / "period_state.txt", model_bench.period.sequence(model_bench.period.grid_levels()),
-                   dc_step, no_excess)
+        parts = model_bench.period.split_levels(model_bench.period.grid_levels(), model_bench.PERIOD_PARTS)
+        for part, levels in enumerate(parts):
+            write_wave(folder / f"period_state_{part}.txt", model_bench.period.sequence(levels), dc_step, no_excess)
     return copy
 
 

@@ -35,29 +35,35 @@ def write_wrdata(path, sweep, *vectors):
 # block_decks
 
 def test_block_decks():
-    sweeps, step = bench.block_decks("header.spice", "cells.spice")
-    for deck in (sweeps, step):
+    low, high, step = bench.block_decks("header.spice", "cells.spice")
+    for deck in (low, high, step):
         assert '.include "header.spice"\n.include "cells.spice"\n' in deck
         assert "\nxadc vdd 0 vinp vinn " in deck
         assert "set num_threads=1\n" in deck
         assert "pwl(0 0 2u 0 2.001u 0.2)" in deck
         assert "{title}" not in deck and "{vdiff}" not in deck and "{clamp}" not in deck
-    assert sweeps.startswith("Monitor ADC model bench: block sweeps\n")
-    assert "dc vdiff -0.25 0.25 0.01\n" in sweeps and "dc vstate -1.0 1.0 0.05\n" in sweeps
-    assert "\nnoise v(isense) vdiff " in sweeps
+    assert low.startswith("Monitor ADC model bench: block sweeps, chop low\n")
+    assert high.startswith("Monitor ADC model bench: block sweeps, chop high\n")
+    for deck, name in ((low, "low"), (high, "high")):
+        assert "dc vdiff -0.25 0.25 0.01\n" in deck and "dc vstate -1.0 1.0 0.05\n" in deck
+        assert f"wrdata iv_{name}.txt idiff\n" in deck and f"wrdata state_{name}.txt idiff" in deck
+    assert "alterparam chop_state = 1\nreset\n" not in low
+    assert high.index("alterparam chop_state = 1\nreset\n") < high.index("dc vdiff")
+    assert "\nnoise v(isense) vdiff " in low and "\nnoise " not in high
     assert step.startswith("Monitor ADC model bench: integrator step\n")
     assert "sclamp mid xadc.intn clamp 0 clamp_switch\n" in step and "tran 1n 3u\n" in step
 
 
 def test_agreement_decks_take_the_references_zero_and_the_input():
-    sweeps, _ = bench.block_decks("header.spice", "cells.spice", vin_mv="120")
-    assert sweeps.count("dc vdiff -0.2 0.2 0.1\n") == 2 and sweeps.count("dc vdiff 0.12 0.12 0.1\n") == 2
-    assert "wrdata iv_low_input.txt idiff\n" in sweeps and "wrdata iv_high_input.txt idiff\n" in sweeps
-    assert "dc vstate -0.6 0.6 0.1\n" in sweeps
-    assert "\nnoise " not in sweeps
+    low, high, _ = bench.block_decks("header.spice", "cells.spice", vin_mv="120")
+    for deck, name in ((low, "low"), (high, "high")):
+        assert deck.count("dc vdiff -0.2 0.2 0.1\n") == 1 and deck.count("dc vdiff 0.12 0.12 0.1\n") == 1
+        assert f"wrdata iv_{name}_input.txt idiff\n" in deck
+        assert "dc vstate -0.6 0.6 0.1\n" in deck
+        assert "\nnoise " not in deck
     for on_grid in ("0", "-100"):
-        sweeps, _ = bench.block_decks("header.spice", "cells.spice", vin_mv=on_grid)
-        assert "_input.txt" not in sweeps
+        low, high, _ = bench.block_decks("header.spice", "cells.spice", vin_mv=on_grid)
+        assert "_input.txt" not in low + high
     with pytest.raises(ValueError):
         bench.block_decks("header.spice", "cells.spice", vin_mv="200")
 
@@ -182,7 +188,9 @@ def test_read_measure_not_once_fails(log):
 def write_blocks(folder, crossing=0.0123, levels=None, excess=None, swap_v=0.0, swap_share=0.0):
     """Block files of a 3 uS transconductor, leaks of -s/600 Mohm and -s/400 Mohm, a preamp
     that falls through zero at the given state, flat noise, and a period deck's waveform
-    with the edges of edge_excess at the levels (the INL grid when None)."""
+    with the edges of edge_excess at the levels, or the waveforms of the INL run's split
+    period decks over the grid when None."""
+    split = levels is None
     levels = bench.period.grid_levels() if levels is None else levels
     excess = edge_excess if excess is None else excess
     write_wrdata(folder / "iv_low.txt", VID, GM * VID + OFFSET_CURRENT)
@@ -200,8 +208,13 @@ def write_blocks(folder, crossing=0.0123, levels=None, excess=None, swap_v=0.0, 
     def dc_step(level_mv, chop):
         return (GM * level_mv / 1000 + (-OFFSET_CURRENT if chop else OFFSET_CURRENT)) * 0.5e-6 / c_farad
 
-    write_wave(folder / "period_state.txt", bench.period.sequence(levels), dc_step, excess, swap_v=swap_v,
-               swap_share=swap_share)
+    if split:
+        for part, deck_levels in enumerate(bench.period.split_levels(levels, bench.PERIOD_PARTS)):
+            write_wave(folder / f"period_state_{part}.txt", bench.period.sequence(deck_levels), dc_step, excess,
+                       swap_v=swap_v, swap_share=swap_share)
+    else:
+        write_wave(folder / "period_state.txt", bench.period.sequence(levels), dc_step, excess, swap_v=swap_v,
+                   swap_share=swap_share)
 
 
 def edge_excess(kind, level_mv):
@@ -307,7 +320,11 @@ def test_blocks_swap_terms(tmp_path):
 
 
 def test_blocks_edges_of_another_grid_fail(tmp_path):
-    write_blocks(tmp_path, levels=bench.period_levels(120))
+    # one of the INL run's period decks holds the waveform of an agreement run's deck
+    (tmp_path / "agreement").mkdir()
+    write_blocks(tmp_path / "agreement", levels=bench.period_levels(120))
+    write_blocks(tmp_path)
+    (tmp_path / "period_state_1.txt").write_text((tmp_path / "agreement/period_state.txt").read_text())
     with pytest.raises(ValueError):
         bench.blocks(tmp_path)
 
@@ -324,7 +341,7 @@ def test_blocks_comparator(tmp_path, crossing):
 
 
 @pytest.mark.parametrize("name", ["iv_low.txt", "iv_high.txt", "state_low.txt", "state_high.txt",
-                                  "noise_comparator.txt", "noise_ota.txt", "step.log", "period_state.txt"])
+                                  "noise_comparator.txt", "noise_ota.txt", "step.log", "period_state_2.txt"])
 def test_blocks_missing_file_fails(tmp_path, name):
     write_blocks(tmp_path)
     (tmp_path / name).unlink()

@@ -62,6 +62,70 @@ def test_edges_of_the_grid_are_read_back(tmp_path):
     assert "direct_after_direct" not in measured[(False, 120.0)]
 
 
+def test_split_levels_deal_the_pairs_forth_and_back_with_zero_first():
+    assert bench.split_levels(bench.grid_levels(), 4) == [
+        [-200.0, 200.0, 0.0], [-180.0, 180.0, -30.0, 30.0], [-150.0, 150.0, -60.0, 60.0], [-120.0, 120.0, -90.0, 90.0]]
+    assert bench.split_levels([-120.0, 120.0, 0.0], 1) == [[-120.0, 120.0, 0.0]]
+    # every level once, and the decks within a few periods of each other
+    parts = bench.split_levels(bench.grid_levels(), 3)
+    assert sorted(level for part in parts for level in part) == sorted(bench.grid_levels())
+    lengths = [len(bench.sequence(part)) for part in bench.split_levels(bench.grid_levels(), 4)]
+    assert max(lengths) - min(lengths) <= 13 and sum(lengths) < 1.1 * len(bench.sequence(bench.grid_levels()))
+
+
+@pytest.mark.parametrize("levels, parts", [([-120.0, 120.0, 0.0], 2), ([-120.0, 90.0, 0.0], 1),
+                                           ([-120.0, 120.0, 0.0], 0)])
+def test_split_levels_without_pairs_or_with_too_many_decks_fail(levels, parts):
+    with pytest.raises(ValueError):
+        bench.split_levels(levels, parts)
+
+
+def test_edges_of_split_decks_make_one_table_and_one_swap_line(tmp_path):
+    levels = bench.grid_levels()
+    parts = bench.split_levels(levels, 4)
+    whole = tmp_path / "whole"
+    whole.mkdir()
+    write_wave(whole / "period_state.txt", bench.sequence(levels), dc_step, excess_of, swap_v=3e-3, swap_share=0.06)
+    expected, _ = bench.read_edges(whole, levels, dc_step)
+    for part, deck_levels in enumerate(parts):
+        write_wave(tmp_path / f"period_state_{part}.txt", bench.sequence(deck_levels), dc_step, excess_of,
+                   swap_v=3e-3, swap_share=0.06)
+    table, (excess, share) = bench.read_edges(tmp_path, levels, dc_step, parts=4)
+    for chop in (False, True):
+        assert sorted(table[chop]) == sorted(levels)
+        for level in levels:
+            for kind in bench.EDGES:
+                assert table[chop][level][kind] == pytest.approx(expected[chop][level][kind], abs=1e-9)
+    assert excess == pytest.approx(3e-3, abs=1e-7)
+    assert share == pytest.approx(0.06, abs=1e-5)
+    # a deck missing fails
+    (tmp_path / "period_state_2.txt").unlink()
+    with pytest.raises(OSError):
+        bench.read_edges(tmp_path, levels, dc_step, parts=4)
+
+
+def test_swap_line_through_points_of_known_excess_and_share():
+    points = [(-0.1, 2e-3 + 0.08 * 0.1), (0.05, 2e-3 - 0.08 * 0.05), (0.2, 2e-3 - 0.08 * 0.2)]
+    excess, share = bench.fit_swap(points)
+    assert excess == pytest.approx(2e-3, abs=1e-12) and share == pytest.approx(0.08, abs=1e-10)
+    # the opposite sign of share, and the points in the other order
+    excess, share = bench.fit_swap([(state, 1e-3 + 0.03 * state) for state, _ in reversed(points)])
+    assert excess == pytest.approx(1e-3, abs=1e-12) and share == pytest.approx(-0.03, abs=1e-10)
+    with pytest.raises(ValueError, match="apart"):
+        bench.fit_swap([(0.01, 1e-3), (0.04, 2e-3), (0.02, 0.0)])
+    with pytest.raises(ValueError):
+        bench.fit_swap([(0.1, 1e-3)])
+
+
+def test_period_decks_write_each_deck_its_own_wave():
+    decks = bench.period_decks("header.spice", "cells.spice", 1.8, bench.grid_levels(), parts=4)
+    assert [name for name, _ in decks] == [f"periods_{part}.sp" for part in range(4)]
+    for part, (_, text) in enumerate(decks):
+        assert f"wrdata period_state_{part}.txt v(xadc.intp)" in text
+    (name, text), = bench.period_decks("header.spice", "cells.spice", 1.8, [-120.0, 120.0, 0.0])
+    assert name == "periods.sp" and "wrdata period_state.txt v(xadc.intp)" in text
+
+
 def test_a_kind_that_the_loop_does_not_take_is_filled_from_the_same_window_after_the_other_reference(tmp_path):
     levels = bench.grid_levels()
     periods = bench.sequence(levels)

@@ -129,7 +129,7 @@ Without the chop the offset counts in both halves of every period, so a shorted 
 | bias | Beta multiplier on res_high_po with start-up and power-down, self-cascoded mirrors, a held ib_ota and ib_cmfb from two square-law stacks, vcmo reference | see the active current |
 | controller | SystemVerilog, simulated in Icarus through d_cosim | not counted |
 
-Block figures at the three corners, each from its own testbench, core extracted and the rest schematic (`signoff sim signoff/adc.toml core_dc cmfb chop_gap mux_dc comparator_tran bias_startup --corner tt,ss_cold,ff_hot`). The core_dc rows are from 2026-12-24 with the smaller degeneration units (doc/notes/degeneration-midpoint.md), the bias rows from the same day with the held bias (doc/notes/bias-held-current.md), the INL on the DC curves from the model bench of the CI run named under Specification, and the other rows from 2026-12-23, blocks that did not change since. The figures at the other crossings of the specification's ranges are in doc/notes/crossings-record.md.
+Block figures at the three corners, each from its own testbench, core extracted and the rest schematic (`signoff sim signoff/adc.toml core_dc cmfb chop_gap mux_dc comparator_tran bias_startup --corner tt,ss_cold,ff_hot`). The core_dc rows are from a run of `signoff sim signoff/adc.toml core_dc` at the three corners on the final design of 2026-12-24, with the smaller degeneration units (doc/notes/degeneration-midpoint.md), the bias rows from the same day with the held bias (doc/notes/bias-held-current.md), the INL on the DC curves from the model bench of the CI run named under Specification, and the other rows from 2026-12-23, blocks that did not change since. The figures at the other crossings of the specification's ranges are in doc/notes/crossings-record.md.
 
 | Figure | Budget | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -138,8 +138,8 @@ Block figures at the three corners, each from its own testbench, core extracted 
 | Integrating capacitance a side, MIM and wiring (pF) | | 2.04 | 2.30 | 1.79 | core_dc |
 | Gm linearity, odd part of the curve, ideal 2 uA bias (%) | at most 0.29 | 0.073 | 0.214 | 0.052 | core_dc |
 | INL at n=10 on the DC curves alone, through the bias block (LSB), 512 times the odd part | at most 1.5 | 0.38 | 1.09 | 0.24 | model |
-| Rout·C at balance (ms) | at least 1 | 4.5 | 4.6 | 3.5 | core_dc |
-| Rout·C, lowest over ±250 mV per side (ms) | at least 1 | 2.6 | 1.5 | 2.8 | core_dc |
+| Rout·C at balance (ms) | at least 1 | 4.5 | 4.5 | 3.5 | core_dc |
+| Rout·C, lowest over ±250 mV per side (ms) | at least 1 | 2.5 | 1.5 | 2.8 | core_dc |
 | Output common mode (V) | 0.8 to 0.9 | 0.864 | 0.856 | 0.871 | core_dc |
 | Core current (uA) | | 22.5 | 22.1 | 22.8 | core_dc |
 | CMFB phase margin (deg), loop opened at cmc in the extracted netlist | at least 50 | 78.9 | 82.8 | 74.5 | cmfb |

@@ -68,3 +68,10 @@ The agreement runs now take the transconductor's current at their input, 0 and 1
 | planted faults | 3 | 6 to 431 | 446 | 1405, 1836 |
 
 signoff starts all 21 conversions and the 3 power runs at once, so those 24 runs share the eight cores for the first 569 s, and the planted faults run after everything else, the INL fault's three model runs alone for 431 s. The time is still over 28.7 minutes and stays on the open list.
+
+## Bias units as multipliers, and the INL runs split
+
+Two changes after the 1890 s run, each measured alone on the quiet machine:
+
+- cells/bias.spice had 65 of its 110 transistors as separate parallel units on the same nodes (8 + 8 in the 1:8 pair, 17 + 6 in each of the two diode stacks, 3 in the return mirror). Each group is now one instance with m = N, which multiplies the current, and mult = N, which the kit's models take to divide the mismatch draw by sqrt(N), as N separate units average it; the converter has 364 transistors in place of 422. On a copy of the tt conversion at +120 mV, one thread, ngspice's `rusage all` gave 98.8 s in place of 108.2 s (matrix load 59.4 s in place of 66.5 s), 19,235 accepted time points in place of 19,239, the same code 51 and a fractional code of 51.38534 in place of 51.38533. In the seeded runs the bias now draws its mismatch once for each group: test_short at tt read transconductor offsets of -4.995, +1.628 and -1.104 mV on its three seeds, against -4.876, +1.628 and -1.066 mV before, with the code and its error unchanged (31 against 31 predicted on every seed). Power at tt and the conversions at ss_cold +180 mV and ff_hot -180 mV read the same figures as in the 1890 s run (wake-up 6.062 us, active current 36.72 uA, fractional codes 60.873 and 3.1682).
+- The three INL runs of the model bench ran their sweeps as one deck (iv, state and noise in one chop state, then the other) and the period deck as one 195 us transient over the whole grid, 190 to 290 s each with eight runs side by side, and the planted fault of the INL row, which signoff runs with two runs at a time (`-j 2`) after everything else, took 428 s in two waves. The sweeps are now a deck for each chop state, and the period deck is four decks of 39 to 52 periods (benches/period.py, split_levels: the pairs of levels dealt out from the largest, forth and back over the decks, 0 mV with the first). Each deck has its own two chop swaps, and the swap's terms are the line through all eight (own excess against the state at the swap). A line through each deck's two alone, averaged, failed on the stand-in waveform of the tests: its planted edges move the state away from the deck's plan, and one deck's two swaps came 48 mV apart, under the 50 mV that a slope needs; the eight together span 270 mV there and 220 mV in the tt run. The windows of all decks make one table, with the same fill rules. At tt the INL run (`signoff sim signoff/adc.toml model_blocks --corner tt`) took 83 s of wall time with its seven decks side by side, INL at n = 10 1.127 LSB in place of 1.117, K 0.6541 as before, the swap's excess 2.891 mV in place of 2.868 and its share 0.0851 as before. The split costs 12 periods more than the one deck (195 in place of 183), each deck's 11.6 us of wake-up aside.
