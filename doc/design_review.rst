@@ -167,4 +167,4 @@ When every row was met, two had no room: INL at n=10 was 2.99 LSB against 3 at s
      - high
      - At +120 mV the transistors' fractional error was +1.81, +3.34 and +1.27 mV at tt, ss_cold and ff_hot, where the model on DC curves gave -0.13, +0.95 and -0.22 mV. At n=8 the transistors read 205 and 50 at +120 and -120 mV at tt (ideal and model 204 and 51). About 2 mV at ±120 mV is about 5 LSB at n=10, so the INL row that the model met at 0.69 LSB was not met by the transistors.
      - A period bench sets each window's state change in a conversion against the DC curve and finds the cause. The model takes the charge of every window edge from it, its fractional code must agree with the transistors' within 0.1 LSB at n=6, and the circuit is mended until that model meets the INL rows.
-     - Now: benches/period.py and doc/notes/window-edges.md. The cause is the transconductor's own settling after each window edge, most of it the degeneration midpoints, whose DC voltage is an even function of the input and must move at every edge (doc/notes/degeneration-midpoint.md). The period deck follows an ideal loop in steered groups, the model takes six kinds of edge and the chop swap's share of the state, and the row model_fraction_agreement of signoff/adc.toml holds it to 0.1 LSB at n=6 at every corner. Smaller degeneration units and the held bias bring the model's INL at n=10 to 1.12, 1.33 and 1.23 LSB at tt, ss_cold and ff_hot. ``make inl-transistors`` sets conversions at n=8 and 10 against the model (doc/notes/inl-transistors.md).
+     - Now: benches/period.py and doc/notes/window-edges.md. The cause is the transconductor's own settling after each window edge, most of it the degeneration midpoints, whose DC voltage is an even function of the input and must move at every edge (doc/notes/degeneration-midpoint.md). The period deck follows an ideal loop in steered groups, the model takes six kinds of edge and the chop swap's share of the state, and the row model_fraction_agreement of signoff/adc.toml holds it to 0.1 LSB at n=6 at every corner. Smaller degeneration units and the held bias bring the model's INL at n=10 to 1.13, 1.44 and 1.22 LSB at tt, ss_cold and ff_hot (1.12, 1.33 and 1.23 with the period deck as one deck, doc/notes/cpu-time.md). ``make inl-transistors`` sets conversions at n=8 and 10 against the model (doc/notes/inl-transistors.md).

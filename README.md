@@ -29,7 +29,7 @@ The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion con
 
 ## Results
 
-Figures from the last whole run, `make test` on a clean clone of the commit "Model: transitions past the input range found as far as the swept state allows; agreement I-V points on a 100 mV grid" with an empty HOME (2026-12-24), which runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml`. Both ended SIGNOFF PASS, every row met and every planted fault caught, and 373 tests passed. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Netlist: "extracted core" means the core from the Magic extraction of its layout with wiring capacitance, and the mux, comparator and bias from their schematics (signoff's own table calls a row with any schematic block "met on the schematic"); "model" means model/adc.py on block sweeps and the period deck of that netlist at the same corner.
+Figures from the last whole run, `make test` on a clean clone of the commit "Bias units on shared nodes as one instance with m and mult; INL runs with a deck for each chop state's sweeps and four period decks side by side" with an empty HOME (2026-12-24), which runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml`. Both ended SIGNOFF PASS, every row met and every planted fault caught, and 380 tests passed. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Netlist: "extracted core" means the core from the Magic extraction of its layout with wiring capacitance, and the mux, comparator and bias from their schematics (signoff's own table calls a row with any schematic block "met on the schematic"); "model" means model/adc.py on block sweeps and the period deck of that netlist at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -43,17 +43,17 @@ Figures from the last whole run, `make test` on a clean clone of the commit "Mod
 | CMFB phase margin (deg) | at least 50 | 78.9 | 82.8 | 74.5 | extracted core | met |
 | CMFB phase margin of the drawn core alone, signoff/core.toml (deg) | at least 50 | 78.9 | 82.8 | 74.5 | extracted | met, SIGNOFF PASS |
 | Bias start-up, supply ramp and power-down release (us) | at most 10 | 1.72 | 2.26 | 1.49 | schematic | met |
-| INL at n=10 with the window edges (LSB) | at most 3 | 1.12 | 1.33 | 1.23 | model | met |
+| INL at n=10 with the window edges (LSB) | at most 3 | 1.13 | 1.44 | 1.22 | model | met |
 | INL at n=10 on the DC curves alone, for comparison (LSB) | | 0.38 | 1.09 | 0.24 | model | |
-| INL at n=10, stretch (LSB) | at most 1.5 | 1.12 | 1.33 | 1.23 | model | met |
+| INL at n=10, stretch (LSB) | at most 1.5 | 1.13 | 1.44 | 1.22 | model | met |
 | Transition noise at n=10 (LSB rms) | under 0.5, stretch | 0.17 | 0.17 | 0.18 | .noise estimate | met |
 | Model against transistor codes at n=6, seven inputs (LSB) | at most 1 | 0 | 0 | 0 | model, extracted core | met |
 | Model against transistor fractional codes at n=6, seven inputs (LSB), project row | at most 0.1 | 0.024 | 0.019 | 0.022 | model, extracted core | met |
-| Peak state of the model's conversions at n=10 (mV) | under 500 | 315 | 317 | 331 | model | |
+| Peak state of the model's conversions at n=10 (mV) | under 500 | 315 | 317 | 330 | model | |
 | Controller bench, failed checks, and outputs unknown after reset | 0 and 0 | 0, 0 | | | Icarus | met |
 | Controller through OpenROAD on sky130hd: violations, worst setup and hold slack at slow and fast with 5 % derate (ns) | 0, at least 0 | 0, 90.4, 0.153 | | | flow | met |
 
-The transistors' fractional codes bow away from the ideal, by up to +0.19 LSB at +120 mV at tt, and back toward zero at ±180 mV. The DC curves do not show this. It comes from the transconductor's own settling after every window edge, most of it the two degeneration midpoints, whose DC voltage is an even function of the input and which must move at every edge (doc/notes/window-edges.md, doc/notes/degeneration-midpoint.md). The period bench (benches/period.py) measures the charge of six kinds of window edge in groups of periods that follow an ideal loop, and the chop swap's own charge and its share of the state, and the model adds them window by window. The degeneration units were made smaller, which halved the bow, and the bias now holds the transconductor's current within -2.3 to +5.0 % over the corners and crossings (doc/notes/bias-held-current.md), which took the INL at ss_cold from 7.97 LSB to 1.33 LSB. Fractional codes at n=6:
+The transistors' fractional codes bow away from the ideal, by up to +0.19 LSB at +120 mV at tt, and back toward zero at ±180 mV. The DC curves do not show this. It comes from the transconductor's own settling after every window edge, most of it the two degeneration midpoints, whose DC voltage is an even function of the input and which must move at every edge (doc/notes/window-edges.md, doc/notes/degeneration-midpoint.md). The period bench (benches/period.py) measures the charge of six kinds of window edge in groups of periods that follow an ideal loop, and the chop swap's own charge and its share of the state, and the model adds them window by window. The degeneration units were made smaller, which halved the bow, and the bias now holds the transconductor's current within -2.3 to +5.0 % over the corners and crossings (doc/notes/bias-held-current.md), which took the INL at ss_cold from 7.97 LSB to 1.33 LSB (1.44 LSB since the period deck of the INL runs was split in four, see below). Fractional codes at n=6:
 
 | Fractional code at n=6 | -180 | -120 | -60 | 0 | +60 | +120 | +180 |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The transistors' fractional codes bow away from the ideal, by up to +0.19 LSB at
 
 Whole transistor conversions at n=8 at four inputs and at n=10 at +120 mV, at tt and ss_cold, agree with the model's codes exactly and with its fractional codes within 0.09 LSB (`make inl-transistors`, doc/notes/inl-transistors.md). At the eight crossings of the specification's ranges the model's INL at n=10 is 0.85 to 1.55 LSB, the 1.55 LSB at ff, 1.62 V, 85 C, and ib_ota is 1.98 to 2.13 uA (`make crossings`, doc/notes/crossings-record.md). The three test-mode seeds read code 32. The planted faults: the bias start-up fault (tests/faults/bias_no_startup.patch) was caught by bias_startup, a dropped via in the core's layout (tests/faults/core_layout_dropped_via.patch) by lvs, the chop switched one period late (tests/faults/controller_chop_late.patch) by logic_bench, and the opposing cell's tails wired to pdb (tests/faults/ota_opposing_tails_on_pdb.patch) by the INL row.
 
-Time: the whole CI run took 1890 s (31.5 min) on eight cores, against 41.7 min on the previous design and the 28.7 minutes before the period deck, so it is still over both and stands on the open list. The 21 conversions and 3 power runs start together and took 174 to 569 s each, the 24 model runs 190 to 287 s each, test_short about 245 s each, the flow 197 s, and the planted faults 446 s at the end (doc/notes/cpu-time.md).
+Time: the whole CI run took 1721 s (28.7 min) on eight cores, against 31.5 min on the run before, which is within the 28.7 minutes of the design before the period deck but over the 20 minutes of the verification-time budget, so it stays on the open list. signoff's rows took 1364 s and its planted faults 271 s. The 21 conversions and 3 power runs start together and took 157 to 579 s and 182 to 212 s each, the 24 model runs 171 to 313 s each, test_short 297 to 309 s each and the flow 253 s (doc/notes/cpu-time.md). The two changes since the run before are the bias's parallel units as one instance each, 9 % off every transient of the converter, and the INL runs' period deck split into four decks side by side. The split moved the INL at ss_cold from 1.33 to 1.44 LSB, with tt and ff_hot within 0.01 LSB, because each edge kind is the mean of only a few windows whose history now differs (doc/notes/cpu-time.md).
 
 ### Offset and mismatch
 

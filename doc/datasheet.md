@@ -84,8 +84,8 @@ Every row of the specification, from the clean-clone CI run of 2026-12-24 named 
 | Conversion at n=6, seven inputs, worst code error (LSB) | at most 1 | 1 | 1 | 1 | extracted core |
 | Conversion at n=6, worst fractional error (LSB) | | 0.19 | 0.17 | 0.21 | extracted core |
 | Test-mode shorted input, three seeds, error against prediction (LSB) | at most 1 | 0, 0, 0 | | | extracted core |
-| INL at n=10 (LSB) | at most 3 | 1.12 | 1.33 | 1.23 | model with the window edges |
-| INL at n=10, stretch (LSB) | at most 1.5 | 1.12 | 1.33 | 1.23 | model with the window edges |
+| INL at n=10 (LSB) | at most 3 | 1.13 | 1.44 | 1.22 | model with the window edges |
+| INL at n=10, stretch (LSB) | at most 1.5 | 1.13 | 1.44 | 1.22 | model with the window edges |
 | INL at n=10 on the DC curves alone (LSB) | | 0.38 | 1.09 | 0.24 | model without the edges |
 | Transition noise at n=10 (LSB rms) | under 0.5, stretch | 0.17 | 0.17 | 0.18 | .noise estimate with the model's filter |
 | Model against transistor codes at n=6, seven inputs (LSB) | at most 1 | 0 | 0 | 0 | model and extracted core |

@@ -75,3 +75,20 @@ Two changes after the 1890 s run, each measured alone on the quiet machine:
 
 - cells/bias.spice had 65 of its 110 transistors as separate parallel units on the same nodes (8 + 8 in the 1:8 pair, 17 + 6 in each of the two diode stacks, 3 in the return mirror). Each group is now one instance with m = N, which multiplies the current, and mult = N, which the kit's models take to divide the mismatch draw by sqrt(N), as N separate units average it; the converter has 364 transistors in place of 422. On a copy of the tt conversion at +120 mV, one thread, ngspice's `rusage all` gave 98.8 s in place of 108.2 s (matrix load 59.4 s in place of 66.5 s), 19,235 accepted time points in place of 19,239, the same code 51 and a fractional code of 51.38534 in place of 51.38533. In the seeded runs the bias now draws its mismatch once for each group: test_short at tt read transconductor offsets of -4.995, +1.628 and -1.104 mV on its three seeds, against -4.876, +1.628 and -1.066 mV before, with the code and its error unchanged (31 against 31 predicted on every seed). Power at tt and the conversions at ss_cold +180 mV and ff_hot -180 mV read the same figures as in the 1890 s run (wake-up 6.062 us, active current 36.72 uA, fractional codes 60.873 and 3.1682).
 - The three INL runs of the model bench ran their sweeps as one deck (iv, state and noise in one chop state, then the other) and the period deck as one 195 us transient over the whole grid, 190 to 290 s each with eight runs side by side, and the planted fault of the INL row, which signoff runs with two runs at a time (`-j 2`) after everything else, took 428 s in two waves. The sweeps are now a deck for each chop state, and the period deck is four decks of 39 to 52 periods (benches/period.py, split_levels: the pairs of levels dealt out from the largest, forth and back over the decks, 0 mV with the first). Each deck has its own two chop swaps, and the swap's terms are the line through all eight (own excess against the state at the swap). A line through each deck's two alone, averaged, failed on the stand-in waveform of the tests: its planted edges move the state away from the deck's plan, and one deck's two swaps came 48 mV apart, under the 50 mV that a slope needs; the eight together span 270 mV there and 220 mV in the tt run. The windows of all decks make one table, with the same fill rules. At tt the INL run (`signoff sim signoff/adc.toml model_blocks --corner tt`) took 83 s of wall time with its seven decks side by side, INL at n = 10 1.127 LSB in place of 1.117, K 0.6541 as before, the swap's excess 2.891 mV in place of 2.868 and its share 0.0851 as before. The split costs 12 periods more than the one deck (195 in place of 183), each deck's 11.6 us of wake-up aside.
+
+The whole CI run on a clean clone after both changes (commit "Bias units on shared nodes as one instance with m and mult; INL runs with a deck for each chop state's sweeps and four period decks side by side", empty HOME, 2026-12-24) took 1721 s (28.7 min), against 1890 s before: 1364 s for the rows of signoff/adc.toml and 271 s for its planted faults. File times of the runs in build/signoff/adc:
+
+| Bench | Runs | Each (s) | Summed (s) | From, to (s into the rows) |
+|---|---|---|---|---|
+| conversion | 21 | 157 to 579 | 6959 | 0, 579 |
+| power | 3 | 182 to 212 | 579 | 0, 212 |
+| test_short | 3 | 297 to 309 | 913 | 403, 715 |
+| model | 24 | 171 to 313 | 5447 | 441, 1352 |
+| flow | 1 | 253 | 253 | 1142, 1395 |
+| planted faults | 3 | 6 to 270 | 285 | 1395, 1665 |
+
+The conversions summed 9 % less, as on the single copy. The model runs did not: the INL runs now keep seven processes busy each, beside the agreement runs and test_short, and every run on the machine slowed (test_short 297 to 309 s against 244 to 247 s). The INL fault's three runs, two at a time, took 270 s in place of 431 s; of each run about 25 s under that load is the model itself after the decks (the transitions at n = 10 with and without the edges, about 10 s alone).
+
+The split moved the INL at n = 10 at ss_cold from 1.33 to 1.44 LSB; tt read 1.13 (1.12) and ff_hot 1.22 (1.23). Set beside a single-deck run at ss_cold (the model run of `make inl-transistors`, build/inl-transistors), the edge excesses differ by 0.01 to 0.15 mV, most in the chop-high state at -150, -60, +60 and +150 mV, where each kind is the mean of one to four windows whose states and preceding levels are not those of the single deck. That is the repeatability of the period deck's table at its present group length, about 0.1 LSB of INL at n = 10; longer groups would cut it at the cost of time. The agreement runs, which take one deck at their own input, are unchanged (model_fraction_agreement at most 0.024 LSB).
+
+The time is within the 28.7 minutes of the design before the period deck, with 3 s to spare, and over the 20 minutes of the verification-time budget, so it stays on the open list. Where the next minutes are: every DC point of the converter needs gmin stepping (the model runs' sweeps, test_short's null sweeps), the flow starts only after the model runs and holds two cores to the end, and the planted INL fault repeats three whole INL runs two at a time.
