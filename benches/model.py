@@ -19,9 +19,11 @@ from model.adc import (EDGE_KINDS, VREF_V, Comparator, Core, Edges, convert, end
                        transition_noise_lsb, transitions)
 
 # In ngspice's HSPICE compatibility mode (ngbehavior=hsa, as the runs are set up) every
-# DC point of the converter needs gmin stepping, about 0.4 to 0.6 s, so the grids are coarse:
-# 10 mV in place of 5 mV moved INL at n = 10 by 0.0003 LSB at tt, and 50 mV in place of
-# 20 mV on the state moved it by under 0.001 LSB at every corner.
+# DC point of the converter needs gmin stepping, about 0.6 s, so the curves are taken from
+# slow ramps in a transient instead, up and down, whose mean cancels the current that
+# charges the capacitances (doc/notes/cpu-time.md). They are read on grids: 10 mV in place
+# of 5 mV moved INL at n = 10 by 0.0003 LSB at tt, and 50 mV in place of 20 mV on the state
+# moved it by under 0.001 LSB at every corner.
 VID_SPAN = 0.25
 VID_STEP = 0.01
 STATE_SPAN = 1.0
@@ -34,17 +36,24 @@ INL_BITS = 10
 # references, so an agreement run takes the references, 0 and 100 mV either side, and
 # its input apart.
 AGREEMENT_VID_STEP = 0.1
-IV_SWEEP = "dc vdiff {start} {stop} {step}\nlet idiff = 2*i(vstate)\nwrdata {name}.txt idiff\n"
 # A conversion at n = 6 keeps the state within 2.25 K Vref, 0.45 V at K = 1, and the
 # leak is straight enough for 0.1 V steps there. Its model runs without noise, so the
 # agreement runs leave the noise analyses out.
 AGREEMENT_STATE_SPAN = 0.6
 AGREEMENT_STATE_STEP = 0.1
+# ramps: 1 V/ms on the input and 2 V/ms on the state, 5 us steps at most, each ramp
+# run past its grid by a step at both ends
+RAMP_STEP_S = 5e-6
+IV_RAMP_RATE = 1e3
+STATE_RAMP_RATE = 2e3
+IV_MARGIN = 0.01
+STATE_MARGIN = 0.05
+
 # inputs of the conversions whose largest state is printed
 PEAK_INPUTS_V = np.linspace(-0.195, 0.195, 79)
 
 CIRCUIT = "{title}\n" + converter_runs.CONVERTER_AT_DC.replace(
-    "{vdiff}", "vdiff vd 0 dc 0 ac 1 pwl(0 0 2u 0 2.001u {step_input})") + """.options abstol=1e-15 reltol=1e-5
+    "{vdiff}", "vdiff vd 0 dc 0 ac 1 pwl({vdiff_pwl})") + """.options abstol=1e-15 reltol=1e-5
 {clamp}
 .control
 set num_threads=1
@@ -54,7 +63,7 @@ set num_threads=1
 
 # vstate sets intp - intn and carries (Iop - Ion)/2 while the CMFB keeps the common mode
 SWEEP_CLAMP = """
-vstate xadc.intp xadc.intn dc 0 ac 0
+vstate xadc.intp xadc.intn dc 0 ac 0 pwl({state_pwl})
 
 * Iop - Ion as a voltage, 1 V per A, for the transconductor's .noise
 hsense isense 0 vstate 2
@@ -63,20 +72,22 @@ hsense isense 0 vstate 2
 # The two chop states are two decks, run side by side. Each draws the same mismatch, as
 # the converter comes first in both.
 SWEEPS_LOW = """
-* transconductor I-V with the state held at zero, and the output sweep at zero input
-{iv_low}dc vstate -{state_span} {state_span} {state_step}
+* transconductor I-V with the state held at zero, then the output against the state at
+* zero input, both as ramps
+tran {ramp_step} {ramp_stop} 0 {ramp_step}
 let idiff = 2*i(vstate)
 let preamp = v(xadc.xcomparator.pre_a) - v(xadc.xcomparator.pre_b)
-wrdata state_low.txt idiff preamp
+wrdata ramps_low.txt v(vd) v(xadc.intp,xadc.intn) idiff preamp
 {noise}"""
 
 SWEEPS_HIGH = """
-* the same sweeps with the crossings swapped
+* the same ramps with the crossings swapped
 alterparam chop_state = 1
 reset
-{iv_high}dc vstate -{state_span} {state_span} {state_step}
+tran {ramp_step} {ramp_stop} 0 {ramp_step}
 let idiff = 2*i(vstate)
-wrdata state_high.txt idiff
+let preamp = v(xadc.xcomparator.pre_a) - v(xadc.xcomparator.pre_b)
+wrdata ramps_high.txt v(vd) v(xadc.intp,xadc.intn) idiff preamp
 """
 
 # The INL runs split their period deck, 195 periods over the grid, into this many decks
@@ -113,18 +124,21 @@ meas tran step_end find state at=2.5005u
 """
 
 
-def iv_points(name, vin_mv=None):
-    """The I-V analyses of one chop state into name.txt: the INL sweep, or for one input
-    the references and 0, and the input into name_input.txt."""
+def sweep_grids(vin_mv=None):
+    """Input grid, the input apart when it is off that grid (else None), and state grid
+    (V): the INL's, or those of one conversion at n = 6."""
     if vin_mv is None:
-        return IV_SWEEP.format(start=-VID_SPAN, stop=VID_SPAN, step=VID_STEP, name=name)
-    text = IV_SWEEP.format(start=-VREF_V, stop=VREF_V, step=AGREEMENT_VID_STEP, name=name)
+        return _grid(VID_SPAN, VID_STEP), None, _grid(STATE_SPAN, STATE_STEP)
     vin = float(vin_mv) / 1000
     if not -VREF_V < vin < VREF_V:
         raise ValueError(f"vin_mv = {vin_mv} lies outside the references")
-    if not on_agreement_grid(vin_mv):
-        text += IV_SWEEP.format(start=f"{vin:.6g}", stop=f"{vin:.6g}", step=0.1, name=name + "_input")
-    return text
+    return (_grid(VREF_V, AGREEMENT_VID_STEP), None if on_agreement_grid(vin_mv) else vin,
+            _grid(AGREEMENT_STATE_SPAN, AGREEMENT_STATE_STEP))
+
+
+def _grid(span, step):
+    count = int(round(span / step))
+    return np.round(np.arange(-count, count + 1) * step, 10)
 
 
 def on_agreement_grid(vin_mv):
@@ -132,20 +146,83 @@ def on_agreement_grid(vin_mv):
     return abs(steps - round(steps)) < 1e-9
 
 
+def ramp_plan(vid_span, state_span):
+    """PWL points (s, V) of the input and of the state, and the up and down legs (s) of
+    each: the input goes 0, -a, +a, -a, 0 with the state at 0, then the state 0, -b, +b,
+    -b, 0 with the input at 0, a and b a margin past the spans."""
+    a, b = vid_span + IV_MARGIN, state_span + STATE_MARGIN
+    t_a, t_b = a / IV_RAMP_RATE, b / STATE_RAMP_RATE
+    vdiff = [(0.0, 0.0), (t_a, -a), (3 * t_a, a), (5 * t_a, -a), (6 * t_a, 0.0)]
+    s0 = 6 * t_a
+    state = [(0.0, 0.0), (s0, 0.0), (s0 + t_b, -b), (s0 + 3 * t_b, b), (s0 + 5 * t_b, -b), (s0 + 6 * t_b, 0.0)]
+    return dict(vdiff=vdiff, state=state, iv_legs=((t_a, 3 * t_a), (3 * t_a, 5 * t_a)),
+                state_legs=((s0 + t_b, s0 + 3 * t_b), (s0 + 3 * t_b, s0 + 5 * t_b)), stop=s0 + 6 * t_b)
+
+
+def _pwl(points):
+    return " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
+
+
 def block_decks(header, netlist, vin_mv=None):
-    """The sweep decks of the two chop states and the step deck of the converter
+    """The ramp decks of the two chop states and the step deck of the converter
     netlist, for the INL or, with vin_mv, for one conversion at n = 6."""
-    common = dict(header=header, netlist=netlist, root=ROOT, step_input=STEP_INPUT_V)
-    grids = dict(iv_low=iv_points("iv_low", vin_mv), iv_high=iv_points("iv_high", vin_mv))
-    if vin_mv is not None:
-        grids.update(state_span=AGREEMENT_STATE_SPAN, state_step=AGREEMENT_STATE_STEP, noise="")
-    else:
-        grids.update(state_span=STATE_SPAN, state_step=STATE_STEP, noise=NOISE)
-    return (CIRCUIT.format(title="Monitor ADC model bench: block sweeps, chop low", clamp=SWEEP_CLAMP,
-                           analyses=SWEEPS_LOW.format(**grids), **common),
-            CIRCUIT.format(title="Monitor ADC model bench: block sweeps, chop high", clamp=SWEEP_CLAMP,
-                           analyses=SWEEPS_HIGH.format(**grids), **common),
-            CIRCUIT.format(title="Monitor ADC model bench: integrator step", clamp=STEP_CLAMP, analyses=STEP, **common))
+    vid, _, state = sweep_grids(vin_mv)
+    plan = ramp_plan(vid[-1], state[-1])
+    common = dict(header=header, netlist=netlist, root=ROOT)
+    ramps = dict(ramp_step=f"{RAMP_STEP_S:.9g}", ramp_stop=f"{plan['stop']:.9g}",
+                 noise="" if vin_mv is not None else NOISE)
+    clamp = SWEEP_CLAMP.format(state_pwl=_pwl(plan["state"]))
+    return (CIRCUIT.format(title="Monitor ADC model bench: block ramps, chop low", clamp=clamp,
+                           vdiff_pwl=_pwl(plan["vdiff"]), analyses=SWEEPS_LOW.format(**ramps), **common),
+            CIRCUIT.format(title="Monitor ADC model bench: block ramps, chop high", clamp=clamp,
+                           vdiff_pwl=_pwl(plan["vdiff"]), analyses=SWEEPS_HIGH.format(**ramps), **common),
+            CIRCUIT.format(title="Monitor ADC model bench: integrator step", clamp=STEP_CLAMP,
+                           vdiff_pwl=f"0 0 2u 0 2.001u {STEP_INPUT_V}", analyses=STEP, **common))
+
+
+def leg_mean(time, x, y, legs, grid):
+    """y on the grid of x, the mean of its up leg and its down leg (time windows, s).
+    The capacitances' current has opposite signs on the two legs and cancels."""
+    values = []
+    for (start, stop), rising in zip(legs, (True, False)):
+        inside = (time >= start) & (time <= stop)
+        xs, ys = x[inside], y[inside]
+        if not rising:
+            xs, ys = xs[::-1], ys[::-1]
+        if xs.size < 2 or np.any(np.diff(xs) <= 0):
+            raise ValueError(f"the {'up' if rising else 'down'} leg does not move steadily {'up' if rising else 'down'}")
+        if grid[0] < xs[0] or grid[-1] > xs[-1]:
+            raise ValueError(f"the leg spans {xs[0]:.4g} to {xs[-1]:.4g} V, short of the grid's {grid[0]:g} to {grid[-1]:g} V")
+        values.append(np.interp(grid, xs, ys))
+    return 0.5 * (values[0] + values[1])
+
+
+def ramp_curves(folder, name, vin_mv=None):
+    """From ramps_<name>.txt, the curves as the former DC sweeps wrote them: iv_<name>.txt
+    on the input grid (and iv_<name>_input.txt at an input off it), state_<name>.txt
+    on the state grid, with the preamp's output in the chop-low state."""
+    vid, vin, state = sweep_grids(vin_mv)
+    plan = ramp_plan(vid[-1], state[-1])
+    time, (vd, held, idiff, preamp) = read_columns(folder / f"ramps_{name}.txt", 4, least=50)
+    for column, points, label in ((vd, plan["vdiff"], "input"), (held, plan["state"], "state")):
+        wanted = np.interp(time, *zip(*points))
+        if np.max(np.abs(column - wanted)) > 1e-6:
+            raise ValueError(f"ramps_{name}.txt: the {label} does not follow its ramp")
+    if time[-1] < plan["stop"] * (1 - 1e-9):
+        raise ValueError(f"ramps_{name}.txt ends at {time[-1]:.4g} s, before the ramps end")
+
+    def write(path, grid, *columns):
+        rows = [" ".join(f"{grid[i]: .10e} {column[i]: .10e}" for column in columns) for i in range(grid.size)]
+        (folder / path).write_text("\n".join(rows) + "\n")
+
+    write(f"iv_{name}.txt", vid, leg_mean(time, vd, idiff, plan["iv_legs"], vid))
+    if vin is not None:
+        point = np.array([vin])
+        write(f"iv_{name}_input.txt", point, leg_mean(time, vd, idiff, plan["iv_legs"], point))
+    curves = [leg_mean(time, held, idiff, plan["state_legs"], state)]
+    if name == "low":
+        curves.append(leg_mean(time, held, preamp, plan["state_legs"], state))
+    write(f"state_{name}.txt", state, *curves)
 
 
 def read_columns(path, columns, least=4):
@@ -309,6 +386,8 @@ def main():
                 process.kill()
             raise
 
+    for name in ("low", "high"):
+        ramp_curves(folder, name, vin_mv)
     core, comparator, k, spectrum = blocks(folder, period_levels(vin_mv) if agreement else None, vin_mv)
     dc_core = replace(core, edges=None)
     print(f"k = {k:.4f}")

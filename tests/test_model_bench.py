@@ -40,32 +40,112 @@ def test_block_decks():
         assert '.include "header.spice"\n.include "cells.spice"\n' in deck
         assert "\nxadc vdd 0 vinp vinn " in deck
         assert "set num_threads=1\n" in deck
-        assert "pwl(0 0 2u 0 2.001u 0.2)" in deck
-        assert "{title}" not in deck and "{vdiff}" not in deck and "{clamp}" not in deck
-    assert low.startswith("Monitor ADC model bench: block sweeps, chop low\n")
-    assert high.startswith("Monitor ADC model bench: block sweeps, chop high\n")
+        for field in ("{title}", "{vdiff_pwl}", "{clamp}", "{state_pwl}", "{analyses}", "{noise}"):
+            assert field not in deck
+    assert low.startswith("Monitor ADC model bench: block ramps, chop low\n")
+    assert high.startswith("Monitor ADC model bench: block ramps, chop high\n")
+    plan = bench.ramp_plan(0.25, 1.0)
     for deck, name in ((low, "low"), (high, "high")):
-        assert "dc vdiff -0.25 0.25 0.01\n" in deck and "dc vstate -1.0 1.0 0.05\n" in deck
-        assert f"wrdata iv_{name}.txt idiff\n" in deck and f"wrdata state_{name}.txt idiff" in deck
+        assert f"tran 5e-06 {plan['stop']:.9g} 0 5e-06\n" in deck
+        assert "vdiff vd 0 dc 0 ac 1 pwl(0 0 0.00026 -0.26 0.00078 0.26 0.0013 -0.26 0.00156 0)\n" in deck
+        assert "vstate xadc.intp xadc.intn dc 0 ac 0 pwl(0 0 0.00156 0 0.002085 -1.05 " in deck
+        assert f"wrdata ramps_{name}.txt v(vd) v(xadc.intp,xadc.intn) idiff preamp\n" in deck
     assert "alterparam chop_state = 1\nreset\n" not in low
-    assert high.index("alterparam chop_state = 1\nreset\n") < high.index("dc vdiff")
+    assert high.index("alterparam chop_state = 1\nreset\n") < high.index("tran ")
     assert "\nnoise v(isense) vdiff " in low and "\nnoise " not in high
+    assert low.index("tran ") < low.index("\nnoise ")
     assert step.startswith("Monitor ADC model bench: integrator step\n")
+    assert "vdiff vd 0 dc 0 ac 1 pwl(0 0 2u 0 2.001u 0.2)\n" in step
     assert "sclamp mid xadc.intn clamp 0 clamp_switch\n" in step and "tran 1n 3u\n" in step
 
 
-def test_agreement_decks_take_the_references_zero_and_the_input():
+def test_agreement_decks_ramp_past_the_references_and_the_state_it_reaches():
     low, high, _ = bench.block_decks("header.spice", "cells.spice", vin_mv="120")
-    for deck, name in ((low, "low"), (high, "high")):
-        assert deck.count("dc vdiff -0.2 0.2 0.1\n") == 1 and deck.count("dc vdiff 0.12 0.12 0.1\n") == 1
-        assert f"wrdata iv_{name}_input.txt idiff\n" in deck
-        assert "dc vstate -0.6 0.6 0.1\n" in deck
+    for deck in (low, high):
+        assert "pwl(0 0 0.00021 -0.21 0.00063 0.21 0.00105 -0.21 0.00126 0)\n" in deck
+        assert "pwl(0 0 0.00126 0 0.001585 -0.65 " in deck
         assert "\nnoise " not in deck
-    for on_grid in ("0", "-100"):
-        low, high, _ = bench.block_decks("header.spice", "cells.spice", vin_mv=on_grid)
-        assert "_input.txt" not in low + high
     with pytest.raises(ValueError):
         bench.block_decks("header.spice", "cells.spice", vin_mv="200")
+
+
+def test_sweep_grids():
+    vid, vin, state = bench.sweep_grids()
+    np.testing.assert_allclose(vid, np.arange(-25, 26) * 0.01, atol=1e-12)
+    np.testing.assert_allclose(state, np.arange(-20, 21) * 0.05, atol=1e-12)
+    assert vin is None
+    vid, vin, state = bench.sweep_grids("120")
+    np.testing.assert_allclose(vid, [-0.2, -0.1, 0.0, 0.1, 0.2], atol=1e-12)
+    np.testing.assert_allclose(state, np.arange(-6, 7) * 0.1, atol=1e-12)
+    assert vin == pytest.approx(0.12)
+    assert bench.sweep_grids("-100")[1] is None
+
+
+def write_ramps(path, plan, current, preamp, capacitance=1e-12, swap_legs=False, cut=0):
+    """A ramp waveform as the deck writes it, with current(v_in, state) plus the
+    capacitive current capacitance * d(state + v_in)/dt, on 1 us time points."""
+    time = np.linspace(0.0, plan["stop"], int(round(plan["stop"] / 1e-6)) + 1)
+    vd = np.interp(time, *zip(*plan["vdiff"]))
+    held = np.interp(time, *zip(*plan["state"]))
+    if swap_legs:
+        vd = -vd
+    idiff = current(vd, held) + capacitance * np.gradient(vd + held, time)
+    rows = [" ".join(f"{x: .12e} {y: .12e}" for y in (a, b, c, d))
+            for x, a, b, c, d in zip(time, vd, held, idiff, preamp(held))]
+    path.write_text("\n".join(rows[:len(rows) - cut]) + "\n")
+
+
+def test_ramp_curves_cancel_the_capacitive_current(tmp_path):
+    plan = bench.ramp_plan(0.25, 1.0)
+
+    def current(vin, state):
+        return 3e-6 * vin + 1e-6 * vin ** 3 - state / 500e6 + 2e-9
+
+    write_ramps(tmp_path / "ramps_low.txt", plan, current, lambda s: -0.7 * (s - 0.01))
+    bench.ramp_curves(tmp_path, "low")
+    vid, (i_low,) = bench.read_columns(tmp_path / "iv_low.txt", 1)
+    np.testing.assert_allclose(vid, bench.sweep_grids()[0], atol=1e-12)
+    # without the mean, 1 pF at 1 V/ms would add 1 nA
+    np.testing.assert_allclose(i_low, current(vid, 0.0), atol=2e-12)
+    state, (out, preamp) = bench.read_columns(tmp_path / "state_low.txt", 2)
+    np.testing.assert_allclose(out, current(0.0, state), atol=5e-12)
+    np.testing.assert_allclose(preamp, -0.7 * (state - 0.01), atol=1e-9)
+
+
+def test_ramp_curves_of_an_agreement_run_take_the_input_apart(tmp_path):
+    plan = bench.ramp_plan(0.2, 0.6)
+    write_ramps(tmp_path / "ramps_high.txt", plan, lambda v, s: -2e-6 * v - s / 300e6, lambda s: s)
+    bench.ramp_curves(tmp_path, "high", vin_mv="-130")
+    at, (value,) = bench.read_columns(tmp_path / "iv_high_input.txt", 1, least=1)
+    assert at[0] == pytest.approx(-0.13) and value[0] == pytest.approx(2.6e-7, abs=2e-12)
+    _, columns = bench.read_columns(tmp_path / "state_high.txt", 1)
+    assert len(columns) == 1
+
+
+@pytest.mark.parametrize("fault", ["swapped", "short", "missing", "garbled"])
+def test_ramp_curves_faults_fail(tmp_path, fault):
+    plan = bench.ramp_plan(0.25, 1.0)
+    path = tmp_path / "ramps_low.txt"
+    write_ramps(path, plan, lambda v, s: 3e-6 * v, lambda s: s, swap_legs=fault == "swapped",
+                cut=500 if fault == "short" else 0)
+    if fault == "missing":
+        path.unlink()
+    if fault == "garbled":
+        path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises((ValueError, OSError)):
+        bench.ramp_curves(tmp_path, "low")
+
+
+def test_leg_mean_needs_the_grid_inside_both_legs():
+    time = np.linspace(0, 4, 401)
+    x = np.interp(time, [0, 2, 4], [-1, 1, -1])
+    y = 2 * x
+    np.testing.assert_allclose(bench.leg_mean(time, x, y, ((0, 2), (2, 4)), np.array([-0.5, 0.5])), [-1, 1])
+    with pytest.raises(ValueError):
+        bench.leg_mean(time, x, y, ((0, 2), (2, 4)), np.array([-1.5, 0.5]))
+    # legs given in the wrong order
+    with pytest.raises(ValueError):
+        bench.leg_mean(time, x, y, ((2, 4), (0, 2)), np.array([-0.5, 0.5]))
 
 
 # sampled_noise and check_spectrum

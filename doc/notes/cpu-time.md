@@ -92,3 +92,10 @@ The conversions summed 9 % less, as on the single copy. The model runs did not: 
 The split moved the INL at n = 10 at ss_cold from 1.33 to 1.44 LSB; tt read 1.13 (1.12) and ff_hot 1.22 (1.23). Set beside a single-deck run at ss_cold (the model run of `make inl-transistors`, build/inl-transistors), the edge excesses differ by 0.01 to 0.15 mV, most in the chop-high state at -150, -60, +60 and +150 mV, where each kind is the mean of one to four windows whose states and preceding levels are not those of the single deck. That is the repeatability of the period deck's table at its present group length, about 0.1 LSB of INL at n = 10; longer groups would cut it at the cost of time. The agreement runs, which take one deck at their own input, are unchanged (model_fraction_agreement at most 0.024 LSB).
 
 The time is within the 28.7 minutes of the design before the period deck, with 3 s to spare, and over the 20 minutes of the verification-time budget, so it stays on the open list. Where the next minutes are: every DC point of the converter needs gmin stepping (the model runs' sweeps, test_short's null sweeps), the flow starts only after the model runs and holds two cores to the end, and the planted INL fault repeats three whole INL runs two at a time.
+
+## Block curves from ramps
+
+Every DC point of the converter needs gmin stepping in ngspice's HSPICE compatibility mode: the 51-point input sweep of one chop state took 29,625 Newton iterations and 40 s on a copy of the tt sweep deck, with gmin stepping at all 51 points, and it still needed it at 26 to 51 of them with `itl2=300`, with reltol 1e-4 or the default 1e-3, or with `vntol=1e-7`. The model bench now takes its I-V and output curves from slow ramps in one transient per chop state instead (benches/model.py, ramp_plan and ramp_curves): the input goes 0, -0.26, +0.26, -0.26, 0 V at 1 V/ms with the state held at zero, then the state goes 0, -1.05, +1.05, -1.05, 0 V at 2 V/ms with the input at zero, in steps of 5 us at most, and each curve is the mean of its up and down legs read on the same grids as before. The current that charges the capacitances has opposite signs on the two legs: on the input ramp it read -88 to -101 pA on the up leg and +88 to +102 pA on the down leg against the DC sweep at every one of the 51 points, and their mean was within 2 pA of it. On the state ramp the mean was within 3 pA at the middle of the grid and 15 pA at ±0.9 V, against currents of up to 72 nA there. Each chop state's deck now takes about 8 s in place of 55 s.
+
+Against the DC sweeps (model_blocks, same netlist): at tt the INL at n = 10 read 1.127 LSB (1.1271), on the DC curves alone 0.3761 (0.3777), the transconductor's null -0.0001 and -0.0002 mV (0 and 0) and the comparator's offset -0.0023 mV (0); at ss_cold 1.441 (1.4411), 1.0856 (1.0883), 0 and 0 mV, -0.0026 mV. K and the swap's terms are from other decks and did not move.
+An agreement run at tt and +120 mV (`signoff sim signoff/adc.toml model --corner tt --at vin_mv=120`) read the model's fractional code 51.3873 (51.3873 with the DC sweeps), on the DC curves alone 51.1931 (51.1929), against the transistors' 51.3853, and took 10 s for both ramp decks in place of 19 s for the sweeps.
