@@ -4,9 +4,10 @@
 // the input for clocks 0 to 3 and then the reference with the sign of the
 // decision strobed at clock 3, before a residue strobe corrects the up count
 // into the code. With chop_en high the transconductor is crossed for the second
-// half of the periods, so its offset cancels. In test mode a conversion of the
-// shorted input is followed by one of the reference, and every decision and the
-// four counts go out on sdo.
+// half of the periods, so its offset cancels, and with dem_en high dem swaps its
+// fold sinks and output sources at every period boundary. In test mode a
+// conversion of the shorted input is followed by one of the reference, and every
+// decision and the four counts go out on sdo.
 `timescale 1ns / 1ps
 
 module controller (
@@ -17,6 +18,7 @@ module controller (
     input  logic [3:0]  n,
     input  logic        test,
     input  logic        chop_en,
+    input  logic        dem_en,
     input  logic        comp,
     output logic        pd,
     output logic        sel_in,
@@ -26,6 +28,7 @@ module controller (
     output logic        int_reset,
     output logic        strobe,
     output logic        chop,
+    output logic        dem,
     output logic [11:0] code,
     output logic        ready,
     output logic        busy,
@@ -82,6 +85,7 @@ module controller (
     logic        request;
     logic        test_latched;
     logic        chop_latched;
+    logic        dem_latched;
     logic        reference;
     logic        decision;
     logic [12:0] up_shorted;
@@ -118,6 +122,7 @@ module controller (
             request      <= 1'b0;
             test_latched <= 1'b0;
             chop_latched <= 1'b0;
+            dem_latched  <= 1'b0;
             reference    <= 1'b0;
             decision     <= 1'b0;
             up_shorted   <= '0;
@@ -132,6 +137,7 @@ module controller (
             int_reset    <= 1'b0;
             strobe       <= 1'b0;
             chop         <= 1'b0;
+            dem          <= 1'b0;
             ready        <= 1'b0;
             busy         <= 1'b0;
             done         <= 1'b0;
@@ -144,6 +150,7 @@ module controller (
                 busy         <= 1'b1;
                 test_latched <= test;
                 chop_latched <= chop_en;
+                dem_latched  <= dem_en;
                 last_period  <= (13'd1 << n_clamped) - 13'd1;
                 chop_period  <= 13'd1 << (n_clamped - 4'd1);
             end
@@ -232,12 +239,17 @@ module controller (
                             state    <= RESIDUE;
                             phase    <= '0;
                             sel_zero <= 1'b1;
+                            dem      <= 1'b0;
                         end else begin
                             period   <= period + 13'd1;
                             sel_in   <= window_in;
                             sel_zero <= window_zero;
                             sel_refd <= window_ref;
-                            // The swap falls in the mux's break-before-make gap.
+
+                            // dem high in odd periods
+                            dem <= dem_latched && !period[0];
+
+                            // The chop falls in the mux's break-before-make gap.
                             // The reference conversion runs unchopped, because
                             // either sign of offset overranges one of its halves.
                             if (period + 13'd1 == chop_period)
