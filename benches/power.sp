@@ -33,6 +33,7 @@ vn1 n1 0 {vdd}
 vn0 n0 0 0
 vtest test 0 0
 vchop_en chop_en 0 {vdd}
+vdem_en dem_en 0 {vdd}
 
 xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop strobe comp adc
 
