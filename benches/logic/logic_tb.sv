@@ -23,11 +23,12 @@ module logic_tb;
     logic [3:0]  n       = 4'd6;
     logic        test    = 1'b0;
     logic        chop_en = 1'b1;
+    logic        dem_en  = 1'b1;
     real         vin     = 0.0;
     real         offset  = 0.0;
 
     logic        comp;
-    logic        pd, sel_in, sel_refd, sel_refx, sel_zero, int_reset, strobe, chop;
+    logic        pd, sel_in, sel_refd, sel_refx, sel_zero, int_reset, strobe, chop, dem;
     logic [11:0] code;
     logic        ready, busy, done, sdo;
     real         state;
@@ -41,6 +42,7 @@ module logic_tb;
         .n        (n),
         .test     (test),
         .chop_en  (chop_en),
+        .dem_en   (dem_en),
         .comp     (comp),
         .pd       (pd),
         .sel_in   (sel_in),
@@ -50,6 +52,7 @@ module logic_tb;
         .int_reset(int_reset),
         .strobe   (strobe),
         .chop     (chop),
+        .dem      (dem),
         .code     (code),
         .ready    (ready),
         .busy     (busy),
@@ -92,9 +95,9 @@ module logic_tb;
     // Monitor state
     bit         monitoring = 1'b0;
     int         cycle      = 0;
-    logic [3:0] history [0:HISTORY-1];
-    logic [9:0] trace   [0:TRACE_CLOCKS-1];
-    logic       decision_log [0:4*4096-1];
+    logic [3:0]  history [0:HISTORY-1];
+    logic [10:0] trace   [0:TRACE_CLOCKS-1];
+    logic        decision_log [0:4*4096-1];
 
     int records = 0;
     int rec_start       [0:RECORDS-1];
@@ -111,6 +114,14 @@ module logic_tb;
     bit rec_done_after  [0:RECORDS-1];
     bit rec_pd_after    [0:RECORDS-1];
 
+    // dem in each conversion
+    logic rec_dem_first     [0:RECORDS-1];
+    int   rec_dem_toggles   [0:RECORDS-1];
+    int   rec_dem_moves     [0:RECORDS-1];
+    int   rec_dem_residue   [0:RECORDS-1];
+    int   rec_dem_chop_low  [0:RECORDS-1];
+    int   rec_dem_chop_high [0:RECORDS-1];
+
     bit converting       = 1'b0;
     int length           = 0;
     int reset_run        = 0;
@@ -120,12 +131,13 @@ module logic_tb;
     int stray_sdo        = 0;
     int stray_chop       = 0;
     int stray_strobe     = 0;
+    int stray_dem        = 0;
     bit pd_before        = 1'b1;
     bit ready_before     = 1'b0;
     bit int_reset_before = 1'b0;
 
     // Trace fields
-    localparam int T_PD = 9, T_DONE = 8, T_BUSY = 7, T_IN = 6, T_ZERO = 5, T_REFD = 4,
+    localparam int T_DEM = 10, T_PD = 9, T_DONE = 8, T_BUSY = 7, T_IN = 6, T_ZERO = 5, T_REFD = 4,
                    T_REFX = 3, T_STROBE = 2, T_CHOP = 1, T_COMP = 0;
 
     function automatic logic [3:0] selects_of(input int source);
@@ -140,10 +152,11 @@ module logic_tb;
     // Check one finished conversion against the period pattern and file it.
     // The signals seen now are those of the first clock after it.
     task finish_record;
-        int         periods, source, errors, up, first_high, sdo_clocks, index, phase;
-        bit         steady, decision, period_chop;
-        logic [3:0] selects, wanted;
-        logic [9:0] entry;
+        int          periods, source, errors, up, first_high, sdo_clocks, index, phase;
+        int          dem_toggles, dem_moves, dem_residue, dem_chop_low, dem_chop_high;
+        bit          steady, decision, period_chop;
+        logic [3:0]  selects, wanted;
+        logic [10:0] entry;
 
         periods = 0;
         if (length >= 10 && length <= TRACE_CLOCKS && (length - 2) % 8 == 0)
@@ -163,6 +176,11 @@ module logic_tb;
         steady     = 1'b1;
         sdo_clocks = 0;
         period_chop = 1'b0;
+        dem_toggles   = 0;
+        dem_moves     = 0;
+        dem_residue   = 0;
+        dem_chop_low  = 0;
+        dem_chop_high = 0;
 
         for (int p = 0; p < periods; p++) begin
             decision    = trace[8 * p + 3][T_COMP];
@@ -184,6 +202,19 @@ module logic_tb;
                     || entry[T_BUSY] !== 1'b1 || entry[T_DONE] !== 1'b0 || entry[T_PD] !== 1'b0)
                     errors++;
             end
+
+            // dem may move only from clock 7 to clock 0
+            for (phase = 1; phase < 8; phase++)
+                if (trace[8 * p + phase][T_DEM] !== trace[8 * p][T_DEM])
+                    dem_moves++;
+            if (p > 0 && trace[8 * p][T_DEM] !== trace[8 * p - 1][T_DEM])
+                dem_toggles++;
+
+            // Periods with dem high on either side of the chop
+            if (trace[8 * p][T_DEM] === 1'b1 && p < first_high)
+                dem_chop_low++;
+            else if (trace[8 * p][T_DEM] === 1'b1)
+                dem_chop_high++;
         end
 
         // Residue: zero input, strobe in the second clock, chop unchanged
@@ -193,6 +224,8 @@ module logic_tb;
                 || entry[T_STROBE] !== (index == 8 * periods + 1) || entry[T_CHOP] !== period_chop
                 || entry[T_BUSY] !== 1'b1 || entry[T_DONE] !== 1'b0 || entry[T_PD] !== 1'b0)
                 errors++;
+            if (entry[T_DEM] !== 1'b0)
+                dem_residue++;
         end
 
         for (index = 0; index < length && index < TRACE_CLOCKS; index++)
@@ -210,6 +243,12 @@ module logic_tb;
         rec_code[records]        = code;
         rec_done_after[records]  = done;
         rec_pd_after[records]    = pd;
+        rec_dem_first[records]     = (periods > 0) ? trace[0][T_DEM] : 1'bx;
+        rec_dem_toggles[records]   = dem_toggles;
+        rec_dem_moves[records]     = dem_moves;
+        rec_dem_residue[records]   = dem_residue;
+        rec_dem_chop_low[records]  = dem_chop_low;
+        rec_dem_chop_high[records] = dem_chop_high;
         records++;
     endtask
 
@@ -244,7 +283,7 @@ module logic_tb;
 
             if (converting) begin
                 if (length < TRACE_CLOCKS)
-                    trace[length] = {pd, done, busy, sel_in, sel_zero, sel_refd, sel_refx, strobe, chop, comp};
+                    trace[length] = {dem, pd, done, busy, sel_in, sel_zero, sel_refd, sel_refx, strobe, chop, comp};
                 length++;
             end else begin
                 reset_run = (int_reset && sel_zero && !pd) ? reset_run + 1 : 0;
@@ -252,6 +291,8 @@ module logic_tb;
                     stray_chop++;
                 if (strobe !== 1'b0)
                     stray_strobe++;
+                if (dem !== 1'b0)
+                    stray_dem++;
             end
 
             pd_before        = pd;
@@ -321,11 +362,13 @@ module logic_tb;
         check(done_count >= count, $sformatf("%s: no done within %0d clocks", name, limit));
     endtask
 
-    // Pattern, source, reset before it and chop of one filed conversion
+    // Pattern, source, reset before it, chop and dem of one filed conversion
     task automatic check_conversion(input int index, input int resolution, input int source,
-                                    input bit chopped, input string name);
-        int periods;
-        periods = 1 << resolution;
+                                    input bit chopped, input bit demmed, input string name);
+        int periods, chop_low, chop_high;
+        periods   = 1 << resolution;
+        chop_low  = rec_chop_first[index];
+        chop_high = rec_periods[index] - chop_low;
         check(rec_periods[index] == periods,
               $sformatf("%s: %0d periods, expected %0d", name, rec_periods[index], periods));
         check(rec_source[index] == source,
@@ -342,6 +385,25 @@ module logic_tb;
         else
             check(rec_chop_first[index] == periods,
                   $sformatf("%s: chop high from period %0d, expected never", name, rec_chop_first[index]));
+
+        check(rec_dem_moves[index] == 0,
+              $sformatf("%s: dem moved %0d times away from a period boundary", name, rec_dem_moves[index]));
+        check(rec_dem_first[index] === 1'b0, $sformatf("%s: dem %b in the first period", name, rec_dem_first[index]));
+        check(rec_dem_residue[index] == 0,
+              $sformatf("%s: dem high in %0d clocks of the residue", name, rec_dem_residue[index]));
+        check(chop_low % 2 == 0 && chop_high % 2 == 0,
+              $sformatf("%s: %0d periods with chop low and %0d with chop high, expected even numbers",
+                        name, chop_low, chop_high));
+        if (demmed) begin
+            check(rec_dem_toggles[index] == periods - 1,
+                  $sformatf("%s: dem toggled at %0d period boundaries, expected %0d",
+                            name, rec_dem_toggles[index], periods - 1));
+            check(2 * rec_dem_chop_low[index] == chop_low && 2 * rec_dem_chop_high[index] == chop_high,
+                  $sformatf("%s: dem high in %0d of %0d periods with chop low and %0d of %0d with chop high",
+                            name, rec_dem_chop_low[index], chop_low, rec_dem_chop_high[index], chop_high));
+        end else
+            check(rec_dem_toggles[index] == 0 && rec_dem_chop_low[index] + rec_dem_chop_high[index] == 0,
+                  $sformatf("%s: dem toggled %0d times with dem_en low", name, rec_dem_toggles[index]));
         check(rec_code[index] == counted_code(rec_up[index], rec_negative[index], periods),
               $sformatf("%s: code %0d against %0d ups and residue negative %0d",
                         name, rec_code[index], rec_up[index], rec_negative[index]));
@@ -351,8 +413,10 @@ module logic_tb;
     task automatic convert(input real volts, input int n_given, input int resolution,
                            input bit chopped, input int wait_limit, input string name);
         int index, dones, wanted;
+        bit demmed;
         real shift;
         index = records;
+        demmed = dem_en;
         dones = done_count;
         vin = volts;
         chop_en = chopped;
@@ -365,7 +429,7 @@ module logic_tb;
         // Without the chop the model offset counts in both halves of every period
         shift = chopped ? 0.0 : 2.0 * offset;
         wanted = ideal_code(volts + shift, resolution);
-        check_conversion(index, resolution, SOURCE_INPUT, chopped, name);
+        check_conversion(index, resolution, SOURCE_INPUT, chopped, demmed, name);
         check(rec_code[index] == wanted,
               $sformatf("%s: code %0d at %0.4f mV, expected %0d", name, rec_code[index], 1000.0 * volts, wanted));
         check(rec_done_after[index] && done_count == dones + 1,
@@ -377,7 +441,7 @@ module logic_tb;
     // The whole test-mode run whose shorted conversion is record index: both
     // conversions, then sdo, busy, done and pd clock by clock against the stream
     // built from the decisions that the monitor saw.
-    task automatic check_stream(input int index, input int resolution, input bit chopped,
+    task automatic check_stream(input int index, input int resolution, input bit chopped, input bit demmed,
                                 input bit powers_down, input string name,
                                 output int up_shorted, output int up_reference);
         int periods, second, count_start, last, mismatch_sdo, mismatch_busy, mismatch_done, mismatch_pd;
@@ -387,8 +451,8 @@ module logic_tb;
         bit want_sdo, want_busy, want_done, want_pd;
 
         periods = 1 << resolution;
-        check_conversion(index, resolution, SOURCE_ZERO, chopped, {name, ", shorted conversion"});
-        check_conversion(index + 1, resolution, SOURCE_REFERENCE, 1'b0, {name, ", reference conversion"});
+        check_conversion(index, resolution, SOURCE_ZERO, chopped, demmed, {name, ", shorted conversion"});
+        check_conversion(index + 1, resolution, SOURCE_REFERENCE, 1'b0, demmed, {name, ", reference conversion"});
         check(rec_clear[index + 1] == 8,
               $sformatf("%s: %0d clocks of reset between the conversions, expected 8", name, rec_clear[index + 1]));
         check(rec_start[index + 1] - rec_start[index] == 8 * periods + 10,
@@ -530,7 +594,7 @@ module logic_tb;
         clocks(3);
         monitoring = 1'b1;
         clocks(20);
-        check(pd && !ready && !busy && !done && !int_reset && sel_zero && !sdo && !chop,
+        check(pd && !ready && !busy && !done && !int_reset && sel_zero && !sdo && !chop && !dem,
               "after reset the analog must be off and the controller idle");
 
         // Start with the analog off and enable low: wake-up, conversion, power-down
@@ -543,7 +607,7 @@ module logic_tb;
         clocks(20);
         check(pd && !ready && !int_reset, "start while off: the analog must stay off after the conversion");
 
-        // Start during wake-up, then n and test changed before the wake-up ends
+        // Start during wake-up, then n, test and dem_en changed before the wake-up ends
         enable = 1'b1;
         clocks(30);
         index = records;
@@ -551,11 +615,13 @@ module logic_tb;
         pulse_start(8, 1'b0);
         n = 4'd3;
         test = 1'b1;
+        dem_en = 1'b0;
         wait_records(index + 1, 2500, "start during wake-up");
         clocks(1);
         test = 1'b0;
+        dem_en = 1'b1;
         check(wake_clocks == WAKE_CLOCKS, $sformatf("wake-up of %0d clocks, expected %0d", wake_clocks, WAKE_CLOCKS));
-        check_conversion(index, 8, SOURCE_INPUT, 1'b1, "start during wake-up");
+        check_conversion(index, 8, SOURCE_INPUT, 1'b1, 1'b1, "start during wake-up");
         check(rec_code[index] == 100, $sformatf("start during wake-up: code %0d, expected 100", rec_code[index]));
         check(rec_done_after[index] && !rec_pd_after[index], "start during wake-up: done, and the analog stays on");
 
@@ -574,6 +640,28 @@ module logic_tb;
         convert(mid_code(50, 6), 6, 6, 1'b0, 1000, "n = 6, unchopped with 1/2 LSB of offset, upper half");
         offset = 0.0;
 
+        // dem balanced in each chop half at the resolutions not run above
+        for (int resolution = 7; resolution < 12; resolution++)
+            if (resolution != 8)
+                convert(mid_code((1 << resolution) / 3, resolution), resolution, resolution, 1'b1,
+                        8 * (1 << resolution) + 1000, $sformatf("n = %0d, dem in each chop half", resolution));
+
+        // dem_en low holds dem low, chopped or not
+        dem_en = 1'b0;
+        convert(mid_code(11, 6), 6, 6, 1'b1, 1000, "n = 6, dem_en low");
+        convert(mid_code(90, 7), 7, 7, 1'b1, 1600, "n = 7, dem_en low");
+        convert(mid_code(33, 6), 6, 6, 1'b0, 1000, "n = 6, dem_en and chop_en low");
+
+        // dem_en is taken at start: rising during a conversion leaves it undemmed
+        index = records;
+        vin = mid_code(45, 6);
+        chop_en = 1'b1;
+        pulse_start(6, 1'b0);
+        dem_en = 1'b1;
+        wait_records(index + 1, 1000, "dem_en rising during a conversion");
+        clocks(1);
+        check_conversion(index, 6, SOURCE_INPUT, 1'b1, 1'b0, "dem_en rising during a conversion");
+
         // Resolution outside 6 to 12
         for (int given = 0; given < 6; given++)
             convert(mid_code(13 + given, 6), given, 6, 1'b1, 1000, $sformatf("n given as %0d", given));
@@ -586,12 +674,14 @@ module logic_tb;
         vin = mid_code(25, 6);
         pulse_start(6, 1'b0);
         clocks(120);
+        dem_en = 1'b0;
         pulse_start(12, 1'b1);
         clocks(200);
         pulse_start(8, 1'b0);
+        dem_en = 1'b1;
         wait_records(index + 1, 1000, "start while busy");
         clocks(300);
-        check_conversion(index, 6, SOURCE_INPUT, 1'b1, "start while busy");
+        check_conversion(index, 6, SOURCE_INPUT, 1'b1, 1'b1, "start while busy");
         check(rec_code[index] == 25, $sformatf("start while busy: code %0d, expected 25", rec_code[index]));
         check(records == index + 1 && done_count == dones + 1 && !busy,
               $sformatf("start while busy: %0d conversions and %0d done pulses, expected one", records - index,
@@ -613,7 +703,7 @@ module logic_tb;
         enable = 1'b0;
         wait_records(index + 1, 2200, "enable falling");
         clocks(1);
-        check_conversion(index, 8, SOURCE_INPUT, 1'b1, "enable falling");
+        check_conversion(index, 8, SOURCE_INPUT, 1'b1, 1'b1, "enable falling");
         check(rec_code[index] == 150, $sformatf("enable falling: code %0d, expected 150", rec_code[index]));
         check(rec_done_after[index] && rec_pd_after[index], "enable falling: pd must rise with done");
         clocks(20);
@@ -640,18 +730,20 @@ module logic_tb;
               $sformatf("test mode, n = 6, +10 mV: %0d conversions and %0d done pulses, expected 2 and 1",
                         records - index, done_count - dones));
         check(wake_clocks == WAKE_CLOCKS, $sformatf("wake-up of %0d clocks, expected %0d", wake_clocks, WAKE_CLOCKS));
-        check_stream(index, 6, 1'b1, 1'b0, "test mode, n = 6, +10 mV", up_shorted, up_reference);
+        check_stream(index, 6, 1'b1, 1'b1, 1'b0, "test mode, n = 6, +10 mV", up_shorted, up_reference);
         check_test_codes(index, 6, 1'b1, up_reference, "test mode, n = 6, +10 mV");
 
-        // Unchopped, negative offset, enable held high
+        // Unchopped and undemmed, negative offset, enable held high
         offset = -0.010;
         chop_en = 1'b0;
+        dem_en = 1'b0;
         index = records;
         dones = done_count;
         pulse_start(6, 1'b1);
         wait_done(dones + 1, 1300, "test mode, n = 6, -10 mV");
         clocks(20);
-        check_stream(index, 6, 1'b0, 1'b0, "test mode, n = 6, -10 mV", up_shorted, up_reference);
+        dem_en = 1'b1;
+        check_stream(index, 6, 1'b0, 1'b0, 1'b0, "test mode, n = 6, -10 mV", up_shorted, up_reference);
         check_test_codes(index, 6, 1'b0, up_reference, "test mode, n = 6, -10 mV");
 
         // n = 8, chopped, negative offset, enable falling in the reference conversion
@@ -672,7 +764,7 @@ module logic_tb;
         check(records == index + 2 && done_count == dones + 1 && pd,
               $sformatf("test mode, n = 8, -5 mV: %0d conversions and %0d done pulses, expected 2 and 1, then off",
                         records - index, done_count - dones));
-        check_stream(index, 8, 1'b1, 1'b1, "test mode, n = 8, -5 mV", up_shorted, up_reference);
+        check_stream(index, 8, 1'b1, 1'b1, 1'b1, "test mode, n = 8, -5 mV", up_shorted, up_reference);
         check_test_codes(index, 8, 1'b1, up_reference, "test mode, n = 8, -5 mV");
 
         // n = 12 from power-down, positive offset: 4096 ups need the 13th bit
@@ -683,7 +775,7 @@ module logic_tb;
         pulse_start(12, 1'b1);
         wait_done(dones + 1, 70000, "test mode, n = 12, +2 mV");
         clocks(20);
-        check_stream(index, 12, 1'b1, 1'b1, "test mode, n = 12, +2 mV", up_shorted, up_reference);
+        check_stream(index, 12, 1'b1, 1'b1, 1'b1, "test mode, n = 12, +2 mV", up_shorted, up_reference);
         check_test_codes(index, 12, 1'b1, up_reference, "test mode, n = 12, +2 mV");
         offset = 0.0;
 
@@ -692,6 +784,7 @@ module logic_tb;
         check(stray_sdo == 0, $sformatf("sdo high in %0d clocks with busy low", stray_sdo));
         check(stray_chop == 0, $sformatf("chop high in %0d clocks outside a conversion", stray_chop));
         check(stray_strobe == 0, $sformatf("strobe high in %0d clocks outside a conversion", stray_strobe));
+        check(stray_dem == 0, $sformatf("dem high in %0d clocks outside a conversion", stray_dem));
         check(records < RECORDS && cycle < HISTORY, "the monitor ran out of room");
 
         $display("checks = %0d", checks);

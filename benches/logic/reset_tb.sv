@@ -13,9 +13,10 @@ module reset_tb;
     logic [3:0]  n       = 4'd0;
     logic        test    = 1'b0;
     logic        chop_en = 1'b0;
+    logic        dem_en  = 1'b0;
     logic        comp    = 1'b0;
 
-    logic        pd, sel_in, sel_refd, sel_refx, sel_zero, int_reset, strobe, chop;
+    logic        pd, sel_in, sel_refd, sel_refx, sel_zero, int_reset, strobe, chop, dem;
     logic [11:0] code;
     logic        ready, busy, done, sdo;
 
@@ -27,6 +28,7 @@ module reset_tb;
         .n        (n),
         .test     (test),
         .chop_en  (chop_en),
+        .dem_en   (dem_en),
         .comp     (comp),
         .pd       (pd),
         .sel_in   (sel_in),
@@ -36,6 +38,7 @@ module reset_tb;
         .int_reset(int_reset),
         .strobe   (strobe),
         .chop     (chop),
+        .dem      (dem),
         .code     (code),
         .ready    (ready),
         .busy     (busy),
@@ -45,7 +48,7 @@ module reset_tb;
 
     always #62.5 clk = ~clk;
 
-    wire [24:0] outputs = {pd, sel_in, sel_refd, sel_refx, sel_zero, int_reset, strobe, chop,
+    wire [25:0] outputs = {pd, sel_in, sel_refd, sel_refx, sel_zero, int_reset, strobe, chop, dem,
                            code, ready, busy, done, sdo};
 
     integer seed       = SEED;
@@ -78,6 +81,7 @@ module reset_tb;
             start   = ($random(seed) & 15) == 0;
             test    = $random(seed);
             chop_en = $random(seed);
+            dem_en  = $random(seed);
             n       = (($random(seed) & 7) == 0) ? 4'($random(seed)) : 4'd6;
             if (($random(seed) & 511) == 0)
                 enable = !enable;
