@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # The converter with its controls held for a DC or small-signal run; {vdiff} is the
@@ -51,6 +53,24 @@ def zero_crossing(x, y):
     if len(crossings) != 1:
         raise ValueError(f"the curve crosses zero {len(crossings)} times, not once")
     return crossings[0]
+
+
+def leg_mean(time, x, y, legs, grid):
+    """y on the grid of x, the mean of its up leg and its down leg (time windows, s).
+    The current that charges the capacitances has opposite signs on the two legs and
+    cancels in the mean."""
+    values = []
+    for (start, stop), rising in zip(legs, (True, False)):
+        inside = (time >= start) & (time <= stop)
+        xs, ys = x[inside], y[inside]
+        if not rising:
+            xs, ys = xs[::-1], ys[::-1]
+        if xs.size < 2 or np.any(np.diff(xs) <= 0):
+            raise ValueError(f"the {'up' if rising else 'down'} leg does not move steadily {'up' if rising else 'down'}")
+        if grid[0] < xs[0] or grid[-1] > xs[-1]:
+            raise ValueError(f"the leg spans {xs[0]:.4g} to {xs[-1]:.4g} V, short of the grid's {grid[0]:g} to {grid[-1]:g} V")
+        values.append(np.interp(grid, xs, ys))
+    return 0.5 * (values[0] + values[1])
 
 
 def read_code(log):

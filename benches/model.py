@@ -180,23 +180,6 @@ def block_decks(header, netlist, vin_mv=None):
                            vdiff_pwl=f"0 0 2u 0 2.001u {STEP_INPUT_V}", analyses=STEP, **common))
 
 
-def leg_mean(time, x, y, legs, grid):
-    """y on the grid of x, the mean of its up leg and its down leg (time windows, s).
-    The capacitances' current has opposite signs on the two legs and cancels."""
-    values = []
-    for (start, stop), rising in zip(legs, (True, False)):
-        inside = (time >= start) & (time <= stop)
-        xs, ys = x[inside], y[inside]
-        if not rising:
-            xs, ys = xs[::-1], ys[::-1]
-        if xs.size < 2 or np.any(np.diff(xs) <= 0):
-            raise ValueError(f"the {'up' if rising else 'down'} leg does not move steadily {'up' if rising else 'down'}")
-        if grid[0] < xs[0] or grid[-1] > xs[-1]:
-            raise ValueError(f"the leg spans {xs[0]:.4g} to {xs[-1]:.4g} V, short of the grid's {grid[0]:g} to {grid[-1]:g} V")
-        values.append(np.interp(grid, xs, ys))
-    return 0.5 * (values[0] + values[1])
-
-
 def ramp_curves(folder, name, vin_mv=None):
     """From ramps_<name>.txt, the curves as the former DC sweeps wrote them: iv_<name>.txt
     on the input grid (and iv_<name>_input.txt at an input off it), state_<name>.txt
@@ -215,13 +198,13 @@ def ramp_curves(folder, name, vin_mv=None):
         rows = [" ".join(f"{grid[i]: .10e} {column[i]: .10e}" for column in columns) for i in range(grid.size)]
         (folder / path).write_text("\n".join(rows) + "\n")
 
-    write(f"iv_{name}.txt", vid, leg_mean(time, vd, idiff, plan["iv_legs"], vid))
+    write(f"iv_{name}.txt", vid, converter_runs.leg_mean(time, vd, idiff, plan["iv_legs"], vid))
     if vin is not None:
         point = np.array([vin])
-        write(f"iv_{name}_input.txt", point, leg_mean(time, vd, idiff, plan["iv_legs"], point))
-    curves = [leg_mean(time, held, idiff, plan["state_legs"], state)]
+        write(f"iv_{name}_input.txt", point, converter_runs.leg_mean(time, vd, idiff, plan["iv_legs"], point))
+    curves = [converter_runs.leg_mean(time, held, idiff, plan["state_legs"], state)]
     if name == "low":
-        curves.append(leg_mean(time, held, preamp, plan["state_legs"], state))
+        curves.append(converter_runs.leg_mean(time, held, preamp, plan["state_legs"], state))
     write(f"state_{name}.txt", state, *curves)
 
 

@@ -123,3 +123,15 @@ def test_run_that_exits_non_zero_fails(tmp_path):
     with pytest.raises(RuntimeError, match="exit.sp failed"):
         converter_runs.finish(("exit.sp", process), tmp_path)
     assert "code = 31" in (tmp_path / "exit.log").read_text()
+
+
+def test_leg_mean_needs_the_grid_inside_both_legs():
+    time = np.linspace(0, 4, 401)
+    x = np.interp(time, [0, 2, 4], [-1, 1, -1])
+    y = 2 * x
+    np.testing.assert_allclose(converter_runs.leg_mean(time, x, y, ((0, 2), (2, 4)), np.array([-0.5, 0.5])), [-1, 1])
+    with pytest.raises(ValueError):
+        converter_runs.leg_mean(time, x, y, ((0, 2), (2, 4)), np.array([-1.5, 0.5]))
+    # legs given in the wrong order
+    with pytest.raises(ValueError):
+        converter_runs.leg_mean(time, x, y, ((2, 4), (0, 2)), np.array([-0.5, 0.5]))

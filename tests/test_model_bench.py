@@ -136,18 +136,6 @@ def test_ramp_curves_faults_fail(tmp_path, fault):
         bench.ramp_curves(tmp_path, "low")
 
 
-def test_leg_mean_needs_the_grid_inside_both_legs():
-    time = np.linspace(0, 4, 401)
-    x = np.interp(time, [0, 2, 4], [-1, 1, -1])
-    y = 2 * x
-    np.testing.assert_allclose(bench.leg_mean(time, x, y, ((0, 2), (2, 4)), np.array([-0.5, 0.5])), [-1, 1])
-    with pytest.raises(ValueError):
-        bench.leg_mean(time, x, y, ((0, 2), (2, 4)), np.array([-1.5, 0.5]))
-    # legs given in the wrong order
-    with pytest.raises(ValueError):
-        bench.leg_mean(time, x, y, ((2, 4), (0, 2)), np.array([-0.5, 0.5]))
-
-
 # sampled_noise and check_spectrum
 
 def test_sampled_noise_of_a_flat_density():

@@ -99,3 +99,5 @@ Every DC point of the converter needs gmin stepping in ngspice's HSPICE compatib
 
 Against the DC sweeps (model_blocks, same netlist): at tt the INL at n = 10 read 1.127 LSB (1.1271), on the DC curves alone 0.3761 (0.3777), the transconductor's null -0.0001 and -0.0002 mV (0 and 0) and the comparator's offset -0.0023 mV (0); at ss_cold 1.441 (1.4411), 1.0856 (1.0883), 0 and 0 mV, -0.0026 mV. K and the swap's terms are from other decks and did not move.
 An agreement run at tt and +120 mV (`signoff sim signoff/adc.toml model --corner tt --at vin_mv=120`) read the model's fractional code 51.3873 (51.3873 with the DC sweeps), on the DC curves alone 51.1931 (51.1929), against the transistors' 51.3853, and took 10 s for both ramp decks in place of 19 s for the sweeps.
+
+test_short's null sweeps (81 DC points in each chop state, run beside the shorted conversion) were tried as the same kind of ramp, 0, -0.11, +0.11, -0.11, 0 V at 1 V/ms read every 0.5 mV. At tt the three seeds read Vnull -4.9951, +1.6270 and -1.1035 mV against -4.9947, +1.6280 and -1.1044 mV from the DC sweeps, and the prediction on the second seed moved from 31 to 32 against the code 31 (1 LSB, the row's limit). With the chop the two null inputs cancel to within microvolts, so the predicted code floor((200 - (Vnull_low + Vnull_high))/6.25 mV) sits on the edge between 31 and 32 and its side is set by the sign of a few microvolts, while the converter's own fraction reads a residual offset of about -0.6 mV that the DC nulls do not hold. The DC sweeps stay in test_short: they run beside its conversion and cost about 35 s of the whole run.
