@@ -45,7 +45,7 @@ STEP_INPUT_V = 0.2
 EDGES = ("input_after_direct", "input_after_crossed", "direct_after_direct", "direct_after_crossed",
          "crossed_after_direct", "crossed_after_crossed")
 
-CONTROLS = ("pd", "sel_in", "sel_refd", "sel_refx", "sel_zero", "int_reset", "strobe", "chop")
+CONTROLS = ("pd", "sel_in", "sel_refd", "sel_refx", "sel_zero", "int_reset", "strobe", "chop", "dem")
 
 PERIOD_DECK = """{title}
 .include "{header}"
@@ -53,7 +53,7 @@ PERIOD_DECK = """{title}
 .include "{root}/cells/adc.spice"
 
 * the converter comes first, as in the conversion deck, so that both draw the same mismatch
-xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop strobe comp adc
+xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop dem strobe comp adc
 ccomp_load comp 0 5f
 
 vdd vdd 0 {{vdd}}
@@ -208,14 +208,14 @@ def control_sources(periods, vdd):
         start = FIRST_PERIOD_S + index * PERIOD_S
         level.set(start - PERIOD_S + LEVEL_CHANGE_S if index else 0.0, level_mv / 1000)
         for name, value in (("sel_zero", 0), ("int_reset", 0), ("sel_refd", 0), ("sel_refx", 0),
-                            ("sel_in", vdd), ("chop", vdd if chop else 0)):
+                            ("sel_in", vdd), ("chop", vdd if chop else 0), ("dem", vdd if index % 2 else 0)):
             waves[name].set(start, value)
         waves["strobe"].set(start + 3 * CLOCK_S, vdd)
         waves["strobe"].set(start + 4 * CLOCK_S, 0)
         waves["sel_in"].set(start + 4 * CLOCK_S, 0)
         waves["sel_refx" if crossed else "sel_refd"].set(start + 4 * CLOCK_S, vdd)
     end = FIRST_PERIOD_S + len(periods) * PERIOD_S
-    for name, value in (("sel_refd", 0), ("sel_refx", 0), ("sel_zero", vdd)):
+    for name, value in (("sel_refd", 0), ("sel_refx", 0), ("sel_zero", vdd), ("dem", 0)):
         waves[name].set(end, value)
 
     lines = []

@@ -282,6 +282,10 @@ def test_controls_follow_the_controller_sequence():
     assert level_at("vchop_q", first + (second - 0.5) * 1e-6) == 0.0
     assert level_at("vchop_q", first + (second + 0.5) * 1e-6) == 1.8
     assert end == pytest.approx(first + len(periods) * 1e-6)
+    # dem low before the first period, then high in every odd period, low after the last
+    assert level_at("vdem_q", first - 0.5e-6) == 0.0
+    assert [level_at("vdem_q", first + (index + 0.5) * 1e-6) for index in range(4)] == [0.0, 1.8, 0.0, 1.8]
+    assert level_at("vdem_q", end + 0.5e-6) == 0.0
 
     # the input of a measured period at +120 mV differentially
     values = [float(value) for value in input_p.split()]
