@@ -12,7 +12,9 @@ vcmin otan 0 0.4
 vchop chop_q 0 pwl(0 0 50n 0 51n {vdd} 150n {vdd} 151n 0)
 rchop chop_q chop 500
 
-xcore vdd 0 pd chop otap otan intp intn ib_ota ib_cmfb vcmo core
+vdem dem 0 0
+
+xcore vdd 0 pd chop dem otap otan intp intn ib_ota ib_cmfb vcmo core
 
 .control
 set num_threads=1

@@ -17,13 +17,14 @@ DECK = """CMFB loop gain: core common-mode loop opened at cmc
 vdd vdd 0 {{vdd}}
 vpd pd 0 0
 vchop chop 0 0
+vdem dem 0 0
 iota ib_ota 0 2u
 icmfb ib_cmfb 0 1u
 vcmo vcmo 0 0.85
 vcmi otap 0 0.4
 vcmin otan 0 0.4
 
-xcore vdd 0 pd chop otap otan intp intn ib_ota ib_cmfb vcmo cmc cmc_ota rep core
+xcore vdd 0 pd chop dem otap otan intp intn ib_ota ib_cmfb vcmo cmc cmc_ota rep core
 
 * real loads on intp and intn: the comparator inputs (strobe low) and the mux, whose reset
 * switch is open and whose zero path holds the OTA inputs as in the idle state

@@ -37,7 +37,7 @@ vn0 n0 0 {vdd*(bits - 2*floor(bits/2))}
 vtest test 0 0
 vchop_en chop_en 0 {vdd}
 
-xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop strobe comp adc
+xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop dem strobe comp adc
 
 .control
 save v(vinp_s) v(vinn_s) v(done) v(strobe) v(comp) v(chop) v(xadc.intp) v(xadc.intn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)

@@ -12,10 +12,12 @@ CONVERTER_AT_DC = """.include "{header}"
 .include "{root}/cells/adc.spice"
 
 * the converter comes first, as in the conversion deck, so that both draw the same mismatch
-xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop strobe comp adc
+xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop dem strobe comp adc
 
 .param chop_state = 0
 vchop chop 0 {{chop_state*vdd}}
+.param dem_state = 0
+vdem dem 0 {{dem_state*vdd}}
 
 vdd vdd 0 {{vdd}}
 vcm_input cm 0 0.4

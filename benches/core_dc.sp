@@ -19,7 +19,11 @@ eotan otan cmi vid 0 -0.5
 * chop state of the crossings, 0 or 1
 .param chop_state = 0
 vchop chop 0 {chop_state*vdd}
-xcore vdd 0 pd chop otap otan intp intn ib_ota ib_cmfb vcmo core
+
+* dem state of the sink and source crossing, 0 or 1
+.param dem_state = 0
+vdem dem 0 {dem_state*vdd}
+xcore vdd 0 pd chop dem otap otan intp intn ib_ota ib_cmfb vcmo core
 
 * Output clamp: vout sets intp - intn and carries (Iop - Ion)/2 while the CMFB keeps
 * the common mode. The switch opens at 1.999 us so that the integrator runs free.

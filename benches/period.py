@@ -53,7 +53,7 @@ PERIOD_DECK = """{title}
 .include "{root}/cells/adc.spice"
 
 * the converter comes first, as in the conversion deck, so that both draw the same mismatch
-xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop strobe comp adc
+xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop dem strobe comp adc
 ccomp_load comp 0 5f
 
 vdd vdd 0 {{vdd}}
@@ -72,6 +72,7 @@ rvcm vcm_s vcm 1k
 
 * controls
 {controls}
+vdem dem 0 0
 .control
 set num_threads=1
 save v(xadc.intp) v(xadc.intn) v(strobe) v(chop) v(sel_in)

@@ -34,7 +34,7 @@ vn0 n0 0 0
 vtest test 0 0
 vchop_en chop_en 0 {vdd}
 
-xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop strobe comp adc
+xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_reset chop dem strobe comp adc
 
 * a residue of 150 mV left on the integrator; the reset during wake-up must clear it
 .ic v(xadc.intp)=0.925 v(xadc.intn)=0.775

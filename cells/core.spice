@@ -2,10 +2,11 @@
 .include ota.spice
 .include cmfb.spice
 .include chop.spice
+.include dem.spice
 
-.subckt core vdd vss pd chop otap otan intp intn ib_ota ib_cmfb vcmo
+.subckt core vdd vss pd chop dem otap otan intp intn ib_ota ib_cmfb vcmo
 
-xota vdd vss pd gp gn op on cmc ib_ota ota
+xota vdd vss pd dem gp gn op on cmc ib_ota ota
 xchop vdd vss chop otap otan gp gn op on intp intn chop
 xcmfb vdd vss pd intp intn vcmo cmc ib_cmfb cmfb
 

@@ -1,5 +1,5 @@
 * Krummenacher linearized PMOS-input transconductor with folded cascode output
-.subckt ota vdd vss pd inp inn outp outn cmc ib
+.subckt ota vdd vss pd dem inp inn outp outn cmc ib
 
 * Mirrors are built from identical 1 uA units repeated as separate instances (PMOS 8/8 um for
 * the bias and tails, PMOS 24/12 and 12/6 um for the output sources, NMOS 8/16 um for the
@@ -110,18 +110,19 @@ xmc4a xc inn sc2 xc sky130_fd_pr__pfet_01v8_lvt w=1.42 l=3 ad=0.4118 as=0.4118 p
 xmc4b xc inn sc2 xc sky130_fd_pr__pfet_01v8_lvt w=1.42 l=3 ad=0.4118 as=0.4118 pd=3.42 ps=3.42
 
 * fold sinks, six NMOS units (6 uA) each: 3 uA and 1 uA from the two cells, 2 uA output branch
-xmn1a g1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn1b g1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn1c g1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn1d g1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn1e g1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn1f g1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn2a g2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn2b g2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn2c g2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn2d g2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn2e g2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn2f g2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* They reach g1 and g2, and the output sources reach t1 and t2, through the dem crossing.
+xmn1a sink1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn1b sink1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn1c sink1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn1d sink1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn1e sink1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn1f sink1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2a sink2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2b sink2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2c sink2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2d sink2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2e sink2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2f sink2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * sink cascodes, on the same gate as the output cascodes
 * The sinks alone gave only about 600 Mohm with one cascode, because their gds hardly
@@ -147,10 +148,10 @@ xmpc2 outp vbpc t2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=3
 * output sources, one fixed and one common-mode controlled unit (1 uA each) a side
 * The fixed units are 24/12 um for matching. The controlled units stay 12/6 um because
 * their gates set the second pole of the common-mode loop.
-xmp1a t1 vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmp1b t1 cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmp2a t2 vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmp2b t2 cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmp1a source1 vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmp1b source1 cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmp2a source2 vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmp2b source2 cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * wake-up boosts
 * The sink gates (about 10 pF), vbt and vbpc would otherwise be charged by a single
@@ -202,5 +203,8 @@ xpdon outn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 xpdkn kn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdkt kt pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdkp kp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* dem crossing
+xdem vdd vss dem sink1 sink2 g1 g2 source1 source2 t1 t2 dem
 
 .ends ota

@@ -12,7 +12,7 @@ BUILD = os.path.join(ROOT, "build", "layout")
 DEVICES = os.path.join(BUILD, "devices")
 PNG = os.path.join(ROOT, "doc", "plots", "core_layout.png")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-PORTS = "vdd vss pd chop otap otan intp intn ib_ota ib_cmfb vcmo".split()
+PORTS = "vdd vss pd chop dem otap otan intp intn ib_ota ib_cmfb vcmo".split()
 
 NWELL, DIFF, TAP, LI, MCON = (64, 20), (65, 20), (65, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)

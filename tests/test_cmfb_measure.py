@@ -16,7 +16,7 @@ IDEAL_LOOP = ROOT / "tests/cases/ideal_core_loop.spice"
 IDEAL_CELLS = ROOT / "tests/cases/ideal_cells.spice"
 
 FLAT_CORE = """* core, extracted
-.subckt core vdd vss pd chop otap otan intp intn ib_ota ib_cmfb vcmo
+.subckt core vdd vss pd chop dem otap otan intp intn ib_ota ib_cmfb vcmo
 X1 xota_t1 cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1.74 pd=12.58 as=1.74 ps=12.58 w=6 l=6
 X2 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1.74 pd=12.58 as=1.74 ps=12.58 w=6 l=6
 X3 cmc vcmo xcmfb_sb2 vss sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=1
@@ -30,7 +30,7 @@ xmp1b t1 cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6
 xmp2b t2 cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6
 xmp1a t1 vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=12
 .ends ota
-.subckt core vdd vss pd chop otap otan intp intn ib_ota ib_cmfb vcmo
+.subckt core vdd vss pd chop dem otap otan intp intn ib_ota ib_cmfb vcmo
 xota vdd vss pd gp gn op on cmc ib_ota ota
 xcmfb vdd vss pd intp intn vcmo cmc ib_cmfb cmfb
 .ends core
@@ -45,7 +45,7 @@ def test_flat_core_moves_only_the_ota_gates():
     assert "X2 cmc cmc vdd vdd" in text
     assert "X3 cmc vcmo xcmfb_sb2 vss" in text
     assert "X1_replica rep cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt" in text
-    assert ".subckt core vdd vss pd chop otap otan intp intn ib_ota ib_cmfb vcmo cmc cmc_ota rep" in text
+    assert ".subckt core vdd vss pd chop dem otap otan intp intn ib_ota ib_cmfb vcmo cmc cmc_ota rep" in text
     assert "Cw40 cmc gp" in text
 
 

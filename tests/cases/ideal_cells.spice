@@ -1,7 +1,7 @@
 * Ideal stand-ins for the four leaves, with known answers for the bench measurements
 
 * integrator with K = 0.75 and no leak worth counting
-.subckt core vdd vss pd chop otap otan intp intn ib_ota ib_cmfb vcmo
+.subckt core vdd vss pd chop dem otap otan intp intn ib_ota ib_cmfb vcmo
 gp vcmo intp otap otan {gm_sign*1.5u}
 gn vcmo intn otan otap {gm_sign*1.5u}
 cp intp vss 2p

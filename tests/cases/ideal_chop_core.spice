@@ -2,7 +2,7 @@
 * falls with its select and rises once an RC copy of it (tau_direct, tau_crossed) passes
 * mid-supply, both behind a 0.2 ns lag
 
-.subckt core vdd vss pd chop otap otan intp intn ib_ota ib_cmfb vcmo
+.subckt core vdd vss pd chop dem otap otan intp intn ib_ota ib_cmfb vcmo
 xchop vdd vss chop chop_drivers
 .ends
 

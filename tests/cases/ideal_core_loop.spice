@@ -3,7 +3,7 @@
 * g_out = 1 mS into c_out = 2 nF a side, g_sense * r_sense = 10 and r_sense * c_sense = 0.2 us,
 * so the phase margin is about 52 degrees.
 
-.subckt core vdd vss pd chop otap otan intp intn ib_ota ib_cmfb vcmo
+.subckt core vdd vss pd chop dem otap otan intp intn ib_ota ib_cmfb vcmo
 xota vdd vss pd otap otan intp intn cmc ib_ota ota
 xcmfb vdd vss pd intp intn vcmo cmc ib_cmfb cmfb
 .ends
