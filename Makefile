@@ -6,7 +6,7 @@ SEEDS ?= 30
 CORES ?= 8
 NETLIST ?= extracted
 
-.PHONY: all setup rtl tables layout conversion test signoff pytest pending back-to-back test-mode mismatch crossings model-range inl-transistors plots clean
+.PHONY: all setup rtl tables layout dem-leak conversion test signoff pytest pending back-to-back test-mode mismatch crossings model-range inl-transistors plots clean
 
 all: rtl
 
@@ -30,6 +30,10 @@ build/sizing/.done: sizing/build_tables.py sizing/tables.py
 # integrator core GDS from Magic's device cells, and its picture
 layout: setup
 	$(PYTHON) layout/core.py
+
+# core leak with dem toggling and held low at the three corners, recorded in doc/notes/core-dem.md
+dem-leak: setup layout
+	$(SIGNOFF) sim signoff/adc.toml dem_leak --corner tt,ss_cold,ff_hot --at dem_toggles=0,1 -j 3 --out build/dem-leak
 
 # one conversion at each of the seven inputs, typical corner
 conversion: setup rtl layout
