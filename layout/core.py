@@ -42,9 +42,13 @@ FLOORPLAN = [
              "d:xmc1/2 xmc1/2 xmc2/2 xmc2/2 xmc1/2 d:xmc1/2"),
     # fixed output sources with their diode at the ends
     ("xota", "d:xmp1a/2 xmpbt/2 xmp1a/2 xmp2a/2 xmp2a/2 xmp1a/2 xmpbt/2 d:xmp1a/2"),
-    # controlled output sources with the CMFB loads that copy them
+    # controlled output sources with the CMFB loads that copy them, then the dem
+    # source crossing with its straight pair outside and its crossed pair inside
     ("xota", "d:xmp1b/2 xcmfb.xmla/2 xmp1b/2 xmp2b/2 xcmfb.xmlb/2 "
-             "xcmfb.xmlb/2 xmp2b/2 xmp1b/2 xcmfb.xmla/2 d:xmp1b/2"),
+             "xcmfb.xmlb/2 xmp2b/2 xmp1b/2 xcmfb.xmla/2 d:xmp1b/2 "
+             "d:xota.xdem.xsource_s1 xota.xdem.xsource_s1 xota.xdem.xsource_x1 "
+             "xota.xdem.xsource_x2 xota.xdem.xsource_s2 "
+             "d:xota.xdem.xsource_s1"),
     ("", "rest pfet"),
     # fold sinks, cross-coupled over three rows
     ("xota", "d:xmn1a xmn1a xmn2a xmn2b xmn1b d:xmn1a xmnb"),
@@ -54,8 +58,11 @@ FLOORPLAN = [
     ("xota", "xmnl1 xmnl2 xmnc1 xmnc2 "
              "d:xcmfb.xmta1 xcmfb.xmcna xcmfb.xmta1 xcmfb.xmta2 xcmfb.xmtb2 xcmfb.xmtb1 "
              "xcmfb.xmcnb d:xcmfb.xmta1"),
-    # CMFB sensing pairs ABBA on the same nodes, degeneration resistors
-    ("xcmfb", "d:xma1 xma1 xma2 xmb2 xmb1 d:xma1 xra xrb"),
+    # CMFB sensing pairs ABBA on the same nodes, degeneration resistors, then the
+    # dem sink crossing laid out as the source crossing
+    ("xcmfb", "d:xma1 xma1 xma2 xmb2 xmb1 d:xma1 xra xrb "
+              "d:xota.xdem.xsink_s1 xota.xdem.xsink_s1 xota.xdem.xsink_x1 xota.xdem.xsink_x2 "
+              "xota.xdem.xsink_s2 d:xota.xdem.xsink_s1"),
     ("", "rest nfet"),
 ]
 
@@ -457,6 +464,14 @@ def main():
                 rect(top, MET1, x - 0.115, start + 0.1, x + 0.115, ty)
             square(top, MET1, x, ty, 0.16)
             square(top, VIA1, x, ty, 0.075)
+
+        # Pads of one net on neighbouring stripes of a short device (a dummy's source
+        # and drain) sit closer than the met1 spacing, so they are joined.
+        pads = sorted((net, x) for net, x, *_ in terminals)
+        for (net, x), (other, next_x) in zip(pads, pads[1:]):
+            if net == other and next_x - x < 0.6:
+                ty = lane_y[index][assigned[net][0]]
+                rect(top, MET1, x - 0.16, ty - 0.16, next_x + 0.16, ty + 0.16)
 
     # capacitor array under the rows, bottom plates on one met3 sheet with a strap to the vss spine
     cap_cell = cells[cap_unit]
