@@ -31,9 +31,11 @@ build/sizing/.done: sizing/build_tables.py sizing/tables.py
 layout: setup
 	$(PYTHON) layout/core.py
 
-# core leak with dem toggling and held low at the three corners, recorded in doc/notes/core-dem.md
+# core leak with dem toggling and held low, and the overlap of the dem crossing, at the
+# three corners, recorded in doc/notes/core-dem.md
 dem-leak: setup layout
 	$(SIGNOFF) sim signoff/adc.toml dem_leak --corner tt,ss_cold,ff_hot --at dem_toggles=0,1 -j 3 --out build/dem-leak
+	$(SIGNOFF) sim signoff/adc.toml dem_overlap --corner tt,ss_cold,ff_hot -j 3 --out build/dem-overlap
 
 # one conversion at each of the seven inputs, typical corner
 conversion: setup rtl layout
