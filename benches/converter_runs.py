@@ -18,8 +18,6 @@ xadc vdd 0 vinp vinn refp refn vcm pd sel_in sel_refd sel_refx sel_zero int_rese
 
 .param chop_state = 0
 vchop chop 0 {{chop_state*vdd}}
-.param dem_state = 0
-vdem dem 0 {{dem_state*vdd}}
 
 * the fold sinks and output sources straight; a run in the swapped state sets dem_state = 1
 .param dem_state = 0

@@ -72,7 +72,6 @@ rvcm vcm_s vcm 1k
 
 * controls
 {controls}
-vdem dem 0 0
 .control
 set num_threads=1
 save v(xadc.intp) v(xadc.intn) v(strobe) v(chop) v(sel_in)
