@@ -44,26 +44,40 @@ print cside_pf
 save intp intn
 
 * Drift over four dem cycles, read in the middle of a period so that the swap
-* ripple is the same at both ends. Rout*C is the state over its rate of decay, and
-* the leak is C times half that rate, per side.
+* ripple is the same at both ends. The zero state runs first, because its drift is
+* an offset and not a leak, and the other states are read against it. Rout*C is the
+* mean state over its rate of decay, and the leak is C times half that rate, per side.
 set index = 0
-foreach state -0.4 -0.2 0 0.2 0.4
+foreach state 0 -0.4 -0.2 0.2 0.4
   alter vstate dc = $state
   tran 1n 12.6u 0 2n
   let vd = v(intp) - v(intn)
   meas tran early find vd at=4.5u
   meas tran late find vd at=12.5u
   let rate = (late - early)/8e-6
-  let state_mv = early*1e3
-  let leak_na = ac1.cside*rate/2*1e9
-  let rout_c_us = -early/rate*1e6
-  echo "state_mv_$index = $&state_mv"
-  echo "leak_na_$index = $&leak_na"
-  if $state ne 0
+  let mean = (late + early)/2
+  if $index eq 0
+    let offset_leak_na = ac1.cside*rate/2*1e9
+    echo "offset_leak_na = $&offset_leak_na"
+    set offset_rate = "$&rate"
+    set offset_mean = "$&mean"
+  else
+    let decay = rate - ($offset_rate)
+    let state_mv = mean*1e3
+    let leak_na = ac1.cside*decay/2*1e9
+    let rout_c_us = -(mean - ($offset_mean))/decay*1e6
+    echo "state_mv_$index = $&state_mv"
+    echo "leak_na_$index = $&leak_na"
     echo "rout_c_us_$index = $&rout_c_us"
+    if $index eq 1
+      set rout_c_min = "$&rout_c_us"
+    end
+    let lowest = min(($rout_c_min), rout_c_us)
+    set rout_c_min = "$&lowest"
   end
   let next = $index + 1
   set index = "$&next"
 end
+echo "rout_c_min_us = $rout_c_min"
 .endc
 .end

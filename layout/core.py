@@ -28,6 +28,15 @@ MAX_FINGER = 12.0
 REST_WIDTH = 110.0
 CAP_NETS = ["vss", "intp", "intn"]
 
+# The dem drive nets swing rail to rail at every period. Charge that they couple
+# into a swapped node lands on one side at one edge and on the other at the next,
+# so it does not cancel and acts as an offset (4.7 nA a side from 7.7 fF of spine
+# beside xota.sink2). Their spines keep QUIET_PITCHES from these nets, and their
+# tracks never run in a lane next to one.
+SIDED_NETS = {"xota." + n for n in "sink1 sink2 source1 source2 g1 g2 t1 t2 f1 f2 kt kn kp".split()}
+SIDED_NETS |= {"op", "on", "gp", "gn", "intp", "intn", "cmc", "xcmfb.a"}
+QUIET_PITCHES = 3
+
 # Floorplan, top to bottom. "d:" is a dummy with every terminal on the bulk
 # of the device it copies, "/n" draws 1/n of the width (the parts merge in LVS).
 FLOORPLAN = [
@@ -49,7 +58,12 @@ FLOORPLAN = [
              "d:xota.xdem.xsource_s1 xota.xdem.xsource_s1 xota.xdem.xsource_x1 "
              "xota.xdem.xsource_x2 xota.xdem.xsource_s2 "
              "d:xota.xdem.xsource_s1"),
+    # dem drivers between the two crossings, pfets then nfets
+    ("xota.xdem", "xdly1p xdly2p xsnand_p1 xsnand_p2 xsinv_p xxnor_p1 xxnor_p2 xxinv_p "
+                  "xdly1n xdly2n xsnand_n1 xsnand_n2 xsinv_n xxnor_n1 xxnor_n2 xxinv_n"),
     ("", "rest pfet"),
+    # dem sink crossing above the sinks, laid out as the source crossing
+    ("xota.xdem", "d:xsink_s1 xsink_s1 xsink_x1 xsink_x2 xsink_s2 d:xsink_s1"),
     # fold sinks, cross-coupled over three rows
     ("xota", "d:xmn1a xmn1a xmn2a xmn2b xmn1b d:xmn1a xmnb"),
     ("xota", "d:xmn1a xmn2c xmn1c xmn1d xmn2d d:xmn1a xmnpc"),
@@ -58,11 +72,8 @@ FLOORPLAN = [
     ("xota", "xmnl1 xmnl2 xmnc1 xmnc2 "
              "d:xcmfb.xmta1 xcmfb.xmcna xcmfb.xmta1 xcmfb.xmta2 xcmfb.xmtb2 xcmfb.xmtb1 "
              "xcmfb.xmcnb d:xcmfb.xmta1"),
-    # CMFB sensing pairs ABBA on the same nodes, degeneration resistors, then the
-    # dem sink crossing laid out as the source crossing
-    ("xcmfb", "d:xma1 xma1 xma2 xmb2 xmb1 d:xma1 xra xrb "
-              "d:xota.xdem.xsink_s1 xota.xdem.xsink_s1 xota.xdem.xsink_x1 xota.xdem.xsink_x2 "
-              "xota.xdem.xsink_s2 d:xota.xdem.xsink_s1"),
+    # CMFB sensing pairs ABBA on the same nodes, degeneration resistors
+    ("xcmfb", "d:xma1 xma1 xma2 xmb2 xmb1 d:xma1 xra xrb"),
     ("", "rest nfet"),
 ]
 
@@ -291,6 +302,14 @@ class Slot:
         return (self.device["model"], self.bulk if self.unit["kind"] == "pfet" else "")
 
 
+def noisy(net):
+    return net == "dem" or net.startswith("xota.xdem.")
+
+
+def clash(net, other):
+    return (noisy(net) and other in SIDED_NETS) or (net in SIDED_NETS and noisy(other))
+
+
 def main():
     subckts = read_subckts(os.path.join(ROOT, "cells", "core.spice"), {})
     devices = flatten(subckts, "core")
@@ -373,10 +392,12 @@ def main():
         for step in range(1000):
             k = home + (step + 1) // 2 * (1 if step % 2 else -1)
             x = snap(k * SPINE_PITCH)
-            if 1 < x < width - 1 and not any(x == tx and low <= th and tl <= high
-                                             for tx, tl, th in taken):
+            near = [(tx, tnet) for tx, tl, th, tnet in taken if low <= th and tl <= high]
+            if 1 < x < width - 1 and not any(
+                    x == tx or (clash(net, tnet) and abs(x - tx) < QUIET_PITCHES * SPINE_PITCH - 1e-6)
+                    for tx, tnet in near):
                 break
-        taken.append((x, low, high))
+        taken.append((x, low, high, net))
         spine_x[net] = x
 
     # tracks: left-edge packing of each net's span
@@ -391,13 +412,17 @@ def main():
                 spans[net] = (min(spans[net][0], spine_x[net]), max(spans[net][1], spine_x[net]))
         lanes, assigned = [], {}
         for net, (lo, hi) in sorted(spans.items(), key=lambda item: item[1][0]):
-            for lane, end in enumerate(lanes):
-                if end + 1.0 < lo:
-                    break
-            else:
-                lanes.append(0.0)
-                lane = len(lanes) - 1
-            lanes[lane] = hi
+            def free(lane):
+                if lanes[lane] and lanes[lane][-1][1] + 1.0 >= lo:
+                    return False
+                return not any(clash(net, other) and olo <= hi and lo <= ohi
+                               for side in (lane - 1, lane + 1) if 0 <= side < len(lanes)
+                               for olo, ohi, other in lanes[side])
+            lane = next((k for k in range(len(lanes)) if free(k)), None)
+            while lane is None:
+                lanes.append([])
+                lane = len(lanes) - 1 if free(len(lanes) - 1) else None
+            lanes[lane].append((lo, hi, net))
             assigned[net] = (lane, lo, hi)
         tracks.append((len(lanes), assigned))
 
