@@ -48,7 +48,7 @@ save intp intn
 * an offset and not a leak, and the other states are read against it. Rout*C is the
 * mean state over its rate of decay, and the leak is C times half that rate, per side.
 set index = 0
-foreach state 0 -0.4 -0.2 0.2 0.4
+foreach state 0 -0.5 -0.4 -0.2 0.2 0.4 0.5
   alter vstate dc = $state
   tran 1n 12.6u 0 2n
   let vd = v(intp) - v(intn)

@@ -147,12 +147,12 @@ When every row was met, two had no room: INL at n=10 was 2.99 LSB against 3 at s
      - high
      - dem at ss_cold near the end of the swing. t1 - t2 follows the output, and a swap that shorts them moves about 0.5 pF times (t1 - t2) each period, about 2 Mohm beside a source ro of 10 to 15 Mohm, so Rout·C falls 3 to 8 times. A DC sweep at a fixed dem cannot see it.
      - Rout·C is read from a transient with dem toggling and must stay inside its budget. The overlap, a gap, a gain-boosted cascode or the common-mode control moved to the swapped sinks are the designer's choice against it.
-     - Not built yet: dem is later work, and its transient leak bench comes with it.
+     - Now, at the three corners: cells/dem.spice swaps through a make-before-break crossing with an overlap of 0.25 to 1.55 ns (dem_overlap), and the leak bench with dem toggling (dem_leak, ``make dem-leak``) reads Rout·C of 2.03 to 2.40 ms over ±0.4 V against 3.88 to 4.69 ms with dem held low (doc/notes/core-dem.md). Not yet at the crossings, nor in the model's leak curve.
    * - 3
      - medium
      - With dem, the four pair halves and eight tail units stay unswapped at 1.2 to 2.2 mV each, about 4.2 to 4.6 mV sigma, over the 4 mV budget, and the worst of 30 seeds still overranges one half at ±180 mV.
      - The tails grow (four times the area at the same W/L, with a wake-up boost for their gate load) or run at a lower gm/ID.
-     - Not built yet: comes with dem, checked by ``make mismatch`` over 30 seeds and ``make model-range``.
+     - Open: dem is in the core and the tails are unchanged. ``make mismatch`` over 30 seeds and ``make model-range`` have not run with dem.
    * - 4
      - high
      - At ff, 1.62 V, 85 C near full scale at n=10 the state reaches about ±175 mV a side, where Rout·C is 0.53 ms or less. Neither the held current, nor a lower K, nor a fixed lower output common mode holds it.

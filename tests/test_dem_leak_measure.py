@@ -4,7 +4,7 @@ import pytest
 from decks import ROOT, run_bench
 
 IDEAL_CORE = ROOT / "tests/cases/ideal_core.spice"
-STATES_MV = {1: -400, 2: -200, 3: 200, 4: 400}
+STATES_MV = {1: -500, 2: -400, 3: -200, 4: 200, 5: 400, 6: 500}
 
 
 def leak_figures(folder, r_side=1e9, offset=0.0, edits=()):
@@ -26,8 +26,8 @@ def test_resistor_gives_its_time_constant(tmp_path):
 
 def test_smaller_resistor_leaks_more(tmp_path):
     figures = leak_figures(tmp_path, r_side=2.5e8)
-    assert figures["rout_c_us_4"] == pytest.approx(500, rel=0.01)
-    assert figures["leak_na_1"] == pytest.approx(0.8, rel=0.03)
+    assert figures["rout_c_us_5"] == pytest.approx(500, rel=0.01)
+    assert figures["leak_na_2"] == pytest.approx(0.8, rel=0.03)
 
 
 @pytest.mark.parametrize("offset", [0.002, -0.002])
@@ -41,7 +41,7 @@ def test_offset_is_read_apart_from_the_leak(tmp_path, offset):
 
 def test_lowest_time_constant_on_either_side(tmp_path):
     # a square term leaks more on one side of zero than on the other
-    for square, worst in ((0.5, 4), (-0.5, 1)):
+    for square, worst in ((0.5, 6), (-0.5, 1)):
         figures = leak_figures(tmp_path, r_side=1e9, edits=((
             "vstate intp mid dc 0", "vstate intp mid dc 0\n"
             f"gsquare intp intn value = {{{square}*1e-9*v(intp, intn)*v(intp, intn)}}"),))
