@@ -67,3 +67,18 @@ Three mismatch seeds at tt show the swap at work. `signoff sim signoff/adc.toml 
 ## Not run
 
 The converter benches (conversion, test_short, power, test_mode, back_to_back, model, period) were not run. They place the converter with its new dem port, but benches/controller.inc does not drive the net dem yet, so until the controller's dem output is added there, dem floats in the decks that take the controls from it. The period bench and the DC decks of the model hold dem low. The model does not yet take the swapped states, `make mismatch` over 30 seeds and `make crossings` were not run with dem, and the leak was not measured at the crossings of the specification's ranges, where the lowest DC Rout·C is already under 1 ms (signoff/pending).
+
+## The converter with dem
+
+With the controller's dem output driving the core, every converter deck runs with dem_en high and dem toggling at each period boundary, and the period deck toggles dem every period as a conversion does. The model's DC curves are taken with dem held low; at the corners the two dem states give the same core_dc figures, as above. The period deck's edge table holds whatever the toggle adds to a window, shared among the edge kinds.
+
+On the first layout of the crossing (the one that drifted by 4.7 nA a side) the period deck read input-window excesses of -18 to +16 mV at tt, alternating with the dem state of the period, against about 2 mV without dem, and the model's INL at n = 10 came out at 17.9 LSB. With the layout above, the same runs gave (`signoff sim signoff/adc.toml model_blocks` and `model`, and `conversion` at tt, extracted core):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| INL at n = 10, model (LSB) | 1.33 | 1.60 | 1.49 |
+| Same without dem, last clean-clone CI run (LSB) | 1.13 | 1.44 | 1.22 |
+| Model against transistors, fractional code at n = 6, worst of seven inputs (LSB) | 0.081 at 0 mV | 0.070 at 0 mV | 0.041 at +180 mV |
+| Swap excess (mV), share of the state | 8.40, 0.090 | | |
+
+At tt the transistors' fractional errors at n = 6 with dem were -0.047, -0.171, -0.050, -0.021, +0.102, +0.226 and +0.099 LSB from -180 to +180 mV, against -0.039, -0.166, -0.061, -0.057, +0.080, +0.185 and +0.053 without it. At 0 mV the model reads 32.06 and the transistors 31.98, so the codes differ by one on either side of the code edge, within the 1 LSB of model_agreement. The INL at ss_cold misses the 1.5 LSB stretch by 0.10 LSB, about the repeatability of the period deck's table (doc/notes/cpu-time.md). This is the first attempt and it stays on the open list.
