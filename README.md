@@ -1,20 +1,22 @@
 # Monitor ADC
 
-A duty-cycled 10-bit first-order incremental ADC with a continuous-time gm-C integrator, for the diagnostics monitor of an optical transceiver in SKY130. It reads laser bias, received power, temperature and supply from a ±200 mV differential input at 0.4 V common mode against a 200 mV reference, with a resolution of 6 to 12 bits set by pin n, and it wakes from power-down ready to convert in 10 us. A Krummenacher linearized PMOS-input transconductor drives two grounded MIM capacitors. Each 1 us period integrates the input in its first half and the reference in its second half, with the reference sign chosen by the comparison made one clock before the input window ends, so one reference and a set of inversion switches serve both signs. After 2^n periods the code is the number of positive decisions less one if the residue is negative. Halfway through each conversion the core crosses the transconductor's inputs and outputs together (the offset chop), so its offset cancels in the count.
+A duty-cycled 10-bit first-order incremental ADC with a continuous-time gm-C integrator, for the diagnostics monitor of an optical transceiver in SKY130. It reads laser bias, received power, temperature and supply from a ±200 mV differential input at 0.4 V common mode against a 200 mV reference, with a resolution of 6 to 12 bits set by pin n, and it wakes from power-down ready to convert in 10 us. A Krummenacher linearized PMOS-input transconductor drives two grounded MIM capacitors. Each 1 us period integrates the input in its first half and the reference in its second half, with the reference sign chosen by the comparison made one clock before the input window ends, so one reference and a set of inversion switches serve both signs. After 2^n periods the code is the number of positive decisions less one if the residue is negative. Halfway through each conversion the core crosses the transconductor's inputs and outputs together (the offset chop), so its offset cancels in the count, and every period it swaps the fold sinks and output sources between the two sides (dem), so their mismatch cancels over every two periods in the state as well.
 
 The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion controller is SystemVerilog that runs inside ngspice through d_cosim and Icarus. The integrator core is drawn (layout/core.py), passes DRC and LVS, and every converter row simulates its extraction; the mux, comparator and bias are simulated from their schematics. A Python model of the converter (model/) takes the core's I-V curves, output current and noise from block sweeps of the same netlist at each corner, and the charge that every window edge adds beyond the DC current from a period deck of the whole converter whose references follow an ideal loop (benches/period.py), and gives the INL and transition noise at n=10. The transconductor settles for tens of nanoseconds after each window edge, mostly its degeneration midpoints, and what that leaves over a period bows the transfer curve, so a model on the DC curves alone reads the INL several times too low (doc/notes/window-edges.md). The degeneration units are small to keep that bow down, and the bias holds the transconductor's current over the corners. The controller has a self-checking testbench and a reset test in Icarus and goes through the stock OpenROAD flow on sky130hd. What is still open is in signoff/pending.
 
 ```
-  vinp vinn refp refn vcm                   enable start n[3:0] test chop_en clk rst_n
+  vinp vinn refp refn vcm            enable start n[3:0] test chop_en dem_en clk rst_n
     |    |    |    |   |                                        |
  +--v----v----v----v---v---+ otap/otan +----------------------+ |
  | mux: input, reference   |---------->| core (drawn):        | |
  | direct / crossed, zero, |           | input crossing, OTA, | |
- | integrator reset switch |<----------| output crossing,     | |
- +------------^------------+ intp/intn | CMFB, 2 x 2 pF MIM   | |
+ | integrator reset switch |<----------| sink/source crossing,| |
+ +------------^------------+ intp/intn | output crossing,     | |
+              |                        | CMFB, 2 x 2 pF MIM   | |
               |                        +----^-------+---------+ |
               | sel_in sel_refd sel_refx    | chop  | intp/intn |
-              | sel_zero int_reset          |  +----v---------+ |
+              | sel_zero int_reset          | dem   |           |
+              |                             |  +----v---------+ |
  +------------+---------------------+-------+  | comparator:  | |
  | controller (SystemVerilog, Icarus |<--------| preamp+latch | |
  | in ngspice via d_cosim)           | strobe->+--------------+ |
@@ -29,51 +31,53 @@ The analog blocks are hand-written SPICE on sky130_fd_pr, and the conversion con
 
 ## Results
 
-Figures from the last whole run, `make test` on a clean clone of the commit "Bias units on shared nodes as one instance with m and mult; INL runs with a deck for each chop state's sweeps and four period decks side by side" with an empty HOME (2026-12-24), which runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml`. Both ended SIGNOFF PASS, every row met and every planted fault caught, and 380 tests passed. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Netlist: "extracted core" means the core from the Magic extraction of its layout with wiring capacitance, and the mux, comparator and bias from their schematics (signoff's own table calls a row with any schematic block "met on the schematic"); "model" means model/adc.py on block sweeps and the period deck of that netlist at the same corner.
+Figures from the last whole run, `make test` on a clean clone of the commit "Converter rows with dem toggling; open items for dem, the tails and the INL stretch at ss_cold" (merged) with an empty HOME (2026-12-24), which runs `signoff run signoff/core.toml` and `signoff run signoff/adc.toml`. Both ended SIGNOFF PASS, every binding row met and every planted fault caught, and 397 tests passed. The stretch row of INL missed at ss_cold, which gates nothing and stands on the open list. Every converter row runs with dem_en high, so the fold sinks and output sources swap sides every period. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Netlist: "extracted core" means the core from the Magic extraction of its layout with wiring capacitance, and the mux, comparator and bias from their schematics (signoff's own table calls a row with any schematic block "met on the schematic"); "model" means model/adc.py on block sweeps and the period deck of that netlist at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | State |
 |---|---|---|---|---|---|---|
-| Wake-up to bias within 2 % and common mode within 5 mV (us) | at most 10 | 6.06 | 6.27 | 5.86 | extracted core | met |
+| Wake-up to bias within 2 % and common mode within 5 mV (us) | at most 10 | 6.10 | 6.32 | 5.91 | extracted core | met |
 | Power-down current of the analog blocks (uA) | at most 1 at ff_hot | | | 0.144 | extracted core | met |
-| Active current (uA) | at most 80 at tt | 36.7 | | | extracted core | met |
-| Conversion at n=6, seven inputs, worst code error (LSB) | at most 1 | 1 | 1 | 1 | extracted core | met |
-| The same, worst fractional error (LSB) | | 0.19 | 0.17 | 0.21 | extracted core | |
+| Active current (uA) | at most 80 at tt | 36.9 | | | extracted core | met |
+| Conversion at n=6, seven inputs, worst code error (LSB) | at most 1 | 1 | 1 | 0 | extracted core | met |
+| The same, worst fractional error (LSB) | | 0.23 | 0.20 | 0.26 | extracted core | |
 | Conversion at n=6 at typical (conversion_typical) | at most 1 | 1 | | | extracted core | met |
-| Test-mode shorted input against the code predicted from Vnull, three seeds (LSB) | at most 1 | 0, 0, 0 | | | extracted core | met |
-| CMFB phase margin (deg) | at least 50 | 78.9 | 82.8 | 74.5 | extracted core | met |
-| CMFB phase margin of the drawn core alone, signoff/core.toml (deg) | at least 50 | 78.9 | 82.8 | 74.5 | extracted | met, SIGNOFF PASS |
+| Test-mode shorted input against the code predicted from Vnull, three seeds (LSB) | at most 1 | 0, 1, 1 | | | extracted core | met |
+| CMFB phase margin (deg) | at least 50 | 79.0 | 82.9 | 74.6 | extracted core | met |
+| CMFB phase margin of the drawn core alone, signoff/core.toml (deg) | at least 50 | 79.0 | 82.9 | 74.6 | extracted | met, SIGNOFF PASS |
 | Bias start-up, supply ramp and power-down release (us) | at most 10 | 1.72 | 2.26 | 1.49 | schematic | met |
-| INL at n=10 with the window edges (LSB) | at most 3 | 1.13 | 1.44 | 1.22 | model | met |
-| INL at n=10 on the DC curves alone, for comparison (LSB) | | 0.38 | 1.09 | 0.24 | model | |
-| INL at n=10, stretch (LSB) | at most 1.5 | 1.13 | 1.44 | 1.22 | model | met |
+| INL at n=10 with the window edges (LSB) | at most 3 | 1.33 | 1.60 | 1.49 | model | met |
+| INL at n=10 on the DC curves alone, for comparison (LSB) | | 0.38 | 1.09 | 0.25 | model | |
+| INL at n=10, stretch (LSB) | at most 1.5 | 1.33 | 1.60 | 1.49 | model | missed at ss_cold |
 | Transition noise at n=10 (LSB rms) | under 0.5, stretch | 0.17 | 0.17 | 0.18 | .noise estimate | met |
-| Model against transistor codes at n=6, seven inputs (LSB) | at most 1 | 0 | 0 | 0 | model, extracted core | met |
-| Model against transistor fractional codes at n=6, seven inputs (LSB), project row | at most 0.1 | 0.024 | 0.019 | 0.022 | model, extracted core | met |
-| Peak state of the model's conversions at n=10 (mV) | under 500 | 315 | 317 | 330 | model | |
+| Model against transistor codes at n=6, seven inputs (LSB) | at most 1 | 1 | 1 | 0 | model, extracted core | met |
+| Model against transistor fractional codes at n=6, seven inputs (LSB), project row | at most 0.1 | 0.081 | 0.070 | 0.041 | model, extracted core | met |
+| Peak state of the model's conversions at n=10 (mV) | under 500 | 315 | 315 | 330 | model | |
 | Controller bench, failed checks, and outputs unknown after reset | 0 and 0 | 0, 0 | | | Icarus | met |
-| Controller through OpenROAD on sky130hd: violations, worst setup and hold slack at slow and fast with 5 % derate (ns) | 0, at least 0 | 0, 90.4, 0.153 | | | flow | met |
+| Controller through OpenROAD on sky130hd: violations, worst setup and hold slack at slow and fast with 5 % derate (ns) | 0, at least 0 | 0, 89.6, 0.142 | | | flow | met |
 
 The transistors' fractional codes bow away from the ideal, by up to +0.19 LSB at +120 mV at tt, and back toward zero at ±180 mV. The DC curves do not show this. It comes from the transconductor's own settling after every window edge, most of it the two degeneration midpoints, whose DC voltage is an even function of the input and which must move at every edge (doc/notes/window-edges.md, doc/notes/degeneration-midpoint.md). The period bench (benches/period.py) measures the charge of six kinds of window edge in groups of periods that follow an ideal loop, and the chop swap's own charge and its share of the state, and the model adds them window by window. The degeneration units were made smaller, which halved the bow, and the bias now holds the transconductor's current within -2.3 to +5.0 % over the corners and crossings (doc/notes/bias-held-current.md), which took the INL at ss_cold from 7.97 LSB to 1.33 LSB (1.44 LSB since the period deck of the INL runs was split in four, see below). Fractional codes at n=6:
 
 | Fractional code at n=6 | -180 | -120 | -60 | 0 | +60 | +120 | +180 |
 |---|---|---|---|---|---|---|---|
-| tt, transistors | 3.161 | 12.634 | 22.339 | 31.944 | 41.680 | 51.385 | 60.853 |
-| tt, model | 3.174 | 12.628 | 22.338 | 31.943 | 41.680 | 51.387 | 60.829 |
+| tt, transistors | 3.153 | 12.629 | 22.351 | 31.979 | 41.702 | 51.426 | 60.899 |
+| tt, model | 3.161 | 12.625 | 22.355 | 32.060 | 41.722 | 51.426 | 60.859 |
 | tt, model on DC curves | 3.192 | 12.807 | 22.425 | 32.003 | 41.576 | 51.193 | 60.808 |
-| ss_cold, transistors | 3.131 | 12.636 | 22.361 | 31.945 | 41.649 | 51.373 | 60.873 |
-| ss_cold, model | 3.150 | 12.635 | 22.361 | 31.944 | 41.651 | 51.377 | 60.861 |
-| ss_cold, model on DC curves | 3.176 | 12.831 | 22.468 | 31.997 | 41.532 | 51.169 | 60.825 |
-| ff_hot, transistors | 3.168 | 12.619 | 22.327 | 31.938 | 41.698 | 51.405 | 60.852 |
-| ff_hot, model | 3.158 | 12.597 | 22.318 | 31.935 | 41.704 | 51.421 | 60.849 |
-| ff_hot, model on DC curves | 3.193 | 12.792 | 22.406 | 32.004 | 41.594 | 51.208 | 60.807 |
+| ss_cold, transistors | 3.134 | 12.636 | 22.374 | 31.974 | 41.665 | 51.404 | 60.905 |
+| ss_cold, model | 3.149 | 12.639 | 22.382 | 32.045 | 41.678 | 51.403 | 60.871 |
+| ss_cold, model on DC curves | 3.176 | 12.831 | 22.468 | 32.003 | 41.532 | 51.169 | 60.824 |
+| ff_hot, transistors | 3.137 | 12.600 | 22.332 | 32.091 | 41.735 | 51.463 | 60.929 |
+| ff_hot, model | 3.135 | 12.592 | 22.340 | 32.076 | 41.751 | 51.467 | 60.889 |
+| ff_hot, model on DC curves | 3.194 | 12.792 | 22.406 | 32.004 | 41.594 | 51.208 | 60.806 |
 
-Whole transistor conversions at n=8 at four inputs and at n=10 at +120 mV, at tt and ss_cold, agree with the model's codes exactly and with its fractional codes within 0.09 LSB (`make inl-transistors`, doc/notes/inl-transistors.md). At the eight crossings of the specification's ranges the model's INL at n=10 is 0.85 to 1.55 LSB, the 1.55 LSB at ff, 1.62 V, 85 C, and ib_ota is 1.98 to 2.13 uA (`make crossings`, doc/notes/crossings-record.md). The three test-mode seeds read code 32. The planted faults: the bias start-up fault (tests/faults/bias_no_startup.patch) was caught by bias_startup, a dropped via in the core's layout (tests/faults/core_layout_dropped_via.patch) by lvs, the chop switched one period late (tests/faults/controller_chop_late.patch) by logic_bench, and the opposing cell's tails wired to pdb (tests/faults/ota_opposing_tails_on_pdb.patch) by the INL row.
+With dem toggling, the model and the transistors fall on either side of the edge between codes 31 and 32 at 0 mV at tt and ss_cold (32.06 against 31.98), hence the one-code model agreement there. Without dem, the last run before it read fractional errors of up to 0.19 LSB and model agreement within 0.024 LSB (doc/notes/core-dem.md). The test-mode codes sit on the same edge: with the chop, the two null inputs cancel to microvolts and the prediction is floor(200 mV/6.25 mV) = 32 less whatever sign they leave, so one seed reads 31 and two read 32 against 31 predicted.
 
-Time: the whole CI run took 1721 s (28.7 min) on eight cores, against 31.5 min on the run before, which is within the 28.7 minutes of the design before the period deck but over the 20 minutes of the verification-time budget, so it stays on the open list. signoff's rows took 1364 s and its planted faults 271 s. The 21 conversions and 3 power runs start together and took 157 to 579 s and 182 to 212 s each, the 24 model runs 171 to 313 s each, test_short 297 to 309 s each and the flow 253 s (doc/notes/cpu-time.md). The two changes since the run before are the bias's parallel units as one instance each, 9 % off every transient of the converter, and the INL runs' period deck split into four decks side by side. The split moved the INL at ss_cold from 1.33 to 1.44 LSB, with tt and ff_hot within 0.01 LSB, because each edge kind is the mean of only a few windows whose history now differs (doc/notes/cpu-time.md).
+On the design before dem, whole transistor conversions at n=8 at four inputs and at n=10 at +120 mV, at tt and ss_cold, agreed with the model's codes exactly and with its fractional codes within 0.09 LSB (`make inl-transistors`, doc/notes/inl-transistors.md), and at the eight crossings of the specification's ranges the model's INL at n=10 was 0.85 to 1.55 LSB, the 1.55 LSB at ff, 1.62 V, 85 C, and ib_ota 1.98 to 2.13 uA (`make crossings`, doc/notes/crossings-record.md); neither has run with dem. The three test-mode seeds read codes 31, 32 and 32. The planted faults: the bias start-up fault (tests/faults/bias_no_startup.patch) was caught by bias_startup, a dropped via in the core's layout (tests/faults/core_layout_dropped_via.patch) by lvs, the chop switched one period late (tests/faults/controller_chop_late.patch) by logic_bench, and the opposing cell's tails wired to pdb (tests/faults/ota_opposing_tails_on_pdb.patch) by the INL row.
+
+Time: the whole CI run took 1828 s (30.5 min) on eight cores, over the 20 minutes of the verification-time budget, so it stays on the open list. signoff's rows took 1421 s and its planted faults 313 s. The 21 conversions and 3 power runs start together and took 169 to 694 s and 196 to 201 s each, the 24 model runs 185 to 322 s each, test_short 333 to 355 s each and the flow 266 s (doc/notes/cpu-time.md). The run before dem took 1721 s (28.7 min). Since then the model bench takes its block curves from ramps in a transient in place of DC sweeps, and the converter has the dem crossing and its drivers, which toggle every period.
 
 ### Offset and mismatch
 
-These figures are from the design before the smaller degeneration units and the held bias; `make mismatch` has not been run on this design. The chop cancels the transconductor's offset in the code but not in the input range. `make mismatch SEEDS=30 NETLIST=schematic` converted at n=6 at tt with chop_en high over 30 fixed mismatch seeds at -180, 0 and +180 mV, every block as schematic (the core's devices as drawn, without the wiring capacitance), and read each seed's raw offset Vnull from core_dc (doc/notes/mismatch-record.md, written by tools/mismatch_record.py):
+These figures are from the design before the smaller degeneration units, the held bias and dem; `make mismatch` has not been run on this design. With dem, three seeds of test_short at tt read null inputs of +22.5, -4.8 and -21.7 mV with dem held low, and core_dc on three seeds gave the mean of the two dem states as +9.9, +3.3 and -10.1 mV (doc/notes/core-dem.md); three seeds give no sigma. The chop cancels the transconductor's offset in the code but not in the input range. `make mismatch SEEDS=30 NETLIST=schematic` converted at n=6 at tt with chop_en high over 30 fixed mismatch seeds at -180, 0 and +180 mV, every block as schematic (the core's devices as drawn, without the wiring capacitance), and read each seed's raw offset Vnull from core_dc (doc/notes/mismatch-record.md, written by tools/mismatch_record.py):
 
 | Figure | Value | Budget | State |
 |---|---|---|---|

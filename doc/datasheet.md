@@ -16,6 +16,12 @@ The transconductor's random offset is several millivolts, because every current 
 
 Both crossings are break-before-make, because an overlap of the output crossing would short intp to intn. The input crossing is a regular transmission gate at 0.3 to 0.5 V, the output crossing uses low-Vt devices as the reset switch does, because a regular nfet is off at the 0.85 V output common mode at ss_cold.
 
+## Dynamic element matching
+
+Most of the raw offset is current mismatch of the fold sinks and of the output sources, which the chop cancels in the code but not in the state. These devices reach the signal only through their cascodes, so the core swaps them between the two sides at the cascodes' sources (g1 and g2 below the sink cascodes, t1 and t2 above the PMOS cascodes). The controller toggles dem at every period boundary while converting, from the same clock edge as chop, so dem is low in even periods and high in odd ones and each chop half holds as many periods in one state as in the other. Their mismatch then reaches the capacitors as a square wave that cancels over every two periods. dem is low outside conversions, and dem_en low holds it low.
+
+Each crossing is make-before-break: the new switch pair closes about a nanosecond (0.25 to 1.6 ns over the corners) before the old one opens, so the drain of a current source never floats. The overlap shorts t1 to t2 while their difference follows the output, which acts as a resistor beside the output resistance: with dem toggling the leak bench reads Rout·C of 2.0 to 2.4 ms over ±0.4 V of state against 3.9 to 4.7 ms with dem held low (doc/notes/core-dem.md). The crossing and its drivers are cells/dem.spice.
+
 The chop cancels the offset in the code but not in the input range. While abs(Vin) + 2 abs(Vos) exceeds 200 mV in one half of a conversion, every decision of that half is the same and the state grows. At n=6 the seven inputs of the conversion row tolerate an offset of about 17 mV. At n=10 the usable range is ±(200 mV - 2 abs(Vos)), given below from the mismatch record.
 
 ## Pins
@@ -33,6 +39,7 @@ The chop cancels the offset in the code but not in the input range. While abs(Vi
 | n[3:0] | in | 6 to 12 | Resolution, clamped to 6 and 12 |
 | test | in | logic | Test mode for the next conversion |
 | chop_en | in | logic | High chops the transconductor once in the middle of each conversion (the normal setting). Low keeps the chop off, to read the raw offset |
+| dem_en | in | logic | High swaps the fold sinks and output sources every period (the normal setting). Low holds dem low |
 | code[11:0] | out | logic | Result, held until the next conversion ends |
 | ready | out | logic | High once the analog has been awake for 10 us |
 | busy | out | logic | From the accepted start until done |
@@ -41,7 +48,7 @@ The chop cancels the offset in the code but not in the input range. While abs(Vi
 
 ## Timing
 
-clk runs at 8 MHz, eight clocks a period. start, enable, n, test and chop_en are sampled on the rising clock edge, and start must be high across one edge. The decision is taken one clock before the input window ends, which gives the latch a whole clock. The second table gives the time from the accepted start to done. With the analog off it includes the 10 us wake-up, and each conversion adds one period of reset.
+clk runs at 8 MHz, eight clocks a period. start, enable, n, test, chop_en and dem_en are sampled on the rising clock edge, and start must be high across one edge. The decision is taken one clock before the input window ends, which gives the latch a whole clock. The second table gives the time from the accepted start to done. With the analog off it includes the 10 us wake-up, and each conversion adds one period of reset.
 
 | Clock in a period | 0 to 2 | 3 | 4 to 7 |
 |---|---|---|---|
@@ -78,24 +85,24 @@ Every row of the specification, from the clean-clone CI run of 2026-12-24 named 
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Wake-up to bias within 2 % and common mode within 5 mV (us) | at most 10 | 6.06 | 6.27 | 5.86 | extracted core |
+| Wake-up to bias within 2 % and common mode within 5 mV (us) | at most 10 | 6.10 | 6.32 | 5.91 | extracted core |
 | Power-down current (uA) | at most 1 at ff_hot | | | 0.144 | extracted core |
-| Active current (uA) | at most 80 at tt | 36.7 | | | extracted core |
-| Conversion at n=6, seven inputs, worst code error (LSB) | at most 1 | 1 | 1 | 1 | extracted core |
-| Conversion at n=6, worst fractional error (LSB) | | 0.19 | 0.17 | 0.21 | extracted core |
-| Test-mode shorted input, three seeds, error against prediction (LSB) | at most 1 | 0, 0, 0 | | | extracted core |
-| INL at n=10 (LSB) | at most 3 | 1.13 | 1.44 | 1.22 | model with the window edges |
-| INL at n=10, stretch (LSB) | at most 1.5 | 1.13 | 1.44 | 1.22 | model with the window edges |
-| INL at n=10 on the DC curves alone (LSB) | | 0.38 | 1.09 | 0.24 | model without the edges |
+| Active current (uA) | at most 80 at tt | 36.9 | | | extracted core |
+| Conversion at n=6, seven inputs, worst code error (LSB) | at most 1 | 1 | 1 | 0 | extracted core |
+| Conversion at n=6, worst fractional error (LSB) | | 0.23 | 0.20 | 0.26 | extracted core |
+| Test-mode shorted input, three seeds, error against prediction (LSB) | at most 1 | 0, 1, 1 | | | extracted core |
+| INL at n=10 (LSB) | at most 3 | 1.33 | 1.60 | 1.49 | model with the window edges |
+| INL at n=10, stretch (LSB) | at most 1.5, missed at ss_cold | 1.33 | 1.60 | 1.49 | model with the window edges |
+| INL at n=10 on the DC curves alone (LSB) | | 0.38 | 1.09 | 0.25 | model without the edges |
 | Transition noise at n=10 (LSB rms) | under 0.5, stretch | 0.17 | 0.17 | 0.18 | .noise estimate with the model's filter |
-| Model against transistor codes at n=6, seven inputs (LSB) | at most 1 | 0 | 0 | 0 | model and extracted core |
-| Model against transistor fractional codes at n=6, seven inputs (LSB), project row | at most 0.1 | 0.024 | 0.019 | 0.022 | model and extracted core |
-| CMFB phase margin (deg) | at least 50 | 78.9 | 82.8 | 74.5 | extracted core |
+| Model against transistor codes at n=6, seven inputs (LSB) | at most 1 | 1 | 1 | 0 | model and extracted core |
+| Model against transistor fractional codes at n=6, seven inputs (LSB), project row | at most 0.1 | 0.081 | 0.070 | 0.041 | model and extracted core |
+| CMFB phase margin (deg) | at least 50 | 79.0 | 82.9 | 74.6 | extracted core |
 | Bias start-up (us) | at most 10 | 1.72 | 2.26 | 1.49 | schematic |
 | Controller bench, failed checks | 0 | 0 | | | Icarus |
 | Controller outputs unknown after reset | 0 | 0 | | | Icarus |
 | Controller through OpenROAD on sky130hd: routing violations | 0 | 0 | | | flow |
-| Worst setup and hold slack at the slow and fast corners, 5 % derate (ns) | at least 0 | 90.4, 0.153 | | | flow |
+| Worst setup and hold slack at the slow and fast corners, 5 % derate (ns) | at least 0 | 89.6, 0.142 | | | flow |
 
 The flow times the controller with sky130_fd_sc_hd at ss, 1.60 V, -40 C and ff, 1.95 V, -40 C; the worst setup slack is at the slow corner and the worst hold slack at the fast one.
 
@@ -129,20 +136,22 @@ Without the chop the offset counts in both halves of every period, so a shorted 
 | bias | Beta multiplier on res_high_po with start-up and power-down, self-cascoded mirrors, a held ib_ota and ib_cmfb from two square-law stacks, vcmo reference | see the active current |
 | controller | SystemVerilog, simulated in Icarus through d_cosim | not counted |
 
-Block figures at the three corners, each from its own testbench, core extracted and the rest schematic (`signoff sim signoff/adc.toml core_dc cmfb chop_gap mux_dc comparator_tran bias_startup --corner tt,ss_cold,ff_hot`). The core_dc rows are from a run of `signoff sim signoff/adc.toml core_dc` at the three corners on the final design of 2026-12-24, with the smaller degeneration units (doc/notes/degeneration-midpoint.md), the bias rows from the same day with the held bias (doc/notes/bias-held-current.md), the INL on the DC curves from the model bench of the CI run named under Specification, and the other rows from 2026-12-23, blocks that did not change since. The figures at the other crossings of the specification's ranges are in doc/notes/crossings-record.md.
+Block figures at the three corners, each from its own testbench, core extracted and the rest schematic (`signoff sim signoff/adc.toml core_dc cmfb chop_gap mux_dc comparator_tran bias_startup --corner tt,ss_cold,ff_hot`). The core_dc rows are from `signoff sim signoff/adc.toml core_dc --corner tt,ss_cold,ff_hot --at dem_state=0,1` on the core with the dem crossing (2026-12-24, both dem states alike but for K, which moves by 0.001, doc/notes/core-dem.md), the leak rows from `make dem-leak` the same day, the bias rows from the same day with the held bias (doc/notes/bias-held-current.md), the INL on the DC curves from the model bench of the CI run named under Specification, and the other rows from 2026-12-23, blocks that did not change since. The figures at the other crossings of the specification's ranges are in doc/notes/crossings-record.md.
 
 | Figure | Budget | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Integrator step K | 0.75 at tt, 0.6 to 1.0 | 0.664 | 0.676 | 0.672 | core_dc |
+| Integrator step K | 0.75 at tt, 0.6 to 1.0 | 0.661 | 0.673 | 0.669 | core_dc |
 | Gm (uS) | about 3 | 3.39 | 3.77 | 3.11 | core_dc |
 | Integrating capacitance a side, MIM and wiring (pF) | | 2.04 | 2.30 | 1.79 | core_dc |
 | Gm linearity, odd part of the curve, ideal 2 uA bias (%) | at most 0.29 | 0.073 | 0.214 | 0.052 | core_dc |
-| INL at n=10 on the DC curves alone, through the bias block (LSB), 512 times the odd part | at most 1.5 | 0.38 | 1.09 | 0.24 | model |
-| Rout·C at balance (ms) | at least 1 | 4.5 | 4.5 | 3.5 | core_dc |
-| Rout·C, lowest over ±250 mV per side (ms) | at least 1 | 2.5 | 1.5 | 2.8 | core_dc |
-| Output common mode (V) | 0.8 to 0.9 | 0.864 | 0.856 | 0.871 | core_dc |
+| INL at n=10 on the DC curves alone, through the bias block (LSB), 512 times the odd part | at most 1.5 | 0.38 | 1.09 | 0.25 | model |
+| Rout·C at balance (ms) | at least 1 | 4.2 | 4.2 | 3.3 | core_dc |
+| Rout·C, lowest over ±250 mV per side (ms) | at least 1 | 2.4 | 1.3 | 2.6 | core_dc |
+| Rout·C over ±0.4 V of state, dem held low / toggling, transient (ms) | at least 1 | 4.69 / 2.40 | 4.18 / 2.25 | 3.88 / 2.03 | dem_leak |
+| Overlap of the dem crossings (ns) | | 0.41 to 0.89 | 0.81 to 1.55 | 0.25 to 0.61 | dem_overlap |
+| Output common mode (V) | 0.8 to 0.9 | 0.865 | 0.856 | 0.872 | core_dc |
 | Core current (uA) | | 22.5 | 22.1 | 22.8 | core_dc |
-| CMFB phase margin (deg), loop opened at cmc in the extracted netlist | at least 50 | 78.9 | 82.8 | 74.5 | cmfb |
+| CMFB phase margin (deg), loop opened at cmc in the extracted netlist | at least 50 | 79.0 | 82.9 | 74.6 | cmfb |
 | CMFB unity-gain frequency (MHz) | | 0.285 | 0.255 | 0.321 | cmfb |
 | Chop break-before-make gap (ns) | above 0 (no overlap) | 4.9 | 7.5 | 3.7 | chop_gap |
 | Mux Ron, 0.3 to 0.5 V (kohm) | under 5 at ss_cold | 1.50 | 2.72 | 1.14 | mux_dc |

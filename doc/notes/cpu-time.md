@@ -101,3 +101,18 @@ Against the DC sweeps (model_blocks, same netlist): at tt the INL at n = 10 read
 An agreement run at tt and +120 mV (`signoff sim signoff/adc.toml model --corner tt --at vin_mv=120`) read the model's fractional code 51.3873 (51.3873 with the DC sweeps), on the DC curves alone 51.1931 (51.1929), against the transistors' 51.3853, and took 10 s for both ramp decks in place of 19 s for the sweeps.
 
 test_short's null sweeps (81 DC points in each chop state, run beside the shorted conversion) were tried as the same kind of ramp, 0, -0.11, +0.11, -0.11, 0 V at 1 V/ms read every 0.5 mV. At tt the three seeds read Vnull -4.9951, +1.6270 and -1.1035 mV against -4.9947, +1.6280 and -1.1044 mV from the DC sweeps, and the prediction on the second seed moved from 31 to 32 against the code 31 (1 LSB, the row's limit). With the chop the two null inputs cancel to within microvolts, so the predicted code floor((200 - (Vnull_low + Vnull_high))/6.25 mV) sits on the edge between 31 and 32 and its side is set by the sign of a few microvolts, while the converter's own fraction reads a residual offset of about -0.6 mV that the DC nulls do not hold. The DC sweeps stay in test_short: they run beside its conversion and cost about 35 s of the whole run.
+
+## With dem
+
+The whole CI run on a clean clone with the dem crossing in the core, dem toggling in every converter row, and the block curves from ramps (commit "Converter rows with dem toggling; open items for dem, the tails and the INL stretch at ss_cold", merged, empty HOME, 2026-12-24) took 1828 s (30.5 min): 1421 s for the rows of signoff/adc.toml and 313 s for its planted faults.
+
+| Bench | Runs | Each (s) | Summed (s) | From, to (s into the rows) |
+|---|---|---|---|---|
+| conversion | 21 | 169 to 694 | 7628 | 0, 694 |
+| power | 3 | 196 to 201 | 596 | 0, 201 |
+| test_short | 3 | 333 to 355 | 1027 | 443, 803 |
+| model | 24 | 185 to 322 | 5217 | 473, 1399 |
+| flow | 1 | 266 | 266 | 1185, 1451 |
+| planted faults | 3 | 6 to 312 | 326 | 1452, 1763 |
+
+The conversions summed 10 % more than in the run before dem (6959 s): the core has 28 more transistors in its drawn netlist and the drivers and switches of the crossing switch at every period boundary. The model runs summed 4 % less, the ramps having taken about 45 s off each INL run's sweeps and about 10 s off each agreement run's, against the same dem cost in their transistor conversions and period decks. The time is over the 20 minutes of the verification-time budget and stays on the open list.
