@@ -49,12 +49,12 @@ back-to-back: setup rtl layout
 test-mode: setup rtl layout
 	$(SIGNOFF) sim signoff/adc.toml test_mode --corner $(CORNER)
 
-# conversion at n=6 and Vnull over SEEDS mismatch seeds at tt, recorded in doc/notes
+# conversion at n=6 and Vnull (the mean of the two dem states) over SEEDS mismatch seeds at tt, recorded in doc/notes
 # NETLIST=schematic simulates the core's schematic, about 40 % faster; the devices
 # and their mismatch are the same, the wiring capacitance is left out
 mismatch: setup rtl layout
 	-$(SIGNOFF) sim signoff/adc.toml conversion --corner tt --samples $(SEEDS) --at vin_mv=-180,0,180 -j $(CORES) $(if $(filter schematic,$(NETLIST)),--schematic) --out build/mismatch/conversion
-	-$(SIGNOFF) sim signoff/adc.toml core_dc --corner tt --samples $(SEEDS) -j $(CORES) $(if $(filter schematic,$(NETLIST)),--schematic) --out build/mismatch/core_dc
+	-$(SIGNOFF) sim signoff/adc.toml core_dc --corner tt --samples $(SEEDS) --at dem_state=0,1 -j $(CORES) $(if $(filter schematic,$(NETLIST)),--schematic) --out build/mismatch/core_dc
 	$(PYTHON) tools/mismatch_record.py build/mismatch --seeds $(SEEDS) --command "make mismatch SEEDS=$(SEEDS) NETLIST=$(NETLIST)" $(if $(filter schematic,$(NETLIST)),--netlist "every block as schematic: the core's devices are those of the drawn core with their own mismatch draws and its wiring capacitance is left out")
 
 # block benches and the model at the crossings of the specification's ranges, recorded in

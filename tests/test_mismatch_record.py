@@ -123,3 +123,34 @@ def test_record_names_its_writer_and_command(tmp_path):
     lines = path.read_text().splitlines()
     assert "tools/mismatch_record.py" in lines[0] and "make mismatch SEEDS=3" in lines[0]
     assert "| 1 of 3 |" in path.read_text()
+
+
+def replace_with_dem_states(out, seed, low_mv, high_mv):
+    """core_dc of one seed as two runs, dem held low and high."""
+    base = out / "core_dc/spec/core_dc"
+    shutil.rmtree(base / f"tt_sample_{seed}")
+    for state, value in ((0, low_mv), (1, high_mv)):
+        folder = base / f"tt_dem_state_{state}.0_sample_{seed}"
+        folder.mkdir()
+        (folder / "run.log").write_text(f"vnull_mv = {value:e}\n")
+
+
+def test_vnull_with_dem_is_the_mean_of_the_two_states(out):
+    # unequal states in both orders, so that a pick of one state or a sign slip shows
+    replace_with_dem_states(out, 1, 7.0, -3.0)
+    replace_with_dem_states(out, 2, -1.0, -9.0)
+    seeds = mismatch_record.collect(out, 3)
+    assert seeds[0].vnull_mv() == pytest.approx(2.0)
+    assert seeds[1].vnull_mv() == pytest.approx(-5.0)
+    assert seeds[2].vnull_mv() == pytest.approx(5.0)
+    assert seeds[0].vnull.figures["vnull_dem_low_mv"] == pytest.approx(7.0)
+    text = mismatch_record.record(seeds, "make mismatch")
+    assert "| 1 | +2.00 | +7.00 and -3.00 |" in text and "| 3 | +5.00 | not run |" in text
+
+
+def test_one_dem_state_alone_is_a_miss(out):
+    replace_with_dem_states(out, 1, 7.0, -3.0)
+    shutil.rmtree(out / "core_dc/spec/core_dc/tt_dem_state_1.0_sample_1")
+    seeds = mismatch_record.collect(out, 3)
+    assert seeds[0].vnull_mv() is None
+    assert any(seed == 1 and place == "core_dc" for seed, place, _ in mismatch_record.misses(seeds))

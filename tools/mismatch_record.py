@@ -12,13 +12,14 @@ from pathlib import Path
 INPUTS_MV = (-180, 0, 180)
 LSB_MV = 400 / 64
 CODE_LIMIT_LSB = 1
-VNULL_SIGMA_LIMIT_MV = 7.5
-VNULL_SIGMA_AIM_MV = 4
+VNULL_SIGMA_LIMIT_MV = 4
+VNULL_SIGMA_AIM_MV = 3
 RESIDUAL_SIGMA_LIMIT_MV = 1
 PEAK_LIMIT_MV = 500
 CONVERSION_FIGURES = ("code_error_lsb", "fraction_error_lsb", "peak_diff_mv")
 
-RUN_FOLDER = re.compile(r"^tt_(?:vin_mv_(?P<vin>-?\d+(?:\.\d*)?)_)?sample_(?P<seed>\d+)$")
+RUN_FOLDER = re.compile(r"^tt_(?:vin_mv_(?P<vin>-?\d+(?:\.\d*)?)_)?(?:dem_state_(?P<dem>[01])(?:\.0*)?_)?"
+                        r"sample_(?P<seed>\d+)$")
 FIGURE_LINE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 FAILED_RUN = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|^Traceback")
 
@@ -63,19 +64,34 @@ def float_or_none(text):
 
 
 def find_logs(out):
-    """Run logs under the out folder by bench: conversion by (seed, vin_mv), core_dc by seed.
-    Runs without a sample number (the nominal ones) are left out."""
+    """Run logs under the out folder by bench: conversion by (seed, vin_mv), core_dc by
+    (seed, dem state), the dem state None where the run did not set it. Runs without a
+    sample number (the nominal ones) are left out."""
     conversion, core_dc = {}, {}
     for log in Path(out).rglob("run.log"):
         match = RUN_FOLDER.match(log.parent.name)
         if not match:
             continue
         seed, bench = int(match["seed"]), log.parent.parent.name
-        if bench == "conversion" and match["vin"] is not None:
+        if bench == "conversion" and match["vin"] is not None and match["dem"] is None:
             conversion[(seed, round(float(match["vin"])))] = log
         elif bench == "core_dc" and match["vin"] is None:
-            core_dc[seed] = log
+            core_dc[(seed, None if match["dem"] is None else int(match["dem"]))] = log
     return conversion, core_dc
+
+
+def read_vnull(core_dc, seed, missing):
+    """Vnull of one seed. With runs in both dem states it is their mean, which a conversion
+    with dem toggling integrates for equal times; a seed with one dem state alone is a miss."""
+    states = {dem: log for (number, dem), log in core_dc.items() if number == seed}
+    if 0 not in states and 1 not in states:
+        return read_run(states.get(None, missing), ("vnull_mv",))
+    low, high = (read_run(states.get(dem, missing), ("vnull_mv",)) for dem in (0, 1))
+    problem = "; ".join(f"dem {dem}: {run.problem}" for dem, run in ((0, low), (1, high)) if run.problem)
+    if problem:
+        return Run(problem=problem)
+    return Run({"vnull_mv": (low.figures["vnull_mv"] + high.figures["vnull_mv"]) / 2,
+                "vnull_dem_low_mv": low.figures["vnull_mv"], "vnull_dem_high_mv": high.figures["vnull_mv"]})
 
 
 @dataclass
@@ -114,7 +130,7 @@ def collect(out, seeds):
     conversion, core_dc = find_logs(out)
     found = []
     for number in range(1, seeds + 1):
-        vnull = read_run(core_dc.get(number, Path(out) / "missing"), ("vnull_mv",))
+        vnull = read_vnull(core_dc, number, Path(out) / "missing")
         runs = {vin: read_run(conversion.get((number, vin), Path(out) / "missing"), CONVERSION_FIGURES)
                 for vin in INPUTS_MV}
         found.append(Seed(number, vnull, runs))
@@ -186,7 +202,8 @@ def record(seeds, command, netlist="the core extracted from its layout, the rest
         "",
         "The chop cancels the transconductor's offset in the code but not in the input range, so we convert "
         f"at n = 6 at tt with chop_en high over {figures['seeds']} fixed mismatch seeds at -180, 0 and +180 mV, "
-        "and read the raw offset Vnull of each seed from the core_dc bench. The core is the first instance "
+        "and read the raw offset Vnull of each seed from the core_dc bench, as the mean of its two dem states "
+        "where core_dc ran in both. The core is the first instance "
         "in both decks, so seed k of core_dc draws the same core as seed k of the conversion. "
         f"Netlist: {netlist}. "
         "The fraction error is the fractional code from the final state less the ideal fraction, "
@@ -228,11 +245,13 @@ def record(seeds, command, netlist="the core extracted from its layout, the rest
         "",
         "## Seeds",
         "",
-        f"| Seed | Vnull (mV) | {head} | {fractions} | Peak state (mV) |",
-        "|---" * (3 + 2 * len(INPUTS_MV)) + "|",
+        f"| Seed | Vnull (mV) | Vnull, dem low and high (mV) | {head} | {fractions} | Peak state (mV) |",
+        "|---" * (4 + 2 * len(INPUTS_MV)) + "|",
     ]
     for seed in seeds:
-        cells = [str(seed.number), cell(seed.vnull, "vnull_mv", "+.2f")]
+        low, high = (seed.vnull.figures.get(name) for name in ("vnull_dem_low_mv", "vnull_dem_high_mv"))
+        states = "not run" if low is None and high is None else f"{number(low, '+.2f')} and {number(high, '+.2f')}"
+        cells = [str(seed.number), cell(seed.vnull, "vnull_mv", "+.2f"), states]
         cells += [cell(seed.conversions[vin], "code_error_lsb", "g") for vin in INPUTS_MV]
         cells += [cell(seed.conversions[vin], "fraction_error_lsb", "+.3f") for vin in INPUTS_MV]
         cells.append(number(seed.peak_diff_mv(), ".0f"))
