@@ -162,7 +162,7 @@ When every row was met, two had no room: INL at n=10 was 2.99 LSB against 3 at s
      - medium
      - CI took 26.7 and 29.2 minutes on clean clones, against 20. The model bench's 24 runs take about 100 CPU-minutes, because each agreement run repeats the full block sweeps beside its transistor conversion and every DC point needs gmin stepping.
      - An agreement run takes only what a code at n=6 needs beside its conversion, the DC sweeps converge from the previous point, and the dem states are counted in the time table. No row is dropped and no grid is coarsened past its accuracy.
-     - Now, partly: the agreement runs no longer compute the INL or the noise, take the transconductor's current at their input, 0 and the references alone, sweep the state over ±0.6 V only, and run their decks one at a time. The clean-clone time and the per-bench times are in the README and doc/notes/cpu-time.md; the 20 minutes are later work.
+     - Now, partly: the agreement runs no longer compute the INL or the noise and take the transconductor's current at their input, 0 and the references alone, the block curves come from up and down ramps in a transient in place of DC sweeps with gmin stepping at every point, the INL runs split their period deck into four decks side by side, and the bias's parallel units are one instance each. The clean-clone CI run took 28.7 minutes before dem and 30.5 minutes with it, with the per-bench times in the README and doc/notes/cpu-time.md; the 20 minutes are still missed.
    * - 6
      - high
      - At +120 mV the transistors' fractional error was +1.81, +3.34 and +1.27 mV at tt, ss_cold and ff_hot, where the model on DC curves gave -0.13, +0.95 and -0.22 mV. At n=8 the transistors read 205 and 50 at +120 and -120 mV at tt (ideal and model 204 and 51). About 2 mV at ±120 mV is about 5 LSB at n=10, so the INL row that the model met at 0.69 LSB was not met by the transistors.
