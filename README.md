@@ -77,23 +77,23 @@ Time: the whole CI run took 1828 s (30.5 min) on eight cores, over the 20 minute
 
 ### Offset and mismatch
 
-These figures are from the design before the smaller degeneration units, the held bias and dem; `make mismatch` has not been run on this design. With dem, three seeds of test_short at tt read null inputs of +22.5, -4.8 and -21.7 mV with dem held low, and core_dc on three seeds gave the mean of the two dem states as +9.9, +3.3 and -10.1 mV (doc/notes/core-dem.md); three seeds give no sigma. The chop cancels the transconductor's offset in the code but not in the input range. `make mismatch SEEDS=30 NETLIST=schematic` converted at n=6 at tt with chop_en high over 30 fixed mismatch seeds at -180, 0 and +180 mV, every block as schematic (the core's devices as drawn, without the wiring capacitance), and read each seed's raw offset Vnull from core_dc (doc/notes/mismatch-record.md, written by tools/mismatch_record.py):
+The chop cancels the transconductor's offset in the code but not in the input range, and dem cancels the mismatch of the fold sinks and output sources in the state as well. `make mismatch SEEDS=30` (its two signoff sim commands, run on 2026-12-24 with core_dc in both dem states) converted at n=6 at tt with chop_en and dem_en high over 30 fixed mismatch seeds at -180, 0 and +180 mV, on the core extracted from its layout, and read each seed's raw offset Vnull from core_dc as the mean of its two dem states, which a conversion integrates for equal times (doc/notes/mismatch-record.md, written by tools/mismatch_record.py):
 
 | Figure | Value | Budget | State |
 |---|---|---|---|
 | Seeds with all three inputs within 1 LSB | 30 of 30 | every seed | met |
-| Raw offset Vnull, mean and sigma over 30 seeds (mV) | -0.63, 9.11 | sigma under 7.5, aim 4 | missed, on the open list |
-| Residual offset with the chop, sigma (mV) | 0.51 | under 1 | met |
-| Input range at n=10, ±(200 mV - 2 x 3 sigma of Vnull) | ±145 mV | | |
-| Largest peak state (mV) | 748, seed 10 at -180 mV (Vnull -20.7 mV) | under 500 | missed, on the open list |
+| Raw offset Vnull with dem, mean and sigma over 30 seeds (mV) | -0.45, 6.05 | sigma under 4, aim 3 | missed, on the open list |
+| Residual offset with the chop, sigma (mV) | 0.67 | under 1 | met |
+| Input range at n=10, ±(200 mV - 2 x 3 sigma of Vnull) | ±164 mV | ±176 mV or more | missed |
+| Largest peak state (mV) | 407, seed 4 | under 500 | met |
 
-Seed 10 shows the range limit: with -180 mV in and an offset of -20.7 mV, one half of the conversion overranges and the state grows to 748 mV, while the code is still within 1 LSB. At 0 mV, exactly on the edge between codes 31 and 32, each seed read 31 or 32, and the fraction error lay at 0.067 to 0.10 LSB with the sign of the code edge it landed on, never near zero; that 0.08 LSB is not explained yet (doc/notes/fraction-near-code-edge.md). Three parts converted with the chop off (test_short_unchopped, doc/notes/chop-on-and-off.md) show the offset counted twice.
+Before dem, on the design before the smaller degeneration units and the held bias, the same record with every block as schematic read a Vnull sigma of 9.11 mV, ±145 mV of range at n=10 and a peak state of 748 mV (seed 10 at -180 mV). What dem leaves is the input pairs and their tails, which have not grown yet (finding 15 of the design review), and a single dem state on its own still reaches ±26 mV. The same 30 seeds with dem_en low have not been run. At 0 mV, on the edge between codes 31 and 32, each seed reads 31 or 32 (doc/notes/fraction-near-code-edge.md). Three parts converted with the chop off (test_short_unchopped, doc/notes/chop-on-and-off.md) show the offset counted twice.
 
 ### The drawn core
 
 ![Layout of the integrator core](doc/plots/core_layout.png)
 
-The core (transconductor, CMFB, both chop crossings and the 2 x 4 MIM units) measures 135.7 x 321.7 um (43,646 um2), with common-centroid input pairs, tails, sinks, output sources and capacitor array (doc/notes/core-layout.md). Magic and KLayout DRC: 0 errors; LVS: 163 devices and 11 ports match; 3,151 fF of wiring extracted (signoff/core.toml, same run). The wiring adds about 10 % to the integrating capacitance, which lowers K to 0.66 at tt.
+The core (transconductor, CMFB, both chop crossings, the dem crossings with their drivers and the 2 x 4 MIM units) measures 135.7 x 352.8 um, with common-centroid input pairs, tails, sinks, output sources and capacitor array (doc/notes/core-layout.md, doc/notes/core-dem.md). Magic and KLayout DRC: 0 errors; LVS: 183 devices and 12 ports match (signoff/core.toml, same run). The wiring adds about 10 % to the integrating capacitance, which lowers K to 0.66 at tt.
 
 ### Blocks and crossings
 
