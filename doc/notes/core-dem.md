@@ -82,3 +82,7 @@ On the first layout of the crossing (the one that drifted by 4.7 nA a side) the 
 | Swap excess (mV), share of the state | 8.40, 0.090 | | |
 
 At tt the transistors' fractional errors at n = 6 with dem were -0.047, -0.171, -0.050, -0.021, +0.102, +0.226 and +0.099 LSB from -180 to +180 mV, against -0.039, -0.166, -0.061, -0.057, +0.080, +0.185 and +0.053 without it. At 0 mV the model reads 32.06 and the transistors 31.98, so the codes differ by one on either side of the code edge, within the 1 LSB of model_agreement. The INL at ss_cold misses the 1.5 LSB stretch by 0.10 LSB, about the repeatability of the period deck's table (doc/notes/cpu-time.md). This is the first attempt and it stays on the open list.
+
+## Thirty seeds
+
+`make mismatch SEEDS=30` (its two signoff sim commands, core_dc with `--at dem_state=0,1`) on the extracted core with dem toggling converted every seed within 1 LSB at -180, 0 and +180 mV, with a largest peak state of 407 mV. Vnull, as the mean of the two dem states, has a sigma of 6.05 mV against 9.11 mV before dem on the older design, and each dem state alone reaches ±26 mV (doc/notes/mismatch-record.md). That is over the 4 mV budget. What the crossing leaves is the input pairs and their tails, and the tails have not grown yet. The same seeds with dem_en low have not been run.
